@@ -1,0 +1,63 @@
+PYTHON ?= python3
+CORNER ?= tt
+SEED ?= 1
+BUILD := build
+
+RTL := rtl/nepdac_ctrl.sv
+COSIM := $(BUILD)/cosim/nepdac_ctrl_cosim.so
+LINK := $(BUILD)/cosim/nepdac_ctrl_link.sp
+STIM := $(BUILD)/stim/cal.txt
+CTRL_TB := $(BUILD)/ctrl/obj/Vctrl_tb
+
+.PHONY: all cosim stim tables cal ctrl-bench test pytest signoff layout pex model datasheet clean
+
+all: cosim stim $(CTRL_TB)
+
+# controller inside ngspice: vlnggen names the library after a .v source, so rename it
+$(COSIM): $(RTL) rtl/nepdac_ctrl_cosim.sv
+	rm -rf $(BUILD)/cosim/_obj_dir $(BUILD)/cosim/.so
+	mkdir -p $(BUILD)/cosim
+	cd $(BUILD)/cosim && ngspice vlnggen -- -Wno-fatal ../../rtl/nepdac_ctrl.sv \
+		../../rtl/nepdac_ctrl_cosim.sv --top-module nepdac_ctrl_cosim > vlnggen.log 2>&1 \
+		|| (tail -20 vlnggen.log; exit 1)
+	test -f $(BUILD)/cosim/.so || (tail -20 $(BUILD)/cosim/vlnggen.log; exit 1)
+	mv $(BUILD)/cosim/.so $@
+
+$(LINK): $(COSIM) scripts/cosim_link.py
+	$(PYTHON) scripts/cosim_link.py $@ $(COSIM)
+
+cosim: $(COSIM) $(LINK)
+
+stim: benches/plan.py
+	$(PYTHON) benches/plan.py $(BUILD)/stim
+
+tables:
+	$(PYTHON) scripts/tables.py $(BUILD)/tables
+
+$(CTRL_TB): $(RTL) benches/ctrl_tb.sv
+	mkdir -p $(BUILD)/ctrl
+	verilator --binary --timing -Wall -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
+		--top-module ctrl_tb $(RTL) benches/ctrl_tb.sv -Mdir $(BUILD)/ctrl/obj > $(BUILD)/ctrl/build.log 2>&1 \
+		|| (tail -20 $(BUILD)/ctrl/build.log; exit 1)
+
+ctrl-bench: $(CTRL_TB)
+	$(CTRL_TB) +seed=1
+
+cal: cosim stim
+	$(PYTHON) scripts/run_deck.py benches/cal.sp --corner $(CORNER) --seed $(SEED) \
+		--out $(BUILD)/cal/$(CORNER)_seed$(SEED) --post "benches/cal_post.py"
+	$(PYTHON) scripts/plot_cal.py $(BUILD)/cal/$(CORNER)_seed$(SEED)
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/nepdac.toml
+
+test: all pytest signoff
+
+layout pex model datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf $(BUILD)

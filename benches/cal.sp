@@ -1,0 +1,45 @@
+nepdac cal: power-up, cell reads, two-phase calibration, reads again, 127 to 128
+.include $ROOT/spice/nepdac_array.sp
+.include $ROOT/spice/nepdac_core.sp
+.include $ROOT/build/cosim/nepdac_ctrl_link.sp
+.include $ROOT/benches/macro.sp
+
+* supplies: the macro's own, and the loads' on their own source
+vdd vdd 0 {vdd}
+vload vload 0 {vdd}
+vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
+rclk clk_src clk 50
+iref 0 iref 8u
+vpd pd 0 0
+
+* loads: 50 ohm to the supply and 1 pF on each output
+vmp vload lp 0
+rlp lp ioutp 50
+clp ioutp 0 1p
+vmn vload ln 0
+rln ln ioutn 50
+cln ioutn 0 1p
+
+* logic pins from the bench's timeline
+astim [rst_n_d cal_start_d din0_d din1_d din2_d din3_d din4_d din5_d din6_d din7_d we_d
++ addr0_d addr1_d addr2_d addr3_d wdata0_d wdata1_d wdata2_d wdata3_d] timeline
+.model timeline d_source(input_file="$ROOT/build/stim/cal.txt")
+xpins rst_n_d cal_start_d din0_d din1_d din2_d din3_d din4_d din5_d din6_d din7_d we_d
++ addr0_d addr1_d addr2_d addr3_d wdata0_d wdata1_d wdata2_d wdata3_d
++ rst_n cal_start din0 din1 din2 din3 din4 din5 din6 din7 we
++ addr0 addr1 addr2 addr3 wdata0 wdata1 wdata2 wdata3 bench_pins
+
+xdut vdd 0 iref ioutp ioutn clk pd rst_n cal_start din0 din1 din2 din3 din4 din5 din6 din7
++ we addr0 addr1 addr2 addr3 wdata0 wdata1 wdata2 wdata3
++ cal_done cal_busy cal_incomplete range_any rrange rdata0 rdata1 rdata2 rdata3 nepdac_macro
+
+.control
+set num_threads=1
+save i(vmp) v(cal_done) v(range_any)
+* the step limit, not the print step, sets the time points between events
+tran 1n 10.1u 0 5n
+set wr_singlescale
+set wr_vecnames
+wrdata cal_wave.txt i(vmp) v(cal_done) v(range_any)
+.endc
+.end

@@ -1,0 +1,88 @@
+"""Figures of the `cal` bench from its waveform: linearity before and after calibration.
+
+Reads cal_wave.txt, which the deck writes with wrdata in its run folder (time, the IOUTP
+load current, cal_done, range_any), and prints "name = number" lines.
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import plan  # noqa: E402
+from model.linearity import inl_dnl, transfer, worst  # noqa: E402
+
+COLUMNS = ["time", "i_outp", "cal_done", "range_any"]
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"cal_post: no waveform at {path}")
+    with path.open() as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if len(header) != len(COLUMNS) or data.shape[1] != len(COLUMNS) or data.shape[0] < 100:
+        raise SystemExit(f"cal_post: {path} is not the expected waveform ({header})")
+    return {name: data[:, k] for k, name in enumerate(COLUMNS)}
+
+
+def mean_over(time, value, t_from, t_to):
+    if t_from < time[0] or t_to > time[-1] or t_to <= t_from:
+        raise SystemExit(f"cal_post: window {t_from:.3e}..{t_to:.3e} is outside the run")
+    grid = np.linspace(t_from, t_to, 201)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def cells(wave, start):
+    """Code-0 current and the cell currents from one pass of reads."""
+    reads = {code: mean_over(wave["time"], wave["i_outp"], lo, hi)
+             for code, lo, hi in plan.read_windows(start)}
+    i_zero = reads[0]
+    i_binary = [reads[1 << k] - i_zero for k in range(4)]
+    i_unary = [reads[16 * (j + 1)] - reads[16 * j] if j else reads[16] - i_zero for j in range(15)]
+    return i_zero, np.array(i_binary), np.array(i_unary)
+
+
+def crossing(time, value, level, after):
+    above = (value > level) & (time > after)
+    if not above.any():
+        return None
+    return float(time[np.argmax(above)])
+
+
+def figures(wave, vdd):
+    out = {}
+    for tag, start in (("pre", plan.CAL["pre_reads"]), ("post", plan.CAL["post_reads"])):
+        i_zero, i_binary, i_unary = cells(wave, start)
+        inl, dnl = inl_dnl(transfer(i_zero, i_binary, i_unary))
+        out[tag] = {"inl": worst(inl), "dnl": worst(dnl), "i_zero": i_zero,
+                    "binary": i_binary, "unary": i_unary, "inl_curve": inl, "dnl_curve": dnl}
+    done = crossing(wave["time"], wave["cal_done"], 0.5 * vdd, plan.CAL["cal_start"])
+    if done is None or done > plan.CAL["post_reads"]:
+        raise SystemExit("cal_post: cal_done did not rise before the post-calibration reads")
+    out["cal_time_us"] = (done - plan.CAL["cal_start"]) * 1e6
+    out["range_any"] = int(wave["range_any"][-1] > 0.5 * vdd)
+    return out
+
+
+def main():
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    result = figures(load(run / "cal_wave.txt"), vdd)
+    post, pre = result["post"], result["pre"]
+    lsb_ua = (post["binary"].sum() + post["unary"].sum()) / 255 * 1e6
+    print(f"inl_lsb = {post['inl']:.4f}")
+    print(f"dnl_lsb = {post['dnl']:.4f}")
+    print(f"inl_pre_lsb = {pre['inl']:.4f}")
+    print(f"dnl_pre_lsb = {pre['dnl']:.4f}")
+    print(f"cal_time_us = {result['cal_time_us']:.3f}")
+    print(f"lsb_ua = {lsb_ua:.4f}")
+    print(f"range_flag = {result['range_any']}")
+    np.savez(run / "cal_result.npz", **{f"{tag}_{key}": value for tag in ("pre", "post")
+                                        for key, value in result[tag].items()})
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,250 @@
+cmp bench: mirror subtraction comparator with its bus loads
+
+vdd vdd 0 {vdd}
+* comparator on its own supply, so i_off is its current alone
+vddc vddc 0 {vdd}
+
+* logic drivers, sized like a standard-cell inv_2, from edges of 0.2 ns
+.subckt drv in out vdd vss
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends
+
+* cascoded 64 uA sink with its calibration switch, a stand-in for the temp and unary cells
+* gm/id 8 at L=2, nfet_01v8 tt table: 3.8 uA/um, 64 uA -> W=17, taken 16; cascode and
+* switch at the source's width and half of it
+.subckt sink bus vbn vbc sw vss
+xsrc s vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xcas c vbc s vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xswc bus sw c vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
+.ends
+
+* bench bias: 64 uA into a full-size replica of the sink stack
+ibn vdd vbn 64u
+xbc1 vbn vbc rs 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
+xbn rs vbn 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
+ibc vdd vbc 16u
+xbc vbc vbc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* control lines: dc values give the .noise state (en high, eq open, clock low);
+* slot k starts at k*100 ns: eq high to +30 ns, clk high +80 to +90 ns, ten slots
+ven eni 0 dc {vdd} pwl(0 {vdd} 1020n {vdd} 1020.2n 0)
+venb enbi 0 dc 0 pwl(0 0 1020n 0 1020.2n {vdd})
+veq eqi 0 dc 0 pulse({vdd} 0 30n 0.2n 0.2n 69.8n 100n 10)
+veqb eqbi 0 dc {vdd} pulse(0 {vdd} 30n 0.2n 0.2n 69.8n 100n 10)
+vclk clki 0 dc 0 pulse(0 {vdd} 80n 0.2n 0.2n 10n 100n 10)
+vsw swi 0 dc {vdd} pwl(0 {vdd} 1020n {vdd} 1020.2n 0)
+xd1 eni en vdd 0 drv
+xd2 enbi enb vdd 0 drv
+xd3 eqi eq vdd 0 drv
+xd4 eqbi eqb vdd 0 drv
+xd5 clki clk vdd 0 drv
+xd6 swi sw vdd 0 drv
+
+* bus loads, with ammeters
+vma cala ta 0
+xta ta vbn vbc sw 0 sink
+vmb calb tb 0
+xtb tb vbn vbc sw 0 sink
+* estimate: drains of 20 SWC switches and the bus wire
+cbus calb 0 0.15p
+
+* imbalance: ibal is the trim found below, istep the slot sequence (slot 0 for the
+* trip search, -7 uA in slot 1 to set out, then +7, -0.25, -7, +0.25, +7, +0.25, -7, -0.25 uA)
+ibal calb 0 dc 0 ac 1
+istep calb 0 dc 0 pwl(0 0 100n 0 101n -7u 200n -7u 201n 7u 300n 7u 301n -0.25u
++ 400n -0.25u 401n -7u 500n -7u 501n 0.25u 600n 0.25u 601n 7u 700n 7u 701n 0.25u
++ 800n 0.25u 801n -7u 900n -7u 901n -0.25u 1000n -0.25u 1001n 0)
+
+xdut vddc 0 cala calb en enb eq eqb clk out nepdac_cmp
+
+* controller input
+xlp outb out vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xln outb out 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+cout out 0 5f
+
+.control
+set num_threads=1
+
+* every result lives in the const plot, so that it outlives each analysis
+setplot const
+let fail = 0
+let lo = 0
+let hi = 0
+let flo = 0
+let fhi = 0
+let mid = 0
+let k = 0
+let ibal_dc = 0
+let bus = 0
+let gap = 0
+let nz = 0
+let dlo = 0
+let dhi = 0
+let itrip = 0
+let trip = 0
+let half = 0
+let expect = vector(8) * 0
+let wrong = 0
+let t88 = 0
+let t100 = 0
+let d88 = 0
+let d100 = 0
+let tdec = 0
+
+* balance at dc: ibal where v(calb) = v(cala), for the bus level and .noise
+let lo = -5u
+let hi = 5u
+alter ibal dc = $&lo
+op
+let flo = v(calb) - v(cala)
+alter ibal dc = $&hi
+op
+let fhi = v(calb) - v(cala)
+if flo * fhi ge 0
+  echo "error: dc balance not bracketed"
+  let fail = 1
+end
+let k = 0
+while k lt 40
+  let mid = (lo + hi) / 2
+  alter ibal dc = $&mid
+  op
+  if v(calb) gt v(cala)
+    let lo = mid
+  else
+    let hi = mid
+  end
+  let k = k + 1
+end
+let ibal_dc = (lo + hi) / 2
+alter ibal dc = $&ibal_dc
+op
+let bus = v(cala)
+let gap = v(calb) - v(cala)
+if abs(gap) gt 10m
+  echo "error: dc balance not reached"
+  let fail = 1
+end
+
+* input-referred noise, 10 kHz to 10 MHz: 10 MHz is the noise bandwidth of the
+* 50 ns integration window, 10 kHz is slower than a whole calibration (8 us)
+noise v(calb, cala) ibal dec 20 10k 10meg
+let nz = inoise_total
+
+* trip point: bisection over single compares from a balanced start, read at out
+save v(cala) v(calb) v(clk) v(out) v(vdd) i(vma) i(vmb) i(vddc)
+let lo = ibal_dc - 3u
+let hi = ibal_dc + 3u
+let dlo = -1
+let dhi = -1
+alter ibal dc = $&lo
+tran 20p 100n 0 0.1n
+let dlo = v(out)[length(time) - 1] - v(vdd)[0] / 2
+alter ibal dc = $&hi
+tran 20p 100n 0 0.1n
+let dhi = v(out)[length(time) - 1] - v(vdd)[0] / 2
+if dlo ge 0 or dhi le 0
+  echo "error: trip point not bracketed"
+  let fail = 1
+end
+let k = 0
+while k lt 14
+  let mid = (lo + hi) / 2
+  alter ibal dc = $&mid
+  tran 20p 100n 0 0.1n
+  if v(out)[length(time) - 1] gt v(vdd)[0] / 2
+    let hi = mid
+  else
+    let lo = mid
+  end
+  let k = k + 1
+end
+let itrip = (lo + hi) / 2
+alter ibal dc = $&itrip
+tran 20p 100n 0 0.1n
+let ia = -1
+let ib = -1
+meas tran ia find i(vma) at=79n
+meas tran ib find i(vmb) at=79n
+if ia lt 0 or ib lt 0
+  echo "error: sink currents not measured"
+  let fail = 1
+end
+let trip = itrip + ib - ia
+
+* slot sequence about the trip point, then en low
+tran 20p 2100n 0 0.1n
+let half = v(vdd)[0] / 2
+let expect = vector(8) * 0
+let expect[0] = 1
+let expect[1] = 0
+let expect[2] = 0
+let expect[3] = 1
+let expect[4] = 1
+let expect[5] = 1
+let expect[6] = 0
+let expect[7] = 0
+let wrong = 0
+let k = 0
+while k lt 8
+  let t88 = (k + 2) * 100n + 88n
+  let t100 = (k + 3) * 100n
+  let o88 = -10
+  let o100 = -10
+  meas tran o88 find v(out) at=$&t88
+  meas tran o100 find v(out) at=$&t100
+  if o88 lt -1 or o100 lt -1
+    echo "error: out not sampled"
+    let fail = 1
+  end
+  let d88 = o88 gt half
+  let d100 = o100 gt half
+  if d88 ne expect[k] or d100 ne expect[k]
+    let wrong = wrong + 1
+  end
+  let k = k + 1
+end
+
+* decision time on the two 0.25 uA slots that flip out
+let td2 = -1
+let td4 = -1
+meas tran td2 trig v(clk) val=$&half rise=1 td=370n targ v(out) val=$&half fall=1 td=370n
+meas tran td4 trig v(clk) val=$&half rise=1 td=570n targ v(out) val=$&half rise=1 td=570n
+if td2 lt 0 or td4 lt 0
+  echo "error: decision time not measured"
+  let fail = 1
+end
+let tdec = td2
+if td4 gt td2
+  let tdec = td4
+end
+
+* supply 1 us after en fell, lines still, trim source off
+alter ibal dc = 0
+tran 1n 2100n 0 1n
+let ioff = 1
+meas tran ioff avg i(vddc) from=2020n to=2100n
+if ioff gt 0.5
+  echo "error: off current not measured"
+  let fail = 1
+end
+
+if fail eq 0
+  let bus_v = bus
+  let noise_ua = nz * 1e6
+  let trip_ua = trip * 1e6
+  let wrong_decisions = wrong
+  let i_off_ua = -ioff * 1e6
+  let t_decide_ns = tdec * 1e9
+  echo "bus_v = $&bus_v"
+  echo "noise_ua = $&noise_ua"
+  echo "trip_ua = $&trip_ua"
+  echo "wrong_decisions = $&wrong_decisions"
+  echo "i_off_ua = $&i_off_ua"
+  echo "t_decide_ns = $&t_decide_ns"
+end
+.endc
+.end

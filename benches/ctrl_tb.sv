@@ -1,0 +1,399 @@
+`timescale 1ns/1ps
+
+module ctrl_tb;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        pd = 1'b1;
+  logic        cal_start = 1'b0;
+  logic [7:0]  din = '0;
+  logic        cmp_out = 1'b0;
+  logic        we = 1'b0;
+  logic [3:0]  addr = '0;
+  logic [3:0]  wdata = '0;
+  logic [3:0]  rdata;
+  logic        rrange, cal_done, cal_busy, cal_incomplete, range_any;
+  logic [14:0] d_t, park_u, park_ub;
+  logic [3:0]  d_b;
+  logic        park_r, park_rb, temp_en, cmp_en, cmp_enb, eq, eqb, cmp_clk, clk_en, pd_core;
+  logic [47:0] sk, srb;
+
+  nepdac_ctrl dut (.*);
+
+  always #10 clk = ~clk;
+
+  // analog stand-in: currents in uA, OUT = 1 when the CALB current is the larger
+  real i_unary [15];
+  real i_temp;
+  real i_ref;
+  real step_ua = 1.0;
+  real offset_ua = 0.0;
+  int  stuck = 0;
+  int  flip_at = -1;
+  int  compare_count = 0;
+  int  failures = 0;
+  int  run_cycles = 0;
+
+  function automatic real caldac_ua(input int i);
+    real s = 0.0;
+    for (int k = 0; k < 3; k++) begin
+      if (sk[3*i + k]) s += step_ua * (1 << k);
+      if (!srb[3*i + k]) s -= step_ua * (1 << k);
+    end
+    return s;
+  endfunction
+
+  function automatic real cala_ua();
+    return temp_en ? i_temp + caldac_ua(15) : 0.0;
+  endfunction
+
+  function automatic real calb_ua();
+    real s = park_r ? i_ref : 0.0;
+    for (int i = 0; i < 15; i++)
+      if (park_u[i]) s += i_unary[i] + caldac_ua(i);
+    return s;
+  endfunction
+
+  always @(posedge cmp_clk) begin
+    logic decision;
+    decision = (calb_ua() > cala_ua() + offset_ua);
+    if (stuck == 1) decision = 1'b1;
+    if (stuck == 2) decision = 1'b0;
+    if (compare_count == flip_at && calb_ua() - cala_ua() - offset_ua < 0.3
+        && calb_ua() - cala_ua() - offset_ua > -0.3)
+      decision = ~decision;
+    compare_count++;
+    cmp_out <= decision;
+  end
+
+  task automatic fail(input string what);
+    failures++;
+    $display("FAIL %s (t = %0t)", what, $time);
+  endtask
+
+  task automatic cycles(input int n);
+    repeat (n) @(posedge clk);
+  endtask
+
+  task automatic power_up();
+    rst_n = 1'b0;
+    pd = 1'b1;
+    cal_start = 1'b0;
+    cycles(3);
+    rst_n = 1'b1;
+    pd = 1'b0;
+    cycles(12);
+  endtask
+
+  task automatic start_cal();
+    @(negedge clk);
+    cal_start = 1'b1;
+    cycles(3);
+    @(negedge clk);
+    cal_start = 1'b0;
+  endtask
+
+  task automatic wait_done(input int limit);
+    int n = 0;
+    cycles(4);
+    while (cal_busy && n < limit) begin
+      cycles(1);
+      n++;
+    end
+    if (cal_busy) fail("calibration did not end");
+  endtask
+
+  function automatic int code_of(input logic [3:0] c);
+    return c[3] ? int'(c) - 16 : int'(c);
+  endfunction
+
+  task automatic read_code(input int i, output int c, output logic r);
+    @(negedge clk);
+    addr = 4'(i);
+    #1;
+    c = code_of(rdata);
+    r = rrange;
+  endtask
+
+  // the search's own result, from the noise-free comparator
+  function automatic int expect_temp();
+    int c;
+    for (c = -7; c <= 7; c++)
+      if (!(i_ref > i_temp + c * step_ua + offset_ua)) return c;
+    return 7;
+  endfunction
+
+  function automatic int expect_unary(input int i, input real temp_eff);
+    int c;
+    for (c = 7; c >= -7; c--)
+      if (!(i_unary[i] + c * step_ua > temp_eff + offset_ua)) return c;
+    return -7;
+  endfunction
+
+  task automatic check_all(input string name, input int slack);
+    int c, want;
+    logic r;
+    real temp_eff;
+    read_code(15, c, r);
+    want = expect_temp();
+    if (c < want - slack || c > want + slack)
+      fail($sformatf("%s: temp code %0d, expected %0d", name, c, want));
+    temp_eff = i_temp + c * step_ua;
+    for (int i = 0; i < 15; i++) begin
+      read_code(i, c, r);
+      want = expect_unary(i, temp_eff);
+      if (c < want - slack || c > want + slack)
+        fail($sformatf("%s: unary %0d code %0d, expected %0d", name, i, c, want));
+    end
+  endtask
+
+  task automatic set_cells(input real spread, input real temp_error);
+    i_ref = 64.0;
+    i_temp = 64.0 + temp_error;
+    for (int i = 0; i < 15; i++)
+      i_unary[i] = 64.0 + spread * ($urandom_range(2000) - 1000) / 1000.0;
+  endtask
+
+  task automatic run_cal(input string name, input int slack);
+    compare_count = 0;
+    start_cal();
+    wait_done(2000);
+    if (!cal_done) fail({name, ": cal_done low after the run"});
+    if (cal_incomplete) fail({name, ": incomplete flag after a whole run"});
+    check_all(name, slack);
+  endtask
+
+  // directed: one unary cell against the calibrated temp, in steps of the search
+  task automatic unary_case(input real high_by, input int lo, input int hi, input logic flag);
+    int c;
+    logic r;
+    real temp_eff;
+    set_cells(0.0, 0.0);
+    offset_ua = 0.0;
+    compare_count = 0;
+    start_cal();
+    wait_done(2000);
+    read_code(15, c, r);
+    temp_eff = i_temp + c * step_ua;
+    i_unary[3] = temp_eff + high_by;
+    start_cal();
+    wait_done(2000);
+    read_code(15, c, r);
+    temp_eff = i_temp + c * step_ua;
+    read_code(3, c, r);
+    if (c < lo || c > hi)
+      fail($sformatf("unary %0.2f uA off: code %0d, expected %0d..%0d", high_by, c, lo, hi));
+    if (r !== flag)
+      fail($sformatf("unary %0.2f uA off: range flag %0b, expected %0b", high_by, r, flag));
+  endtask
+
+  task automatic temp_case(input real low_by, input int want, input logic flag);
+    int c;
+    logic r;
+    set_cells(0.0, -low_by);
+    offset_ua = 0.0;
+    start_cal();
+    wait_done(2000);
+    read_code(15, c, r);
+    if (c != want)
+      fail($sformatf("temp %0.2f uA low: code %0d, expected %0d", low_by, c, want));
+    if (r !== flag)
+      fail($sformatf("temp %0.2f uA low: range flag %0b, expected %0b", low_by, r, flag));
+  endtask
+
+  // the lines that must hold still in power-down
+  logic [135:0] watched;
+  assign watched = {d_t, d_b, park_u, park_r, temp_en, sk, srb, cmp_en, eq, cmp_clk, clk_en};
+
+  task automatic check_still(input string name, input int n);
+    logic [135:0] held;
+    held = watched;
+    for (int k = 0; k < n; k++) begin
+      din = 8'(k[0] ? 8'hff : 8'h00);
+      cycles(1);
+      if (watched !== held) begin
+        fail({name, ": a line moved in power-down"});
+        break;
+      end
+    end
+  endtask
+
+  task automatic abort_case(input string how, input int after);
+    int old_codes [16];
+    int c;
+    logic r;
+    for (int i = 0; i < 16; i++) begin
+      read_code(i, c, r);
+      old_codes[i] = c;
+    end
+    set_cells(3.0, 2.0);
+    start_cal();
+    cycles(after);
+    if (how == "pd") begin
+      @(negedge clk);
+      pd = 1'b1;
+      cycles(5);
+      @(negedge clk);
+      if (cal_busy) fail($sformatf("pd after %0d cycles: still busy", after));
+      if (cal_done) fail($sformatf("pd after %0d cycles: cal_done high", after));
+      if (!cal_incomplete) fail($sformatf("pd after %0d cycles: no incomplete flag", after));
+      if (park_u != 0 || park_r || temp_en || cmp_en || cmp_clk)
+        fail($sformatf("pd after %0d cycles: calibration lines left on (%h %b %b %b %b)",
+                       after, park_u, park_r, temp_en, cmp_en, cmp_clk));
+      check_still($sformatf("pd after %0d cycles", after), 40);
+      for (int i = 0; i < 16; i++) begin
+        read_code(i, c, r);
+        if (c != old_codes[i]) fail($sformatf("pd after %0d cycles: code %0d lost", after, i));
+      end
+      // a request within 10 cycles of pd's fall is refused
+      @(negedge clk);
+      pd = 1'b0;
+      cycles(2);
+      start_cal();
+      cycles(3);
+      if (cal_busy) fail("cal_start taken less than 10 cycles after pd fell");
+      cycles(12);
+    end else if (how == "rst") begin
+      @(negedge clk);
+      rst_n = 1'b0;
+      cycles(2);
+      for (int i = 0; i < 16; i++) begin
+        read_code(i, c, r);
+        if (c != 0) fail($sformatf("rst_n after %0d cycles: code %0d not cleared", after, i));
+      end
+      if (cal_done || cal_busy) fail("rst_n: cal_done or busy left high");
+      rst_n = 1'b1;
+      cycles(12);
+    end else begin
+      // a new request restarts the search from phase a and then commits
+      start_cal();
+      cycles(3);
+      if (!cal_busy) fail($sformatf("restart after %0d cycles: not busy", after));
+      if (!cal_incomplete) fail($sformatf("restart after %0d cycles: no incomplete flag", after));
+      for (int i = 0; i < 16; i++) begin
+        read_code(i, c, r);
+        if (c != old_codes[i]) fail($sformatf("restart after %0d cycles: code %0d changed mid-run", after, i));
+      end
+      wait_done(2000);
+      check_all($sformatf("restart after %0d cycles", after), 0);
+    end
+  endtask
+
+  task automatic datapath_case();
+    @(negedge clk);
+    din = 8'h7f;
+    cycles(3);
+    if (d_t !== 15'h007f || d_b !== 4'hf) fail("decode of 127");
+    @(negedge clk);
+    din = 8'h80;
+    @(posedge clk);
+    #1;
+    if (d_t !== 15'h007f) fail("data launched on the rising edge");
+    @(negedge clk);
+    #1;
+    if (d_t !== 15'h00ff || d_b !== 4'h0) fail("decode of 128 at the falling edge");
+    @(posedge clk);
+    #1;
+    if (d_t !== 15'h00ff || d_b !== 4'h0) fail("data moved at the next rising edge");
+  endtask
+
+  initial begin
+    int seed;
+    if (!$value$plusargs("seed=%d", seed)) seed = 1;
+    void'($urandom(seed));
+    power_up();
+
+    datapath_case();
+
+    // dr2: directed cases
+    unary_case(3.0, -4, -3, 1'b0);
+    unary_case(-6.5, 6, 6, 1'b0);
+    unary_case(6.5, -7, -7, 1'b0);
+    unary_case(-7.5, 7, 7, 1'b1);
+    unary_case(7.5, -7, -7, 1'b1);
+    temp_case(6.5, 7, 1'b0);
+    temp_case(-6.5, -6, 1'b0);
+    temp_case(7.5, 7, 1'b1);
+    temp_case(-7.5, -7, 1'b1);
+
+    set_cells(2.0, 0.0);
+    stuck = 1;
+    start_cal();
+    wait_done(2000);
+    stuck = 0;
+    begin
+      int c;
+      logic r;
+      read_code(15, c, r);
+      if (c != 7 || !r) fail("stuck-high comparator: temp not at +7 with its flag");
+      read_code(0, c, r);
+      if (c != -7 || !r) fail("stuck-high comparator: unary not at -7 with its flag");
+    end
+    stuck = 2;
+    start_cal();
+    wait_done(2000);
+    stuck = 0;
+    begin
+      int c;
+      logic r;
+      read_code(15, c, r);
+      if (c != -7 || !r) fail("stuck-low comparator: temp not at -7 with its flag");
+      read_code(0, c, r);
+      if (c != 7 || !r) fail("stuck-low comparator: unary not at +7 with its flag");
+    end
+
+    // one wrong decision near balance moves a code by one at most
+    for (int k = 0; k < 80; k++) begin
+      set_cells(2.5, 1.0);
+      for (int i = 0; i < 15; i++) i_unary[i] += 0.1;
+      offset_ua = 0.0;
+      flip_at = k;
+      run_cal($sformatf("wrong decision at compare %0d", k), 1);
+      flip_at = -1;
+    end
+
+    // random cells and offsets
+    for (int n = 0; n < 40; n++) begin
+      set_cells(3.0, ($urandom_range(400) - 200) / 100.0);
+      offset_ua = ($urandom_range(200) - 100) / 100.0;
+      step_ua = 0.9 + $urandom_range(20) / 100.0;
+      run_cal($sformatf("random %0d", n), 0);
+    end
+    step_ua = 1.0;
+    offset_ua = 0.0;
+
+    // dr8: aborts in every state, over the length of a whole run
+    set_cells(3.0, 2.0);
+    start_cal();
+    run_cycles = 4;
+    while (cal_busy) begin
+      cycles(1);
+      run_cycles++;
+    end
+    for (int after = 1; after < 90; after += 4) abort_case("pd", after);
+    for (int after = 1; after < 90; after += 7) abort_case("start", after);
+    for (int after = 90; after < run_cycles - 4; after += 23) abort_case("pd", after);
+    for (int after = 90; after < run_cycles - 4; after += 37) abort_case("start", after);
+    abort_case("rst", 300);
+
+    // codes written and read over the port
+    @(negedge clk);
+    for (int i = 0; i < 16; i++) begin
+      we = 1'b1;
+      addr = 4'(i);
+      wdata = 4'(i - 7);
+      @(negedge clk);
+    end
+    we = 1'b0;
+    for (int i = 0; i < 16; i++) begin
+      int c;
+      logic r;
+      read_code(i, c, r);
+      if (c != ((i == 15) ? -7 : i - 7)) fail($sformatf("code port: cell %0d reads %0d", i, c));
+    end
+
+    $display("failures = %0d", failures);
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,154 @@
+"""Figures of the `step`, `wake`, `pd` and `supply` benches from their waveforms.
+
+Each deck writes BENCH_wave.txt with wrdata in its run folder; this prints "name = number".
+Usage: python3 benches/macro_post.py BENCH
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import plan  # noqa: E402
+
+LSB = 4e-6
+COLUMNS = {
+    "step": ["time", "i_outp", "clk"],
+    "wake": ["time", "i_outp", "pd", "rdata0", "rdata1", "rdata2", "rdata3"],
+    "pd": ["time", "i_vdd", "i_outp", "i_outn"],
+    "supply": ["time", "i_vdd"],
+}
+
+
+def load(path, columns):
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"macro_post: no waveform at {path}")
+    with path.open() as handle:
+        header = handle.readline().split()
+        data = np.loadtxt(handle, ndmin=2)
+    if len(header) != len(columns) or data.shape[1] != len(columns) or data.shape[0] < 20:
+        raise SystemExit(f"macro_post: {path} is not the expected waveform ({header})")
+    if not np.all(np.diff(data[:, 0]) >= 0):
+        raise SystemExit(f"macro_post: {path} has time running backwards")
+    return {name: data[:, k] for k, name in enumerate(columns)}
+
+
+def mean_over(time, value, t_from, t_to):
+    if t_from < time[0] or t_to > time[-1] or t_to <= t_from:
+        raise SystemExit(f"macro_post: window {t_from:.4e}..{t_to:.4e} is outside the run")
+    grid = np.linspace(t_from, t_to, 401)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
+def span(time, value, t_from, t_to):
+    """Samples of a window, with its ends interpolated in."""
+    inside = (time > t_from) & (time < t_to)
+    t = np.concatenate(([t_from], time[inside], [t_to]))
+    v = np.concatenate(([np.interp(t_from, time, value)], value[inside], [np.interp(t_to, time, value)]))
+    return t, v
+
+
+def crossing(time, value, level, after, rising):
+    """First time after `after` at which value crosses level in the given direction."""
+    above = value > level
+    edges = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising) & (time[1:] > after))[0]
+    if edges.size == 0:
+        return None
+    k = edges[0]
+    return float(time[k] + (level - value[k]) * (time[k + 1] - time[k]) / (value[k + 1] - value[k]))
+
+
+def last_outside(time, value, target, band, t_from, t_to):
+    """Last time in the window at which value lies outside target +- band, or t_from."""
+    t, v = span(time, value, t_from, t_to)
+    outside = np.abs(v - target) > band
+    if not outside.any():
+        return t_from
+    k = np.nonzero(outside)[0][-1]
+    if k + 1 < t.size:
+        # the exit between sample k and k + 1, by interpolation
+        a, b = abs(v[k] - target) - band, abs(v[k + 1] - target) - band
+        return float(t[k] + (t[k + 1] - t[k]) * a / (a - b)) if a != b else float(t[k])
+    return float(t[k])
+
+
+def step_figures(wave, vdd):
+    edge = crossing(wave["time"], wave["clk"], 0.5 * vdd, plan.STEP["edge"] - 2e-9, True)
+    if edge is None or edge > plan.STEP["edge"] + 2e-9:
+        raise SystemExit("macro_post: no clock edge at the step")
+    time, current = wave["time"], wave["i_outp"]
+    final = mean_over(time, current, edge + 57e-9, edge + 59e-9)
+    initial = mean_over(time, current, edge - 23e-9, edge - 21e-9)
+    if abs(final - initial) < 0.5 * LSB:
+        raise SystemExit("macro_post: the output did not step")
+    settled = last_outside(time, current, final, 0.5 * LSB, edge, edge + plan.PERIOD)
+    _, fall = span(time, current, edge + 0.5 * plan.PERIOD, edge + plan.PERIOD)
+    _, before = span(time, current, edge - 0.5 * plan.PERIOD, edge - 0.05e-9)
+    return {"t_settle_ns": (settled - edge) * 1e9,
+            "glitch_fall_lsb": float(np.max(np.abs(fall - final))) / LSB,
+            "pre_edge_lsb": float(np.max(np.abs(before - initial))) / LSB,
+            "step_lsb": (final - initial) / LSB}
+
+
+def wake_figures(wave, vdd):
+    time, current = wave["time"], wave["i_outp"]
+    out = {"t_wake_ns": 0.0}
+    levels = []
+    for rise, back, code in zip(plan.WAKE["pd_rise"], plan.WAKE["read_back"], plan.WAKE_CODES):
+        fall = rise + plan.WAKE["pd_length"]
+        before = mean_over(time, current, rise - 100e-9, rise - 10e-9)
+        _, asleep = span(time, current, fall - 200e-9, fall - 1e-9)
+        if np.max(np.abs(asleep)) > LSB:
+            raise SystemExit(f"macro_post: the output stayed above 1 LSB in power-down ({code:+d})")
+        release = crossing(time, wave["pd"], 0.5 * vdd, fall - 1e-9, False)
+        if release is None or release > fall + 5e-9:
+            raise SystemExit("macro_post: no power-down release")
+        woken = last_outside(time, current, before, 0.5 * LSB, release, back - 10e-9)
+        out["t_wake_ns"] = max(out["t_wake_ns"], (woken - release) * 1e9)
+        read_at = back + 2 * plan.PERIOD
+        word = sum(int(np.interp(read_at, time, wave[f"rdata{i}"]) > 0.5 * vdd) << i for i in range(4))
+        if word != code & 0xF:
+            raise SystemExit(f"macro_post: code read back after wake is {word:04b}, not {code & 0xF:04b}")
+        levels.append(before)
+    # +7 on every unary cell against -7: 15 x 14 steps of about 1 uA apart
+    out["code_swing_ua"] = (levels[0] - levels[1]) * 1e6
+    if out["code_swing_ua"] < 0.5 * 15 * 14:
+        raise SystemExit("macro_post: the written codes did not move full scale")
+    return out
+
+
+def pd_figures(wave, vdd):
+    time = wave["time"]
+    total = -wave["i_vdd"] + wave["i_outp"] + wave["i_outn"]
+    stop = time[-1]
+    if stop < plan.PD["stop"] - 1e-9:
+        raise SystemExit("macro_post: the pd run stopped early")
+    return {"i_pd_ua": mean_over(time, total, stop - plan.PD["average"], stop) * 1e6}
+
+
+def supply_figures(wave, vdd):
+    time = wave["time"]
+    stop = time[-1]
+    if stop < plan.SUPPLY["stop"] - 1e-9:
+        raise SystemExit("macro_post: the supply run stopped early")
+    return {"i_vdd_ma": mean_over(time, -wave["i_vdd"], stop - plan.SUPPLY["average"], stop) * 1e3}
+
+
+FIGURES = {"step": step_figures, "wake": wake_figures, "pd": pd_figures, "supply": supply_figures}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in FIGURES:
+        raise SystemExit("usage: macro_post.py step|wake|pd|supply")
+    bench = sys.argv[1]
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    wave = load(run / f"{bench}_wave.txt", COLUMNS[bench])
+    for name, value in FIGURES[bench](wave, vdd).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,83 @@
+"""Run one bench deck at one corner and mismatch seed, outside sign-off (make cal).
+
+The kit's combined models are called as in signoff's own runs; the leaf cells come from
+the schematic files listed in signoff/nepdac.toml.
+"""
+import argparse
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / os.environ.get("PDK", "sky130A") / "libs.tech/combined"
+
+CORNERS = {
+    "tt": ("tt", 1.80, 27, "nom", "nom", "res_typical__cap_typical"),
+    "ss": ("ss", 1.62, -40, "high", "high", "res_high__cap_high"),
+    "ff": ("ff", 1.98, 85, "low", "low", "res_low__cap_low"),
+}
+
+
+def header(corner, seed):
+    process, vdd, temp, res, cap, rescap = CORNERS[corner]
+    lines = [f"* {process}, {vdd} V, {temp} C, mismatch seed {seed}",
+             f".param MC_MM_SWITCH={1 if seed else 0}", ".param MC_PR_SWITCH=0",
+             ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1",
+             f".include {KIT}/continuous/parameters_fet_{process}.spice",
+             f".include {KIT}/continuous/parameters_res_{res}.spice",
+             f".include {KIT}/continuous/parameters_cap_{cap}.spice"]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {KIT}/continuous/models_{part}.spice")
+    lines += [f".include {KIT}/corners/{process}.spice",
+              f".include {KIT}/corners/{process}/specialized_cells.spice",
+              f".include {KIT}/rescap/{rescap}.spice",
+              f".include {KIT}/rescap/{rescap}__lin.spice",
+              f".option seed={seed or 1}", f".temp {temp}", f".param vdd={vdd}"]
+    return "\n".join(lines), vdd, temp
+
+
+def cells():
+    config = tomllib.loads((ROOT / "signoff/nepdac.toml").read_text())
+    files = []
+    for cell in config.get("cell", []):
+        files += cell.get("schematic", [])
+    if not files:
+        raise SystemExit("run_deck: no cells in signoff/nepdac.toml")
+    return [ROOT / f for f in files]
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck")
+    parser.add_argument("--corner", default="tt", choices=sorted(CORNERS))
+    parser.add_argument("--seed", type=int, default=1)
+    parser.add_argument("--out", required=True)
+    parser.add_argument("--post")
+    args = parser.parse_args()
+
+    out = Path(args.out)
+    out.mkdir(parents=True, exist_ok=True)
+    head, vdd, temp = header(args.corner, args.seed)
+    deck = (ROOT / args.deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+    body = [deck[0], head] + [f".include {f}" for f in cells()] + deck[1:]
+    (out / "run.sp").write_text("\n".join(body) + "\n")
+
+    with (out / "run.log").open("w") as log:
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
+    text = (out / "run.log").read_text()
+    if done.returncode != 0 or "rror" in text.replace("errors", ""):
+        sys.stdout.write(text[-3000:])
+        raise SystemExit(f"run_deck: ngspice failed, see {out / 'run.log'}")
+    for line in text.splitlines():
+        if line.startswith("trim ") or " = " in line and not line.startswith(" "):
+            print(line)
+    if args.post:
+        env = dict(os.environ, SIGNOFF_DIR=str(out.resolve()), SIGNOFF_VDD=str(vdd),
+                   SIGNOFF_TEMP=str(temp), SIGNOFF_CORNER=args.corner, SIGNOFF_SEED=str(args.seed))
+        subprocess.run([sys.executable] + args.post.split(), cwd=ROOT, env=env, check=True)
+
+
+if __name__ == "__main__":
+    main()

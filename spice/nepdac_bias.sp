@@ -1,0 +1,36 @@
+.subckt nepdac_bias vdd vss iref pd vbn vbc vbnc vbpc
+
+* pd complement
+xipd pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xind pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* iref diode, l=1 for a smaller drain-voltage error in the copy (vds 0.8 against ~1.1 v)
+xmi iref iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmi2 pg iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pmos mirror in 8 ua units of w=4 l=1, lvt for headroom at 1.62 v
+* 1.7 ua/um at vsg 0.7, gm/id 7.9 (gm/id sweep, pfet_01v8_lvt tt l=1)
+xmp0 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp1 vbc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp2 vbnc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vbn: 64 ua unary replica under a replica cascode (gm ~0.55 ms for the vbn load)
+* vbc = vbn + 64 ua * r puts the cascode sources (icas) near 0.3 v
+xr vbc vbn vss sky130_fd_pr__res_high_po w=1 l=16
+xmrc vbn vbc nref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmref nref vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.6 ps=16.6
+
+* caldac unit biases, 8 ua diodes in the caldacs' unit shapes
+* the vbpc feed (9 units into 10) offsets the pmos units' drain voltage (vsd ~1.5 v) against the diode's (calpath at tt)
+xmnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmnp vbpc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=9 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xmpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* power-down clamps
+xcn1 vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcn2 vbc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcn3 vbnc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcn4 iref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcp1 pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xcp2 vbpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends nepdac_bias

@@ -1,0 +1,66 @@
+.subckt nepdac_core vdd vss iref ioutp ioutn clk pd clk_en d_t0 d_t1 d_t2 d_t3 d_t4 d_t5
++ d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_b0 d_b1 d_b2 d_b3 park_u0 park_u1
++ park_u2 park_u3 park_u4 park_u5 park_u6 park_u7 park_u8 park_u9 park_u10 park_u11
++ park_u12 park_u13 park_u14 park_ub0 park_ub1 park_ub2 park_ub3 park_ub4 park_ub5
++ park_ub6 park_ub7 park_ub8 park_ub9 park_ub10 park_ub11 park_ub12 park_ub13 park_ub14
++ park_r park_rb temp_en sk0 sk1 sk2 sk3 sk4 sk5 sk6 sk7 sk8 sk9 sk10 sk11 sk12 sk13 sk14
++ sk15 sk16 sk17 sk18 sk19 sk20 sk21 sk22 sk23 sk24 sk25 sk26 sk27 sk28 sk29 sk30 sk31
++ sk32 sk33 sk34 sk35 sk36 sk37 sk38 sk39 sk40 sk41 sk42 sk43 sk44 sk45 sk46 sk47 srb0
++ srb1 srb2 srb3 srb4 srb5 srb6 srb7 srb8 srb9 srb10 srb11 srb12 srb13 srb14 srb15 srb16
++ srb17 srb18 srb19 srb20 srb21 srb22 srb23 srb24 srb25 srb26 srb27 srb28 srb29 srb30
++ srb31 srb32 srb33 srb34 srb35 srb36 srb37 srb38 srb39 srb40 srb41 srb42 srb43 srb44
++ srb45 srb46 srb47 cmp_en cmp_enb eq eqb cmp_clk cmp_out
+
+* array: bias and the 21 current cells
+xarray vdd vss iref pd ioutp ioutn cala calb gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpu7 gpu8
++ gpu9 gpu10 gpu11 gpu12 gpu13 gpu14 gnu0 gnu1 gnu2 gnu3 gnu4 gnu5 gnu6 gnu7 gnu8 gnu9
++ gnu10 gnu11 gnu12 gnu13 gnu14 gcu0 gcu1 gcu2 gcu3 gcu4 gcu5 gcu6 gcu7 gcu8 gcu9 gcu10
++ gcu11 gcu12 gcu13 gcu14 gpb0 gpb1 gpb2 gpb3 gnb0 gnb1 gnb2 gnb3 gcb0 gcb1 gcb2 gcb3
++ park_rb park_r temp_en icas0 icas1 icas2 icas3 icas4 icas5 icas6 icas7 icas8 icas9
++ icas10 icas11 icas12 icas13 icas14 icast vbnc vbpc nepdac_array
+
+* update clock, stopped in power-down and calibration
+xclkbuf vdd vss clk clk_en ck ckb nepdac_clkbuf
+
+* switch latches
+xlu0 vdd vss d_t0 ck ckb park_u0 park_ub0 gpu0 gnu0 gcu0 nepdac_latch
+xlu1 vdd vss d_t1 ck ckb park_u1 park_ub1 gpu1 gnu1 gcu1 nepdac_latch
+xlu2 vdd vss d_t2 ck ckb park_u2 park_ub2 gpu2 gnu2 gcu2 nepdac_latch
+xlu3 vdd vss d_t3 ck ckb park_u3 park_ub3 gpu3 gnu3 gcu3 nepdac_latch
+xlu4 vdd vss d_t4 ck ckb park_u4 park_ub4 gpu4 gnu4 gcu4 nepdac_latch
+xlu5 vdd vss d_t5 ck ckb park_u5 park_ub5 gpu5 gnu5 gcu5 nepdac_latch
+xlu6 vdd vss d_t6 ck ckb park_u6 park_ub6 gpu6 gnu6 gcu6 nepdac_latch
+xlu7 vdd vss d_t7 ck ckb park_u7 park_ub7 gpu7 gnu7 gcu7 nepdac_latch
+xlu8 vdd vss d_t8 ck ckb park_u8 park_ub8 gpu8 gnu8 gcu8 nepdac_latch
+xlu9 vdd vss d_t9 ck ckb park_u9 park_ub9 gpu9 gnu9 gcu9 nepdac_latch
+xlu10 vdd vss d_t10 ck ckb park_u10 park_ub10 gpu10 gnu10 gcu10 nepdac_latch
+xlu11 vdd vss d_t11 ck ckb park_u11 park_ub11 gpu11 gnu11 gcu11 nepdac_latch
+xlu12 vdd vss d_t12 ck ckb park_u12 park_ub12 gpu12 gnu12 gcu12 nepdac_latch
+xlu13 vdd vss d_t13 ck ckb park_u13 park_ub13 gpu13 gnu13 gcu13 nepdac_latch
+xlu14 vdd vss d_t14 ck ckb park_u14 park_ub14 gpu14 gnu14 gcu14 nepdac_latch
+xlb0 vdd vss d_b0 ck ckb park_r park_rb gpb0 gnb0 gcb0 nepdac_latch
+xlb1 vdd vss d_b1 ck ckb park_r park_rb gpb1 gnb1 gcb1 nepdac_latch
+xlb2 vdd vss d_b2 ck ckb park_r park_rb gpb2 gnb2 gcb2 nepdac_latch
+xlb3 vdd vss d_b3 ck ckb park_r park_rb gpb3 gnb3 gcb3 nepdac_latch
+
+* calibration dacs, one a unary cell and one on the temp source
+xcd0 vdd vss icas0 vbnc vbpc sk0 sk1 sk2 srb0 srb1 srb2 nepdac_caldac
+xcd1 vdd vss icas1 vbnc vbpc sk3 sk4 sk5 srb3 srb4 srb5 nepdac_caldac
+xcd2 vdd vss icas2 vbnc vbpc sk6 sk7 sk8 srb6 srb7 srb8 nepdac_caldac
+xcd3 vdd vss icas3 vbnc vbpc sk9 sk10 sk11 srb9 srb10 srb11 nepdac_caldac
+xcd4 vdd vss icas4 vbnc vbpc sk12 sk13 sk14 srb12 srb13 srb14 nepdac_caldac
+xcd5 vdd vss icas5 vbnc vbpc sk15 sk16 sk17 srb15 srb16 srb17 nepdac_caldac
+xcd6 vdd vss icas6 vbnc vbpc sk18 sk19 sk20 srb18 srb19 srb20 nepdac_caldac
+xcd7 vdd vss icas7 vbnc vbpc sk21 sk22 sk23 srb21 srb22 srb23 nepdac_caldac
+xcd8 vdd vss icas8 vbnc vbpc sk24 sk25 sk26 srb24 srb25 srb26 nepdac_caldac
+xcd9 vdd vss icas9 vbnc vbpc sk27 sk28 sk29 srb27 srb28 srb29 nepdac_caldac
+xcd10 vdd vss icas10 vbnc vbpc sk30 sk31 sk32 srb30 srb31 srb32 nepdac_caldac
+xcd11 vdd vss icas11 vbnc vbpc sk33 sk34 sk35 srb33 srb34 srb35 nepdac_caldac
+xcd12 vdd vss icas12 vbnc vbpc sk36 sk37 sk38 srb36 srb37 srb38 nepdac_caldac
+xcd13 vdd vss icas13 vbnc vbpc sk39 sk40 sk41 srb39 srb40 srb41 nepdac_caldac
+xcd14 vdd vss icas14 vbnc vbpc sk42 sk43 sk44 srb42 srb43 srb44 nepdac_caldac
+xcd15 vdd vss icast vbnc vbpc sk45 sk46 sk47 srb45 srb46 srb47 nepdac_caldac
+
+* self-test comparator
+xcmp vdd vss cala calb cmp_en cmp_enb eq eqb cmp_clk cmp_out nepdac_cmp
+.ends nepdac_core

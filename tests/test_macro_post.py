@@ -1,0 +1,112 @@
+import numpy as np
+import pytest
+
+from benches import macro_post as post
+from benches import plan
+
+VDD = 1.8
+LSB = post.LSB
+
+
+def clock(time):
+    phase = np.mod(time - 10e-9, plan.PERIOD)
+    return np.where(phase < 10e-9, VDD, 0.0)
+
+
+def step_wave(tau=1e-9, glitch=0.0, early=0.0):
+    time = np.arange(0, plan.STEP["stop"], 0.02e-9)
+    edge = plan.STEP["edge"]
+    current = 127 * LSB + LSB * (1 - np.exp(-np.clip(time - edge, 0, None) / tau)) * (time > edge)
+    current += glitch * LSB * ((time > edge + 12e-9) & (time < edge + 13e-9))
+    current += early * LSB * ((time > edge - 6e-9) & (time < edge - 5e-9))
+    return {"time": time, "i_outp": current, "clk": clock(time)}
+
+
+def test_step_settles_at_the_known_time():
+    # 1 LSB decaying with tau leaves the 0.5 LSB band at tau * ln 2
+    figures = post.step_figures(step_wave(tau=2e-9), VDD)
+    assert figures["t_settle_ns"] == pytest.approx(2 * np.log(2), abs=0.03)
+    assert figures["step_lsb"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_a_falling_edge_glitch_counts_as_settling():
+    figures = post.step_figures(step_wave(tau=1e-9, glitch=0.8), VDD)
+    assert figures["t_settle_ns"] == pytest.approx(13.0, abs=0.05)
+    assert figures["glitch_fall_lsb"] == pytest.approx(0.8, abs=0.01)
+
+
+def test_movement_before_the_edge_is_printed():
+    assert post.step_figures(step_wave(early=0.3), VDD)["pre_edge_lsb"] == pytest.approx(0.3, abs=0.01)
+    assert post.step_figures(step_wave(early=-0.3), VDD)["pre_edge_lsb"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_no_step_fails():
+    wave = step_wave()
+    wave["i_outp"] = np.full_like(wave["time"], 127 * LSB)
+    with pytest.raises(SystemExit):
+        post.step_figures(wave, VDD)
+
+
+def wake_wave(settle=(60e-9, 90e-9), codes=plan.WAKE_CODES, asleep=0.0):
+    time = np.arange(0, plan.WAKE["stop"], 1e-9)
+    current = np.zeros_like(time)
+    pd = np.zeros_like(time)
+    words = np.zeros((4, time.size))
+    full = 255 * LSB
+    for rise, back, code, tau in zip(plan.WAKE["pd_rise"], plan.WAKE["read_back"], codes, settle):
+        fall = rise + plan.WAKE["pd_length"]
+        level = full + 15 * code * 1e-6
+        start = rise - 500e-9
+        on = (time >= start) & (time < rise)
+        current[on] = level
+        pd[(time >= rise) & (time < fall)] = VDD
+        current[(time >= rise) & (time < fall)] = asleep
+        after = (time >= fall) & (time < back + 100e-9)
+        # first order, from zero: leaves the 2 uA band at tau * ln(level / 2 uA)
+        current[after] = level * (1 - np.exp(-(time[after] - fall) / tau))
+        word = code & 0xF
+        for i in range(4):
+            words[i, time >= back] = VDD * ((word >> i) & 1)
+    wave = {"time": time, "i_outp": current, "pd": pd}
+    wave.update({f"rdata{i}": words[i] for i in range(4)})
+    return wave
+
+
+def test_wake_takes_the_slower_of_the_two():
+    figures = post.wake_figures(wake_wave(settle=(20e-9, 30e-9)), VDD)
+    slow = 30 * np.log((255 * LSB - 15 * 7e-6) / 2e-6)
+    assert figures["t_wake_ns"] == pytest.approx(slow, abs=1.5)
+    figures = post.wake_figures(wake_wave(settle=(30e-9, 20e-9)), VDD)
+    slow = 30 * np.log((255 * LSB + 15 * 7e-6) / 2e-6)
+    assert figures["t_wake_ns"] == pytest.approx(slow, abs=1.5)
+
+
+def test_wake_refuses_lost_codes_and_a_live_power_down():
+    with pytest.raises(SystemExit):
+        post.wake_figures(wake_wave(codes=(7, 7)), VDD)
+    with pytest.raises(SystemExit):
+        post.wake_figures(wake_wave(asleep=10e-6), VDD)
+
+
+def test_pd_and_supply_averages():
+    time = np.linspace(0, plan.PD["stop"], 5001)
+    wave = {"time": time, "i_vdd": np.full_like(time, -1.5e-6), "i_outp": np.full_like(time, 0.2e-6),
+            "i_outn": np.full_like(time, 0.1e-6)}
+    assert post.pd_figures(wave, VDD)["i_pd_ua"] == pytest.approx(1.8)
+    time = np.linspace(0, plan.SUPPLY["stop"], 3001)
+    wave = {"time": time, "i_vdd": np.where(time > 1e-6, -0.4e-3, -0.2e-3)}
+    # the last 800 ns: 300 ns at 0.2 mA and 500 ns at 0.4 mA
+    assert post.supply_figures(wave, VDD)["i_vdd_ma"] == pytest.approx(0.325, abs=0.002)
+
+
+def test_missing_short_and_garbled_waveforms_fail(tmp_path):
+    with pytest.raises(SystemExit):
+        post.load(tmp_path / "absent.txt", post.COLUMNS["pd"])
+    bad = tmp_path / "pd_wave.txt"
+    bad.write_text("time i(vdd)\n" + "\n".join(f"{k} 1" for k in range(50)))
+    with pytest.raises(SystemExit):
+        post.load(bad, post.COLUMNS["pd"])
+    time = np.linspace(0, 1e-6, 100)
+    wave = {"time": time, "i_vdd": -np.ones_like(time)}
+    with pytest.raises(SystemExit):
+        post.supply_figures(wave, VDD)
