@@ -8,10 +8,11 @@ COSIM := $(BUILD)/cosim/nepdac_ctrl_cosim.so
 LINK := $(BUILD)/cosim/nepdac_ctrl_link.sp
 STIM := $(BUILD)/stim/cal.txt
 CTRL_TB := $(BUILD)/ctrl/obj/Vctrl_tb
+RESET_TB := $(BUILD)/reset/reset_tb
 
-.PHONY: all cosim stim tables cal ctrl-bench test pytest signoff layout pex model datasheet clean
+.PHONY: all cosim stim tables cal ctrl-bench reset-test test pytest signoff layout pex model datasheet clean
 
-all: cosim stim $(CTRL_TB)
+all: cosim stim $(CTRL_TB) $(RESET_TB)
 
 # controller inside ngspice: vlnggen names the library after a .v source, so rename it
 $(COSIM): $(RTL) rtl/nepdac_ctrl_cosim.sv
@@ -42,6 +43,15 @@ $(CTRL_TB): $(RTL) benches/ctrl_tb.sv
 
 ctrl-bench: $(CTRL_TB)
 	$(CTRL_TB) +seed=1
+
+# icarus is four-state: every register starts unknown until rst_n
+$(RESET_TB): $(RTL) benches/reset_tb.sv
+	mkdir -p $(BUILD)/reset
+	iverilog -g2012 -o $@ $(RTL) benches/reset_tb.sv 2> $(BUILD)/reset/build.log \
+		|| (cat $(BUILD)/reset/build.log; exit 1)
+
+reset-test: $(RESET_TB)
+	vvp -n $(RESET_TB)
 
 cal: cosim stim
 	$(PYTHON) scripts/run_deck.py benches/cal.sp --corner $(CORNER) --seed $(SEED) \

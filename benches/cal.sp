@@ -7,7 +7,9 @@ nepdac cal: power-up, cell reads, two-phase calibration, reads again, 127 to 128
 * supplies: the macro's own, and the loads' on their own source
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
+* a sine clock sets no breakpoints, so the long calibration costs a third of the time
+* points; the controller and the clock buffer only use its crossing (rising at 10 ns)
+vclk clk_src 0 sin({0.5*vdd} {0.5*vdd} 50meg 0 0 -180)
 rclk clk_src clk 50
 iref 0 iref 8u
 vpd pd 0 0

@@ -180,6 +180,11 @@ let i_d1_ua = i_d1*1e6
 let i_temp_ua = -i_temp*1e6
 let i_off_ua = i_zero*1e6
 let i_bias_ua = -i_bias*1e6
+* spread of the 15 unary cells of one sample: a within-chip estimate of their sigma
+let iu_dev = iu - mean(iu)
+let iu_sigma = sqrt(mean(iu_dev * iu_dev) * 15 / 14)
+let unary_sigma_pct = 100 * iu_sigma / mean(iu)
+echo "unary_sigma_pct = $&unary_sigma_pct"
 echo "i_unary_min_ua = $&iu_min"
 echo "i_unary_max_ua = $&iu_max"
 echo "i_ref_ua = $&iref_sum"

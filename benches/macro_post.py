@@ -92,20 +92,40 @@ def step_figures(wave, vdd):
             "step_lsb": (final - initial) / LSB}
 
 
+def periodic_reference(time, value, t_end, periods):
+    """The waveform of the last clock periods before t_end, folded onto one period."""
+    t_start = t_end - periods * plan.PERIOD
+    phase = np.linspace(0, plan.PERIOD, 401)
+    folded = np.mean([np.interp(t_start + k * plan.PERIOD + phase, time, value)
+                      for k in range(periods)], axis=0)
+    return t_start, phase, folded
+
+
 def wake_figures(wave, vdd):
+    """Wake time against the output before power-down at the same clock phase.
+
+    The clock keeps running at full scale, so its feedthrough repeats every period before
+    and after power-down; folding the last periods before power-down onto one period takes
+    that repeating part out and leaves the wake transient.
+    """
     time, current = wave["time"], wave["i_outp"]
     out = {"t_wake_ns": 0.0}
     levels = []
     for rise, back, code in zip(plan.WAKE["pd_rise"], plan.WAKE["read_back"], plan.WAKE_CODES):
         fall = rise + plan.WAKE["pd_length"]
-        before = mean_over(time, current, rise - 100e-9, rise - 10e-9)
+        # the reference periods end on a clock period boundary before power-down
+        t_end = np.floor((rise - 10e-9) / plan.PERIOD) * plan.PERIOD
+        t_start, phase, folded = periodic_reference(time, current, t_end, 4)
+        before = float(np.mean(folded))
         _, asleep = span(time, current, fall - 200e-9, fall - 1e-9)
         if np.max(np.abs(asleep)) > LSB:
             raise SystemExit(f"macro_post: the output stayed above 1 LSB in power-down ({code:+d})")
         release = crossing(time, wave["pd"], 0.5 * vdd, fall - 1e-9, False)
         if release is None or release > fall + 5e-9:
             raise SystemExit("macro_post: no power-down release")
-        woken = last_outside(time, current, before, 0.5 * LSB, release, back - 10e-9)
+        t, v = span(time, current, release, back - 10e-9)
+        error = v - np.interp(np.mod(t - t_start, plan.PERIOD), phase, folded)
+        woken = last_outside(t, error, 0.0, 0.5 * LSB, release, back - 10e-9)
         out["t_wake_ns"] = max(out["t_wake_ns"], (woken - release) * 1e9)
         read_at = back + 2 * plan.PERIOD
         word = sum(int(np.interp(read_at, time, wave[f"rdata{i}"]) > 0.5 * vdd) << i for i in range(4))

@@ -7,7 +7,8 @@ nepdac wake: codes +7 then -7 over the port, each through 2 us of power-down at 
 * supplies: the macro's own, and the loads' on their own source
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
+* a sine clock sets no breakpoints; the wake figure does not depend on its edges
+vclk clk_src 0 sin({0.5*vdd} {0.5*vdd} 50meg 0 0 -180)
 rclk clk_src clk 50
 * power-down at the controller's pin; the reference is gated off with it
 vpd pd_src 0 pwl(0 0 600n 0 600.2n {vdd} 2600n {vdd} 2600.2n 0 3500n 0 3500.2n {vdd} 5500n {vdd} 5500.2n 0)
@@ -38,7 +39,7 @@ xdut vdd 0 iref ioutp ioutn clk pd rst_n cal_start din0 din1 din2 din3 din4 din5
 .control
 set num_threads=1
 save i(vmp) v(pd) v(rdata0) v(rdata1) v(rdata2) v(rdata3)
-tran 1n 5.9u 0 1n
+tran 1n 5.9u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata wake_wave.txt i(vmp) v(pd) v(rdata0) v(rdata1) v(rdata2) v(rdata3)

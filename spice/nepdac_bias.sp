@@ -12,19 +12,29 @@ xmi2 pg iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 * 1.7 ua/um at vsg 0.7, gm/id 7.9 (gm/id sweep, pfet_01v8_lvt tt l=1)
 xmp0 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp1 vbc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp2 vbnc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbn: 64 ua unary replica under a replica cascode (gm ~0.55 ms for the vbn load)
 * vbc = vbn + 64 ua * r puts the cascode sources (icas) near 0.3 v
 xr vbc vbn vss sky130_fd_pr__res_high_po w=1 l=16
 xmrc vbn vbc nref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmref nref vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.6 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xmref nref vbn vss vss sky130_fd_pr__nfet_01v8 w=9.33 l=0.7 ad=2.71 as=2.71 pd=19.2 ps=19.2
 
-* caldac unit biases, 8 ua diodes in the caldacs' unit shapes
-* the vbpc feed (9 units into 10) offsets the pmos units' drain voltage (vsd ~1.5 v) against the diode's (calpath at tt)
-xmnc vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmnp vbpc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=9 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xmpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=10 ad=0.15 as=0.15 pd=1.58 ps=1.58
+* caldac unit biases: each reference device has its drain at the icas level, as its units do
+* iref copy under a cell-density cascode (w=1 at 8 ua, as w=8 at 64 ua); at a 0.3 v drain
+* it carries 0.935 of the diode's current at tt, ss_cold and ff_hot (drain sweep, w=2 l=1), so w=2/0.935
+xmi3 fc iref vss vss sky130_fd_pr__nfet_01v8 w=2.14 l=1 ad=0.62 as=0.62 pd=4.86 ps=4.86
+xmc3 vbpc vbc fc vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vbpc diode of 8 sourcing units, fed straight from the iref copy
+xmpc vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* 8 sourcing units feed the vbnc diode; 0.7 v of drain against 0.7 to 1 v behind a caldac's
+* p switch keeps them within 2.2 % of the vbpc diode (op at tt, ss_cold, ff_hot)
+xmpn vbnc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* vbnc: low-voltage cascoded diode of 8 sinking units
+xmcn vbnc vbc nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc nd vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
 * power-down clamps
 xcn1 vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -81,6 +81,16 @@ def test_wake_takes_the_slower_of_the_two():
     assert figures["t_wake_ns"] == pytest.approx(slow, abs=1.5)
 
 
+def test_clock_feedthrough_that_repeats_before_and_after_is_not_wake():
+    wave = wake_wave(settle=(20e-9, 30e-9))
+    time = wave["time"]
+    awake = (wave["pd"] < 0.5 * VDD)
+    phase = np.mod(time, plan.PERIOD)
+    wave["i_outp"] = wave["i_outp"] + awake * 3e-6 * np.exp(-((phase - 5e-9) / 1e-9) ** 2)
+    slow = 30 * np.log((255 * LSB - 15 * 7e-6) / 2e-6)
+    assert post.wake_figures(wave, VDD)["t_wake_ns"] == pytest.approx(slow, abs=1.5)
+
+
 def test_wake_refuses_lost_codes_and_a_live_power_down():
     with pytest.raises(SystemExit):
         post.wake_figures(wake_wave(codes=(7, 7)), VDD)
