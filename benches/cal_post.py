@@ -10,29 +10,15 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from benches import plan  # noqa: E402
+from benches import plan, waves  # noqa: E402
+from benches.waves import mean_over  # noqa: E402
 from model.linearity import inl_dnl, transfer, worst  # noqa: E402
 
 COLUMNS = ["time", "i_outp", "cal_done", "range_any"]
 
 
 def load(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SystemExit(f"cal_post: no waveform at {path}")
-    with path.open() as handle:
-        header = handle.readline().split()
-        data = np.loadtxt(handle, ndmin=2)
-    if len(header) != len(COLUMNS) or data.shape[1] != len(COLUMNS) or data.shape[0] < 100:
-        raise SystemExit(f"cal_post: {path} is not the expected waveform ({header})")
-    return {name: data[:, k] for k, name in enumerate(COLUMNS)}
-
-
-def mean_over(time, value, t_from, t_to):
-    if t_from < time[0] or t_to > time[-1] or t_to <= t_from:
-        raise SystemExit(f"cal_post: window {t_from:.3e}..{t_to:.3e} is outside the run")
-    grid = np.linspace(t_from, t_to, 201)
-    return float(np.mean(np.interp(grid, time, value)))
+    return waves.load(path, COLUMNS)
 
 
 def cells(wave, start):
@@ -45,13 +31,6 @@ def cells(wave, start):
     return i_zero, np.array(i_binary), np.array(i_unary)
 
 
-def crossing(time, value, level, after):
-    above = (value > level) & (time > after)
-    if not above.any():
-        return None
-    return float(time[np.argmax(above)])
-
-
 def figures(wave, vdd):
     out = {}
     for tag, start in (("pre", plan.CAL["pre_reads"]), ("post", plan.CAL["post_reads"])):
@@ -59,7 +38,7 @@ def figures(wave, vdd):
         inl, dnl = inl_dnl(transfer(i_zero, i_binary, i_unary))
         out[tag] = {"inl": worst(inl), "dnl": worst(dnl), "i_zero": i_zero,
                     "binary": i_binary, "unary": i_unary, "inl_curve": inl, "dnl_curve": dnl}
-    done = crossing(wave["time"], wave["cal_done"], 0.5 * vdd, plan.CAL["cal_start"])
+    done = waves.crossing(wave["time"], wave["cal_done"], 0.5 * vdd, plan.CAL["cal_start"], True)
     if done is None or done > plan.CAL["post_reads"]:
         raise SystemExit("cal_post: cal_done did not rise before the post-calibration reads")
     out["cal_time_us"] = (done - plan.CAL["cal_start"]) * 1e6

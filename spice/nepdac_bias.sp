@@ -36,6 +36,33 @@ xmpn vbnc vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=8 ad=0.15 as=0.15
 xmcn vbnc vbc nd vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnc nd vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 m=8 ad=0.15 as=0.15 pd=1.58 ps=1.58
 
+* wake boost: for ~35 ns after pd falls (tb high) a second feed, about 3x each caldac bias
+* branch, slews vbpc and vbnc; off after that, so no static current
+* it ends while vbn still slews: its switching kicks iref, which the pg mirror carries into vbc x8
+* timer: dly precharged in power-down, run down by a 2 ua iref copy (0.13 pf to half vdd ~35 ns)
+xtp dly pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xtn dly iref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xct dly vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* tbb = nand(pdb, dly), tb its complement
+xg1 tbb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg2 tbb dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg3 tbb pdb g1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg4 g1 dly vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xg5 tb tbb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xg6 tb tbb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* vbpc boost: iref copy without cascode (a cascode switched on vbc steps vbn by mV); its drain at
+* vbpc lifts it with the corner, so w=6.5 in place of 3 x 2.14 (vbpc at hand-over, wakem7 bench)
+xbi1 bf1 iref vss vss sky130_fd_pr__nfet_01v8 w=6.5 l=1 ad=1.89 as=1.89 pd=13.6 ps=13.6
+xbs1 bf1 tb vbpc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* boost diode: w/l of 24 units (24 x 0.5/2) on a ninth of their gate area, which the line keeps
+xbp1 bt vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.2 l=1 ad=2.67 as=2.67 pd=19 ps=19
+xbs2 bt tb vbpc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vbnc boost: the same 24-unit source into a diode of w/l 24 x 0.5/1
+xbp2 bu vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.2 l=1 ad=2.67 as=2.67 pd=19 ps=19
+xbs3 bu tbb vbnc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn2 bnd vbnc vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=13.2 ps=13.2
+xbs4 bnd tb vbnc vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * power-down clamps
 xcn1 vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcn2 vbc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
