@@ -39,19 +39,20 @@ xcu13 vss ioutp ioutn calb gpu13 gnu13 gcu13 icas13 vbc nepdac_cell wc=8 wsw=3 w
 xsu14 icas14 vbn vss nepdac_src1 w=9.333
 xcu14 vss ioutp ioutn calb gpu14 gnu14 gcu14 icas14 vbc nepdac_cell wc=8 wsw=3 wswc=4
 
-* binary cells 1, 2, 4, 8 lsb: four-device strings; widths from the cells bench, centred so
-* that the unary-to-reference error is -0.9 to +0.9 ua over the three corners
-xsb0 icasb0 vbn vss nepdac_src4 w=2.966
+* binary cells 1, 2, 4, 8 lsb: four-device strings; widths from the cells bench, each string
+* 2^k of one lsb at tt, their sum centred so that the unary-to-reference error is -0.9 to
+* +0.9 ua over the three corners
+xsb0 icasb0 vbn vss nepdac_src4 w=2.885
 xcb0 vss ioutp ioutn calb gpb0 gnb0 gcb0 icasb0 vbc nepdac_cell wc=0.5 wsw=0.42 wswc=0.42
-xsb1 icasb1 vbn vss nepdac_src4 w=5.583
+xsb1 icasb1 vbn vss nepdac_src4 w=5.421
 xcb1 vss ioutp ioutn calb gpb1 gnb1 gcb1 icasb1 vbc nepdac_cell wc=1.0 wsw=0.42 wswc=0.5
-xsb2 icasb2 vbn vss nepdac_src4 w=10.469
+xsb2 icasb2 vbn vss nepdac_src4 w=10.573
 xcb2 vss ioutp ioutn calb gpb2 gnb2 gcb2 icasb2 vbc nepdac_cell wc=2.0 wsw=0.75 wswc=1
-xsb3 icasb3 vbn vss nepdac_src4 w=20.82
+xsb3 icasb3 vbn vss nepdac_src4 w=21.021
 xcb3 vss ioutp ioutn calb gpb3 gnb3 gcb3 icasb3 vbc nepdac_cell wc=4.0 wsw=1.5 wswc=2
 
 * dummy 1 lsb: its swp is tied off, so no path to ioutp
-xsd1 icasd1 vbn vss nepdac_src4 w=2.966
+xsd1 icasd1 vbn vss nepdac_src4 w=2.885
 xcd1 vss vdd ioutn calb vss gnd1 gcd1 icasd1 vbc nepdac_cell wc=0.5 wsw=0.42 wswc=0.42
 
 * temp 16 lsb, two in series on 4x a unary area; it steers to cala only
