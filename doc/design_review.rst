@@ -2,9 +2,9 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had no part in it and were given
-only the requirements and the plan. Each finding below is a failing case that was worked
-through by hand or with a short ngspice run, with the fix carried into the design and the
-test or run that would fail without it. Severity is high where a binding row would be
+only the requirements and the plan. Each finding below is a failing case, worked as a
+calculation or a short ngspice run, with the fix carried into the design and the test or run
+that would fail without it. Severity is high where a binding row would be
 missed, medium where a margin or a measurement would be wrong.
 
 First round
@@ -74,7 +74,7 @@ First round
      - medium
      - Latch clock stopped in calibration, five compares a trim, one code a 20 ns read,
        only needed nodes saved.
-     - time of each ``cal`` run, from its log
+     - the time of a ``cal`` run and of CI, in the README's run record; over budget
    * - DR10
      - The last exit from the band with no end lets falling-edge feedthrough read as
        settling.

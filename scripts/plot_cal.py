@@ -1,4 +1,7 @@
-"""Draw the calibration waveform and the INL before and after, from a `make cal` run folder."""
+"""Draw the calibration waveform and the INL before and after, from a `cal` run folder.
+
+Usage: plot_cal.py RUN_FOLDER [OUT.png [TITLE]]; by default RUN_FOLDER/cal.png.
+"""
 import sys
 from pathlib import Path
 
@@ -10,23 +13,26 @@ import numpy as np  # noqa: E402
 
 def main():
     run = Path(sys.argv[1])
+    out = Path(sys.argv[2]) if len(sys.argv) > 2 else run / "cal.png"
+    title = sys.argv[3] if len(sys.argv) > 3 else run.name
     wave = np.loadtxt(run / "cal_wave.txt", skiprows=1)
     result = np.load(run / "cal_result.npz")
 
-    fig, axes = plt.subplots(2, 1, figsize=(7, 6))
+    fig, axes = plt.subplots(2, 1, figsize=(6.5, 5.5))
     axes[0].plot(wave[:, 0] * 1e6, wave[:, 1] * 1e3, lw=0.6)
     axes[0].set_xlabel("time (us)")
     axes[0].set_ylabel("IOUTP load current (mA)")
-    axes[0].set_title(run.name)
+    axes[0].set_title(title)
     codes = np.arange(256)
-    axes[1].plot(codes, result["pre_inl_curve"], label=f"before, {np.max(np.abs(result['pre_inl_curve'])):.2f} LSB")
-    axes[1].plot(codes, result["post_inl_curve"], label=f"after, {np.max(np.abs(result['post_inl_curve'])):.2f} LSB")
+    for tag, label in (("pre", "before calibration"), ("post", "after calibration")):
+        curve = result[f"{tag}_inl_curve"]
+        axes[1].plot(codes, curve, lw=0.8, label=f"{label}, {np.max(np.abs(curve)):.2f} LSB")
     axes[1].set_xlabel("code")
     axes[1].set_ylabel("INL (LSB)")
-    axes[1].legend()
+    axes[1].legend(fontsize=8)
     fig.tight_layout()
-    fig.savefig(run / "cal.png", dpi=90)
-    print(f"plot: {run / 'cal.png'}")
+    fig.savefig(out, dpi=80)
+    print(f"plot: {out}")
 
 
 if __name__ == "__main__":

@@ -33,7 +33,68 @@ under 150 ns.
 
 ## Results
 
-RESULTS_TABLE
+The table is signoff's `spec/table.md` from CI's `signoff run signoff/nepdac.toml` in a clean
+clone of commit 252c2a2 on 2026-12-19 (8 cores, 63.6 minutes, SIGNOFF OPEN). Every figure is
+from the schematic, transistors with junction geometry and estimated wire loads: the core is
+not drawn yet. The controller acts through d_cosim in `cal`, `step`, `wake`, `pd` and
+`supply`.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| INL after calibration: end-point, from each cell's DC current with the codes that the calibration leaves | at most 0.5 | 0.4208 | LSB | tt sample 5 | 0.1427 | 0.4208 | met on the schematic |
+| DNL after calibration, the binary-to-unary carries included | at most 0.4 | 0.3021 | LSB | ss_cold sample 5 | 0.1149 | 0.3021 | met on the schematic |
+| Wake-up: power-down release to within 0.5 LSB of full scale, calibration codes retained | at most 150 | 117.2 | ns | tt temp=85 | 73.08 | 117.2 | met on the schematic |
+| Power-down current of the analog blocks, reference gated off | at most 2 | 0.3422 | uA | ff_hot | 0.3422 | 0.3422 | met on the schematic |
+| Settling to 0.5 LSB after the 127-to-128 step, from the update clock edge | at most 10 | 0.8863 | ns | ss_cold temp=85 | 0.493 | 0.8863 | met on the schematic |
+| Supply current at 50 MS/s, the output current excluded | at most 0.6 | 0.2975 | mA | tt | 0.2975 | 0.2975 | met on the schematic |
+| The model's post-calibration INL against the transistors' on the same seed | at most 0.15 |  | LSB |  |  |  | not measured |
+| Controller: failures of its self-checking Verilator bench | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller: failures of its Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
+| Controller on sky130_fd_sc_hd: worst setup slack of the OpenROAD run, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
+| Controller on sky130_fd_sc_hd: worst hold slack of the OpenROAD run | at least 0 |  | ns |  |  |  | not measured |
+| Controller on sky130_fd_sc_hd: routing DRC and antenna violations of the OpenROAD run | at most 0 |  |  |  |  |  | not measured |
+| Stretch: INL after calibration on the transistors | at most 0.3 | 0.4208 | LSB | tt sample 5 | 0.1427 | 0.4208 | missed on the schematic (stretch) |
+| Stretch: the model's SFDR for a tone near fs/10, with the seed's calibrated cells | at least 60 |  | dBc |  |  |  | not measured (stretch) |
+| Reported: leakage of the calibration-code retention registers, from the cell library | no limit |  | nW |  |  |  | not measured (stretch) |
+| INL after calibration at the typical corner, on the mismatch samples | at most 0.5 | 0.4208 | LSB | tt sample 5 | 0.2157 | 0.4208 | met on the schematic |
+| Systematic error of a unary cell against the reference (binary cells plus dummy) | at most 1 | 0.95194 | uA | ff_hot | 0.18486 | 0.95194 | met on the schematic |
+| Unary cell mismatch, sigma over mean of the 15 cells of a sample, averaged over the samples | at most 1.6 | 1.4051 | % | tt, mean of 5 samples | 1.4051 | 1.4051 | met on the schematic |
+| A unary cell's current on CALB at balance against its current into the load | at most 0.1 | 0.01704 | uA | ss_cold | 0.01151 | 0.01704 | met on the schematic |
+| Comparator input-referred noise current, an estimate from .noise | at most 0.05 | 0.02982 | uA | ss_cold | 0.027852 | 0.02982 | met on the schematic |
+| Wrong comparator decisions at +-0.25 uA after +-7 uA | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| CALDAC step, the smallest of the 14 steps from -7 to +7 on a unary cell | at least 0.9 | 0.95884 | uA | ss_cold | 0.95884 | 0.97873 | met on the schematic |
+| CALDAC step, the largest of the 14 steps from -7 to +7 on a unary cell | at most 1.1 | 1.0292 | uA | ff_hot | 0.98797 | 1.0292 | met on the schematic |
+| Update clock edge to the switch-gate crossing, 19 latches and the clock buffer | at most 1 | 0.79113 | ns | ss_cold temp=-40 | 0.3613 | 0.79113 | met on the schematic |
+| Lowest switch-gate crossing level (the switch turns on near 1.3 V at 1.62 V) | at least 1.3 | 1.4198 | V | ss_cold temp=-40 | 1.4198 | 1.7183 | met on the schematic |
+| Average supply current of 19 latches and the clock buffer at 50 MS/s, every latch toggling | at most 60 | 191.76 | uA | ff_hot | 146.19 | 191.76 | missed on the schematic |
+
+Before and after calibration, from the same `cal` runs (end-point, LSB, samples 1 to 5):
+
+| Corner | INL before | INL after | DNL before | DNL after |
+|---|---|---|---|---|
+| tt | 0.47 to 1.33 | 0.22 to 0.42 | 0.29 to 0.53 | 0.11 to 0.19 |
+| ss_cold | 0.62 to 1.78 | 0.25 to 0.36 | 0.60 to 0.96 | 0.16 to 0.30 |
+| ff_hot | 0.57 to 1.19 | 0.14 to 0.33 | 0.44 to 0.59 | 0.13 to 0.25 |
+
+No trim hit its range in these runs (range flag 0), and calibration took 8.45 us in each.
+The plot below is `scripts/plot_cal.py` drawn from the run folder of tt sample 1 of the same
+run: the IOUTP load current through the reads, the calibration and the reads again, and the
+INL before and after.
+
+![cal at tt, sample 1](docs/plots/cal_tt_sample1.png)
+
+Not met: the block budget of the latches' supply current (`latch_supply`, listed in
+`signoff/pending` with its reason), and the stretch row `inl_stretch` (0.3 LSB), which gates
+nothing. The model, the controller's OpenROAD run, the drawn core and the datasheet are not
+built yet.
+
+### Run record
+
+| Run | Time |
+|---|---|
+| One `cal` run alone on one core, seed 1 (7.7 at tt, 8.0 at ss_cold; L = 0.6 sources, before the last sizing changes) | about 8 minutes, against the 4-minute budget |
+| One `cal` run with eight sharing the machine (the CI run above) | about 24 minutes |
+| The whole CI run above, 8 cores | 63.6 minutes, against the 60-minute aim |
 
 ## Use
 
