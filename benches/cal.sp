@@ -1,4 +1,8 @@
 nepdac cal: power-up, cell reads, two-phase calibration, reads again, 127 to 128
+* ngspice's reltol of 1e-3: the same 16 codes as 1e-4 and the same figures within 0.0001 LSB
+* (ss_cold seed 1, tt seed 2, ff_hot seed 3; docs/notes/cal-run-time.md) at 60 % of the time;
+* KLU: 15 % faster than Sparse 1.3, with the same figures
+.options klu
 .include $ROOT/spice/nepdac_array.sp
 .include $ROOT/spice/nepdac_core.sp
 .include $ROOT/build/cosim/nepdac_ctrl_link.sp
@@ -39,7 +43,7 @@ xdut vdd 0 iref ioutp ioutn clk pd rst_n cal_start din0 din1 din2 din3 din4 din5
 set num_threads=1
 save i(vmp) v(cal_done) v(range_any)
 * the step limit, not the print step, sets the time points between events
-tran 1n 10.1u 0 5n
+tran 1n 9.62u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata cal_wave.txt i(vmp) v(cal_done) v(range_any)

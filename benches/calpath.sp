@@ -1,4 +1,6 @@
 calpath bench: a unary cell on calb at its balance level and into the load, and its caldac steps
+* reltol 1e-4: the figures are fractions of a percent of a cell's current
+.options reltol=1e-4
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 iref 0 iref 8u

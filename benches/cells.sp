@@ -1,4 +1,6 @@
 cells bench: each cell's current into the ioutp load, one cell a slot
+* reltol 1e-4: the figures are fractions of a percent of a cell's current
+.options reltol=1e-4
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
 iref 0 iref 8u

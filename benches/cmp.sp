@@ -1,4 +1,6 @@
 cmp bench: mirror subtraction comparator with its bus loads
+* reltol 1e-4: the figures are fractions of a percent of a cell's current
+.options reltol=1e-4
 
 vdd vdd 0 {vdd}
 * comparator on its own supply, so i_off is its current alone

@@ -1,4 +1,6 @@
 latch bench
+* reltol 1e-4: the figures are fractions of a percent of a cell's current
+.options reltol=1e-4
 vdd vdd 0 {vdd}
 
 * clk rises at 5 ns + k 20 ns; d, en and park move with its falling edge, with no clock-to-output delay

@@ -18,14 +18,16 @@ WINDOW = (12e-9, 19e-9)
 PINS = (["rst_n", "cal_start"] + [f"din{i}" for i in range(8)] + ["we"]
         + [f"addr{i}" for i in range(4)] + [f"wdata{i}" for i in range(4)])
 
-CAL = {
-    "reset_off": 60e-9,
-    "pre_reads": 300e-9,
-    "cal_start": 800e-9,
-    "post_reads": 9600e-9,
-    "step": 10000e-9,
-    "stop": 10100e-9,
-}
+# the cal run, kept short (DR9): reads start once the reset has cleared and the latch
+# clock runs; calibration starts after the last pre-read window; the post-reads start
+# 100 ns after cal_done, which comes a fixed 8.452 us after cal_start whatever the
+# decisions (16 trims of five 100 ns compares, the flush and the settling)
+CAL_TIME = 8.46e-6
+CAL = {"reset_off": 60e-9, "pre_reads": 120e-9}
+CAL["cal_start"] = CAL["pre_reads"] + (len(READ_CODES) + 2) * PERIOD
+CAL["post_reads"] = CAL["cal_start"] + CAL_TIME + 5 * PERIOD
+CAL["step"] = CAL["post_reads"] + len(READ_CODES) * PERIOD
+CAL["stop"] = CAL["step"] + 5 * PERIOD
 
 
 class Timeline:

@@ -1,4 +1,7 @@
 nepdac wake: codes +7 then -7 over the port, each through 2 us of power-down at full scale
+* reltol 1e-4: the figures are fractions of an LSB of the full-scale current;
+* KLU: 15 % faster than Sparse 1.3 in the cal bench, with the same figures there
+.options reltol=1e-4 klu
 .include $ROOT/spice/nepdac_array.sp
 .include $ROOT/spice/nepdac_core.sp
 .include $ROOT/build/cosim/nepdac_ctrl_link.sp

@@ -5,6 +5,7 @@ the schematic files listed in signoff/nepdac.toml.
 """
 import argparse
 import os
+import re
 import subprocess
 import sys
 import tomllib
@@ -38,10 +39,19 @@ def header(corner, seed):
     return "\n".join(lines), vdd, temp
 
 
+def config():
+    return tomllib.loads((ROOT / "signoff/nepdac.toml").read_text())
+
+
+def options():
+    """The [spice] options of signoff/nepdac.toml, so that make cal runs as signoff does."""
+    text = config().get("spice", {}).get("options", "")
+    return [f".options {text}"] if text else []
+
+
 def cells():
-    config = tomllib.loads((ROOT / "signoff/nepdac.toml").read_text())
     files = []
-    for cell in config.get("cell", []):
+    for cell in config().get("cell", []):
         files += cell.get("schematic", [])
     if not files:
         raise SystemExit("run_deck: no cells in signoff/nepdac.toml")
@@ -61,7 +71,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     head, vdd, temp = header(args.corner, args.seed)
     deck = (ROOT / args.deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    body = [deck[0], head] + [f".include {f}" for f in cells()] + deck[1:]
+    body = [deck[0], head] + options() + [f".include {f}" for f in cells()] + deck[1:]
     (out / "run.sp").write_text("\n".join(body) + "\n")
 
     with (out / "run.log").open("w") as log:
@@ -70,8 +80,11 @@ def main():
     if done.returncode != 0 or "rror" in text.replace("errors", ""):
         sys.stdout.write(text[-3000:])
         raise SystemExit(f"run_deck: ngspice failed, see {out / 'run.log'}")
+    # ngspice's progress lines have no line ends, so a trim line can follow one
+    for line in re.findall(r"trim \w+ code = -?\d+ range = \d", text):
+        print(line)
     for line in text.splitlines():
-        if line.startswith("trim ") or " = " in line and not line.startswith(" "):
+        if re.fullmatch(r"[a-z_]+ = \S+", line.strip()) and not line.startswith(" "):
             print(line)
     if args.post:
         env = dict(os.environ, SIGNOFF_DIR=str(out.resolve()), SIGNOFF_VDD=str(vdd),
