@@ -41,7 +41,7 @@ xdut vdd 0 iref ioutp ioutn clk pd rst_n cal_start din0 din1 din2 din3 din4 din5
 .control
 set num_threads=1
 save i(vdd) i(vmp) i(vmn)
-tran 1n 5.3u 0 5n
+tran 1n 3.3u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata pd_wave.txt i(vdd) i(vmp) i(vmn)

@@ -125,8 +125,11 @@ def wake_timeline():
     return tl
 
 
-# pd: din alternates 0 and 255 at 50 MS/s through 5 us of power-down
-PD = {"reset_off": 60e-9, "pd_rise": 300e-9, "stop": 5300e-9, "average": 1000e-9}
+# pd: din alternates 0 and 255 at 50 MS/s through 3 us of power-down; the figure is the mean
+# of the last 1 us. The current has settled 2 us after PD rises: in a 5 us run at ff_hot
+# (CI run of e94e262) the 1 us means ending 2.3, 3.3, 4.3 and 5.3 us into the run were
+# 0.357, 0.348, 0.353 and 0.350 uA.
+PD = {"reset_off": 60e-9, "pd_rise": 300e-9, "stop": 3300e-9, "average": 1000e-9}
 
 
 def alternating(tl, start, stop):

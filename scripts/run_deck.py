@@ -52,7 +52,8 @@ def options():
 def cells():
     files = []
     for cell in config().get("cell", []):
-        files += cell.get("schematic", [])
+        # one file may hold several cells (nepdac_src.sp): include it once
+        files += [f for f in cell.get("schematic", []) if f not in files]
     if not files:
         raise SystemExit("run_deck: no cells in signoff/nepdac.toml")
     return [ROOT / f for f in files]
