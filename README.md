@@ -34,19 +34,19 @@ under 150 ns.
 ## Results
 
 The table is signoff's `spec/table.md` from CI's `signoff run signoff/nepdac.toml` in a clean
-clone of commit 252c2a2 on 2026-12-19 (8 cores, 63.6 minutes, SIGNOFF OPEN). Every figure is
-from the schematic, transistors with junction geometry and estimated wire loads: the core is
+clone of commit e6c10c9 on 2026-12-20 (8 cores, 57.9 minutes for `make test`, SIGNOFF
+OPEN). Every figure is from the schematic, transistors with junction geometry and estimated wire loads: the core is
 not drawn yet. The controller acts through d_cosim in `cal`, `step`, `wake`, `pd` and
 `supply`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
 | INL after calibration: end-point, from each cell's DC current with the codes that the calibration leaves | at most 0.5 | 0.4208 | LSB | tt sample 5 | 0.1427 | 0.4208 | met on the schematic |
-| DNL after calibration, the binary-to-unary carries included | at most 0.4 | 0.3021 | LSB | ss_cold sample 5 | 0.1149 | 0.3021 | met on the schematic |
-| Wake-up: power-down release to within 0.5 LSB of full scale, calibration codes retained | at most 150 | 117.2 | ns | tt temp=85 | 73.08 | 117.2 | met on the schematic |
-| Power-down current of the analog blocks, reference gated off | at most 2 | 0.3422 | uA | ff_hot | 0.3422 | 0.3422 | met on the schematic |
-| Settling to 0.5 LSB after the 127-to-128 step, from the update clock edge | at most 10 | 0.8863 | ns | ss_cold temp=85 | 0.493 | 0.8863 | met on the schematic |
-| Supply current at 50 MS/s, the output current excluded | at most 0.6 | 0.2975 | mA | tt | 0.2975 | 0.2975 | met on the schematic |
+| DNL after calibration, the binary-to-unary carries included | at most 0.4 | 0.3021 | LSB | ss_cold sample 5 | 0.1184 | 0.3021 | met on the schematic |
+| Wake-up: power-down release to within 0.5 LSB of full scale, calibration codes retained | at most 150 | 117.2 | ns | tt temp=85 | 73.06 | 117.2 | met on the schematic |
+| Power-down current of the analog blocks, reference gated off | at most 2 | 0.3523 | uA | ff_hot | 0.3523 | 0.3523 | met on the schematic |
+| Settling to 0.5 LSB after the 127-to-128 step, from the update clock edge | at most 10 | 0.8858 | ns | ss_cold temp=85 | 0.493 | 0.8858 | met on the schematic |
+| Supply current at 50 MS/s, the output current excluded | at most 0.6 | 0.2943 | mA | tt | 0.2943 | 0.2943 | met on the schematic |
 | The model's post-calibration INL against the transistors' on the same seed | at most 0.15 |  | LSB |  |  |  | not measured |
 | Controller: failures of its self-checking Verilator bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: failures of its Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
@@ -56,7 +56,7 @@ not drawn yet. The controller acts through d_cosim in `cal`, `step`, `wake`, `pd
 | Stretch: INL after calibration on the transistors | at most 0.3 | 0.4208 | LSB | tt sample 5 | 0.1427 | 0.4208 | missed on the schematic (stretch) |
 | Stretch: the model's SFDR for a tone near fs/10, with the seed's calibrated cells | at least 60 |  | dBc |  |  |  | not measured (stretch) |
 | Reported: leakage of the calibration-code retention registers, from the cell library | no limit |  | nW |  |  |  | not measured (stretch) |
-| INL after calibration at the typical corner, on the mismatch samples | at most 0.5 | 0.4208 | LSB | tt sample 5 | 0.2157 | 0.4208 | met on the schematic |
+| INL after calibration at the typical corner, on the mismatch samples | at most 0.5 | 0.4208 | LSB | tt sample 5 | 0.2358 | 0.4208 | met on the schematic |
 | Systematic error of a unary cell against the reference (binary cells plus dummy) | at most 1 | 0.95194 | uA | ff_hot | 0.18486 | 0.95194 | met on the schematic |
 | Unary cell mismatch, sigma over mean of the 15 cells of a sample, averaged over the samples | at most 1.6 | 1.4051 | % | tt, mean of 5 samples | 1.4051 | 1.4051 | met on the schematic |
 | A unary cell's current on CALB at balance against its current into the load | at most 0.1 | 0.01704 | uA | ss_cold | 0.01151 | 0.01704 | met on the schematic |
@@ -72,11 +72,18 @@ Before and after calibration, from the same `cal` runs (end-point, LSB, samples 
 
 | Corner | INL before | INL after | DNL before | DNL after |
 |---|---|---|---|---|
-| tt | 0.47 to 1.33 | 0.22 to 0.42 | 0.29 to 0.53 | 0.11 to 0.19 |
+| tt | 0.47 to 1.33 | 0.24 to 0.42 | 0.29 to 0.53 | 0.12 to 0.19 |
 | ss_cold | 0.62 to 1.78 | 0.25 to 0.36 | 0.60 to 0.96 | 0.16 to 0.30 |
 | ff_hot | 0.57 to 1.19 | 0.14 to 0.33 | 0.44 to 0.59 | 0.13 to 0.25 |
 
 No trim hit its range in these runs (range flag 0), and calibration took 8.45 us in each.
+Against the CI run of 252c2a2 (2026-12-19) every `cal` figure is the same but the least of
+the tt samples (INL 0.2157 then, 0.2358 now; DNL 0.1149 then, 0.1184 now): one tt sample
+moved, between the simulator settings and the shorter timeline of docs/notes/cal-run-time.md;
+the three runs compared in that note gave the same figures under both settings. The other
+macro decks now use KLU, and `pd` runs 3 us of power-down in place of 5: `pd` moved from
+0.3422 to 0.3523 uA (0.3525 with KLU and 5 us, CI run of e94e262), `supply` from 0.2975 to
+0.2943 mA, `settle` and `wake` by under 0.03 ns; not studied further.
 The plot below is `scripts/plot_cal.py` drawn from the run folder of tt sample 1 of the same
 run: the IOUTP load current through the reads, the calibration and the reads again, and the
 INL before and after.
@@ -84,17 +91,18 @@ INL before and after.
 ![cal at tt, sample 1](docs/plots/cal_tt_sample1.png)
 
 Not met: the block budget of the latches' supply current (`latch_supply`, listed in
-`signoff/pending` with its reason), and the stretch row `inl_stretch` (0.3 LSB), which gates
-nothing. The model, the controller's OpenROAD run, the drawn core and the datasheet are not
-built yet.
+`signoff/pending` with its reason), DR9's 4-minute budget for one `cal` run (`cal_run_time`,
+listed there too), and the stretch row `inl_stretch` (0.3 LSB), which gates nothing. The
+model, the controller's OpenROAD run, the drawn core and the datasheet are not built yet.
 
 ### Run record
 
 | Run | Time |
 |---|---|
-| One `cal` run alone on one core, seed 1 (7.7 at tt, 8.0 at ss_cold; L = 0.6 sources, before the last sizing changes) | about 8 minutes, against the 4-minute budget |
-| One `cal` run with eight sharing the machine (the CI run above) | about 24 minutes |
-| The whole CI run above, 8 cores | 63.6 minutes, against the 60-minute aim |
+| One `cal` run at ss_cold, seed 1, alone on one core, before the changes of 2026-12-20 (`make cal`) | 1111 s |
+| The same run after them (KLU, reltol 1e-3 in `cal`, shorter timeline) | 637 s alone (706 s with other runs beside it), the same figures; DR9's budget is 240 s (`cal_run_time` in `signoff/pending`, docs/notes/cal-run-time.md) |
+| One `cal` run in the CI run above, eight runs sharing the machine | about 13.5 minutes |
+| `make test` in the CI run above (pytest and `signoff run`), 8 cores | 57.9 minutes (3473 s), against the 60-minute aim |
 
 ## Use
 
@@ -102,7 +110,7 @@ Two commands do all the set-up and the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make cal CORNER=ss SEED=7` | The whole macro in ngspice with the controller through d_cosim and Verilator: power-up, each cell's current, calibration, each cell's current again, then 127 to 128. Prints INL and DNL before and after and the 16 trims, and draws the waveform and INL to `build/cal/`. CORNER is tt, ss or ff (the conditions of tt, ss_cold and ff_hot); the defaults are tt and seed 1. |
+| `make cal CORNER=ss SEED=7` | The whole macro in ngspice with the controller through d_cosim and Verilator: power-up, each cell's current, calibration, each cell's current again, then 127 to 128. Prints INL and DNL before and after and the 16 trims, and draws the waveform and INL to `build/cal/`. CORNER is tt, ss or ff (the conditions of tt, ss_cold and ff_hot); the defaults are tt and seed 1. Its seed N is not signoff's sample N: the two decks list the devices in another order, so the mismatch draws differ. |
 | `make test` | The tests (pytest), then `signoff run signoff/nepdac.toml`. CI (`.ci/run`) installs what it uses and calls this. |
 
 Other targets: `make tables` (gm/ID, ID/W, fT, intrinsic gain and switch-delay tables of
