@@ -1,4 +1,4 @@
-# The `cal` run takes three times its time budget
+# The `cal` run takes nearly three times its time budget
 
 DR9 gives a `cal` run at most 4 minutes on one core at ss_cold. After three recorded
 attempts the best converged run takes about 11 minutes there (637 s, seed 1, alone on the
