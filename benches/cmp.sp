@@ -1,5 +1,5 @@
 cmp bench: mirror subtraction comparator with its bus loads
-* reltol 1e-4: the figures are fractions of a percent of a cell's current
+* reltol 1e-4: the figures are fractions of a uA on a 64 uA bus
 .options reltol=1e-4
 
 vdd vdd 0 {vdd}

@@ -1,5 +1,6 @@
 latch bench
-* reltol 1e-4: the figures are fractions of a percent of a cell's current
+* reltol 1e-4: the supply figure is an average of switching currents, the crossing a level
+* read to a few mV
 .options reltol=1e-4
 vdd vdd 0 {vdd}
 

@@ -1,6 +1,7 @@
 nepdac pd: power-down current with the clock running and din alternating 0 and 255
 * reltol 1e-4: the figures are fractions of an LSB of the full-scale current;
-* KLU: 15 % faster than Sparse 1.3 in the cal bench, with the same figures there
+* KLU: 15 % faster than Sparse 1.3 in the cal bench, with the same figures there; here the
+* figure moved with it (pd 0.3422 to 0.3525 uA, supply 0.2975 to 0.2943 mA; README)
 .options reltol=1e-4 klu
 .include $ROOT/spice/nepdac_array.sp
 .include $ROOT/spice/nepdac_core.sp

@@ -25,8 +25,9 @@ transistors and 6,015 equations.
 - The switch latches are 608 of the 1,011 transistors and two thirds of each iteration's
   device evaluation (a 0.56 us run with the latches replaced by resistors: 2.2 against 6.6 ms
   an iteration). The latch bench alone needs 3 iterations a point and rejects 5 %.
-- Most time points and nearly all rejections come from the clock buffer's edges: the same
-  0.56 us without the clock buffer takes 617 points against 2,148. ngspice lowers TRTOL from
+- Most time points and nearly all rejections come from the clock buffer's edges: with the
+  latches replaced as above, the same 0.56 us takes 617 points without the clock buffer
+  against 2,148 with it (the whole deck: 2,424). ngspice lowers TRTOL from
   7 to 1 for a whole circuit that holds any XSPICE `A` device ("Reducing trtol to 1 for
   xspice 'A' devices"), so the options `trtol`, and also `itl4`, `abstol`, `vntol`, `gear`,
   change nothing or cost more.
