@@ -95,6 +95,11 @@ Not met: the block budget of the latches' supply current (`latch_supply`, listed
 listed there too), and the stretch row `inl_stretch` (0.3 LSB), which gates nothing. The
 model, the controller's OpenROAD run, the drawn core and the datasheet are not built yet.
 
+Stability and start-up: the macro has no feedback amplifier and no self-biased block. Every
+bias line is a mirror of IREF (`nepdac_bias`), and the comparator is a mirror into a latch,
+so there is no loop to show stable and no second operating point to start from; the `wake`
+bench shows the lines coming back from their power-down clamps.
+
 ### Run record
 
 | Run | Time |
