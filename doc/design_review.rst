@@ -75,7 +75,7 @@ First round
      - Latch clock stopped in calibration, five compares a trim, one code a 20 ns read,
        only needed nodes saved.
      - the time of a ``cal`` run and of CI, in the README's run record; nearly three times the
-       budget after three recorded attempts (docs/notes/cal-run-time.md)
+       budget after three recorded attempts (doc/notes/cal-run-time.md)
    * - DR10
      - The last exit from the band with no end lets falling-edge feedthrough read as
        settling.

@@ -79,7 +79,7 @@ Before and after calibration, from the same `cal` runs (end-point, LSB, samples 
 No trim hit its range in these runs (range flag 0), and calibration took 8.45 us in each.
 Against the CI run of 252c2a2 (2026-12-19) every `cal` figure is the same but the least of
 the tt samples (INL 0.2157 then, 0.2358 now; DNL 0.1149 then, 0.1184 now): one tt sample
-moved, between the simulator settings and the shorter timeline of docs/notes/cal-run-time.md;
+moved, between the simulator settings and the shorter timeline of doc/notes/cal-run-time.md;
 the three runs compared in that note gave the same figures under both settings. The other
 macro decks now use KLU, and `pd` runs 3 us of power-down in place of 5: `pd` moved from
 0.3422 to 0.3523 uA (0.3525 with KLU and 5 us, CI run of e94e262), `supply` from 0.2975 to
@@ -88,7 +88,7 @@ The plot below is `scripts/plot_cal.py` drawn from the run folder of tt sample 1
 run: the IOUTP load current through the reads, the calibration and the reads again, and the
 INL before and after.
 
-![cal at tt, sample 1](docs/plots/cal_tt_sample1.png)
+![cal at tt, sample 1](doc/plots/cal_tt_sample1.png)
 
 Not met: the block budget of the latches' supply current (`latch_supply`, listed in
 `signoff/pending` with its reason), DR9's 4-minute budget for one `cal` run (`cal_run_time`,
@@ -105,7 +105,7 @@ bench shows the lines coming back from their power-down clamps.
 | Run | Time |
 |---|---|
 | One `cal` run at ss_cold, seed 1, alone on one core, before the changes of 2026-12-20 (`make cal`) | 1111 s |
-| The same run after them (KLU, reltol 1e-3 in `cal`, shorter timeline) | 637 s alone (706 s with other runs beside it), the same figures; DR9's budget is 240 s (`cal_run_time` in `signoff/pending`, docs/notes/cal-run-time.md) |
+| The same run after them (KLU, reltol 1e-3 in `cal`, shorter timeline) | 637 s alone (706 s with other runs beside it), the same figures; DR9's budget is 240 s (`cal_run_time` in `signoff/pending`, doc/notes/cal-run-time.md) |
 | One `cal` run in the CI run above, eight runs sharing the machine | about 13.5 minutes |
 | `make test` in the CI run above (pytest and `signoff run`), 8 cores | 57.9 minutes (3473 s), against the 60-minute aim |
 
@@ -139,5 +139,5 @@ every item that failed is listed in `signoff/pending`, which CI prints.
 | `model/` | Static linearity from cell currents |
 | `scripts/` | Tables, the d_cosim link generator, the `make cal` runner and plot |
 | `signoff/` | The locked limits, the project's configuration and the pending list |
-| `docs/notes/` | One note per design failure, with its cause and fix |
+| `doc/notes/` | One note per design failure, with its cause and fix |
 | `doc/design_review.rst`, `docs/review.md` | The design review and what covers each finding |

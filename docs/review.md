@@ -13,7 +13,7 @@ without its fix. The state says whether that test runs in CI now.
 | DR6 `wake` cannot fail when codes are lost | `wake` bench: controller in the deck, codes +7 then -7 over the port, PD at the controller's pin, read back, no figure unless the output fell below 1 LSB; post-script tests refuse lost codes and a live power-down | bench runs in CI; the planted fault that clears codes is not built yet (pending) |
 | DR7 `pd` misses the worst state | `pd` bench with the controller and din alternating 0 and 255; `ctrl` bench checks that no line moves in power-down with din moving | runs in CI |
 | DR8 PD, rst_n or cal_start mid-run | `ctrl` bench: PD and cal_start in every state of a whole run, rst_n mid-run, cal_start refused within 10 cycles of PD's fall | runs in CI |
-| DR9 `cal` overruns CI | each `cal` run's time, from its log (`rusage`); the README's run record; three attempts in docs/notes/cal-run-time.md | measured; missed: 637 s alone at ss_cold against 240 s, listed in `signoff/pending` (`cal_run_time`) |
+| DR9 `cal` overruns CI | each `cal` run's time, from its log (`rusage`); the README's run record; three attempts in doc/notes/cal-run-time.md | measured; missed: 637 s alone at ss_cold against 240 s, listed in `signoff/pending` (`cal_run_time`) |
 | DR10 `settle` window | `step` bench: band judged over the whole cycle against a later quiet cycle; `glitch_fall_lsb` printed; post-script tests with a falling-edge glitch | runs in CI |
 | DR11 data handoff at the falling edge | `step` figure `pre_edge_lsb`; the latch bench's `hold_margin_ns`; the flow's timing of the launch | `step` and `latch` run in CI; the flow is not built yet |
 | DR12 CALDAC range margin | `cells` row `ratio_err_ua`; rows `caldac_step_low`, `caldac_step_high`; the range flag printed by `cal` | runs in CI |
