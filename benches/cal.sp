@@ -47,5 +47,6 @@ tran 1n 9.62u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata cal_wave.txt i(vmp) v(cal_done) v(range_any)
+rusage all
 .endc
 .end

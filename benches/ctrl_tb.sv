@@ -15,7 +15,8 @@ module ctrl_tb;
   logic        rrange, cal_done, cal_busy, cal_incomplete, range_any;
   logic [14:0] d_t, park_u, park_ub;
   logic [3:0]  d_b;
-  logic        park_r, park_rb, temp_en, cmp_en, cmp_enb, eq, eqb, cmp_clk, clk_en, pd_core;
+  logic        park_r, park_rb, temp_en, cmp_en, cmp_enb, eq, eqb, cmp_clk, clk_en, latch_clk,
+               pd_core;
   logic [47:0] sk, srb;
 
   nepdac_ctrl dut (.*);
@@ -65,6 +66,10 @@ module ctrl_tb;
     compare_count++;
     cmp_out <= decision;
   end
+
+  // the switch latches hold still while the comparator works (DR9)
+  always @(posedge latch_clk)
+    if (cmp_en) fail("latch clock running in calibration");
 
   task automatic fail(input string what);
     failures++;
@@ -202,11 +207,12 @@ module ctrl_tb;
   endtask
 
   // the lines that must hold still in power-down
-  logic [135:0] watched;
-  assign watched = {d_t, d_b, park_u, park_r, temp_en, sk, srb, cmp_en, eq, cmp_clk, clk_en};
+  logic [136:0] watched;
+  assign watched = {d_t, d_b, park_u, park_r, temp_en, sk, srb, cmp_en, eq, cmp_clk, clk_en,
+                    latch_clk};
 
   task automatic check_still(input string name, input int n);
-    logic [135:0] held;
+    logic [136:0] held;
     held = watched;
     for (int k = 0; k < n; k++) begin
       din = 8'(k[0] ? 8'hff : 8'h00);
@@ -295,6 +301,10 @@ module ctrl_tb;
     @(posedge clk);
     #1;
     if (d_t !== 15'h00ff || d_b !== 4'h0) fail("data moved at the next rising edge");
+    if (latch_clk !== 1'b1) fail("latch clock stopped at a rising edge");
+    @(negedge clk);
+    #1;
+    if (latch_clk !== 1'b0) fail("latch clock high after a falling edge");
   endtask
 
   initial begin

@@ -4,118 +4,198 @@ latch bench
 .options reltol=1e-4
 vdd vdd 0 {vdd}
 
-* clk rises at 5 ns + k 20 ns; d, en and park move with its falling edge, with no clock-to-output delay
-vclk clksrc 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-rclk clksrc clk 1k
-ven ensrc 0 pwl(0 {vdd} 195n {vdd} 195.1n 0)
-ren ensrc en 1k
+* the latch clock as the controller gates it: rising at 5 ns + k 20 ns, stopped after
+* 185 ns; d and park move with its falling edge, with no clock-to-output delay
+vclk clksrc 0 pwl(0 0 5n 0 5.15n {vdd} 15n {vdd} 15.15n 0 25n 0 25.15n {vdd} 35n {vdd} 35.15n 0 45n 0 45.15n {vdd} 55n {vdd} 55.15n 0 65n 0 65.15n {vdd} 75n {vdd} 75.15n 0 85n 0 85.15n {vdd} 95n {vdd} 95.15n 0 105n 0 105.15n {vdd} 115n {vdd} 115.15n 0 125n 0 125.15n {vdd} 135n {vdd} 135.15n 0 145n 0 145.15n {vdd} 155n {vdd} 155.15n 0 165n 0 165.15n {vdd} 175n {vdd} 175.15n 0 185n 0 185.15n {vdd} 195n {vdd} 195.15n 0)
+rclk clksrc clk 500
 vd dsrc 0 pwl(0 0 15n 0 15.1n {vdd} 35n {vdd} 35.1n 0 55n 0 55.1n {vdd} 75n {vdd} 75.1n 0 95n 0 95.1n {vdd} 115n {vdd} 115.1n 0 135n 0 135.1n {vdd} 155n {vdd} 155.1n 0 175n 0 175.1n {vdd})
-vpark parksrc 0 pwl(0 {vdd} 35n {vdd} 35.1n 0 355n 0 355.1n {vdd})
-rpark parksrc park 1k
-vparkb parkbsrc 0 pwl(0 0 35n 0 35.1n {vdd} 355n {vdd} 355.1n 0)
-rparkb parkbsrc parkb 1k
+vpark parksrc 0 pwl(0 {vdd} 35n {vdd} 35.1n 0 355n 0 355.1n {vdd} 365n {vdd} 365.1n 0)
 
-xbuf vdd 0 clk en ck ckb nepdac_clkbuf
+* loads as in nepdac_core: each switch-gate line carries the wire estimate and its
+* switch (the unary cell's, the largest), whose channel sits near the cell's tail node;
+* the calibration switch's gate is the park line itself
+.param cwire=34f
+vsw vsw 0 {0.45*vdd}
+
+xbuf vdd 0 clk ck nepdac_clkbuf
 rd1 dsrc d1 1k
-xl1 vdd 0 d1 ck ckb park parkb gp1 gn1 gc1 nepdac_latch
-cgp1 gp1 0 40f
-cgn1 gn1 0 40f
-cgc1 gc1 0 40f
+rpark1 parksrc park1 1k
+xl1 vdd 0 d1 ck park1 gp1 gn1 nepdac_latch
+cgp1 gp1 0 {cwire}
+xswp1 vsw gp1 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn1 gn1 0 {cwire}
+xswn1 vsw gn1 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc1 park1 0 {cwire}
+xswc1 vsw park1 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd2 dsrc d2 1k
-xl2 vdd 0 d2 ck ckb park parkb gp2 gn2 gc2 nepdac_latch
-cgp2 gp2 0 40f
-cgn2 gn2 0 40f
-cgc2 gc2 0 40f
+rpark2 parksrc park2 1k
+xl2 vdd 0 d2 ck park2 gp2 gn2 nepdac_latch
+cgp2 gp2 0 {cwire}
+xswp2 vsw gp2 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn2 gn2 0 {cwire}
+xswn2 vsw gn2 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc2 park2 0 {cwire}
+xswc2 vsw park2 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd3 dsrc d3 1k
-xl3 vdd 0 d3 ck ckb park parkb gp3 gn3 gc3 nepdac_latch
-cgp3 gp3 0 40f
-cgn3 gn3 0 40f
-cgc3 gc3 0 40f
+rpark3 parksrc park3 1k
+xl3 vdd 0 d3 ck park3 gp3 gn3 nepdac_latch
+cgp3 gp3 0 {cwire}
+xswp3 vsw gp3 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn3 gn3 0 {cwire}
+xswn3 vsw gn3 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc3 park3 0 {cwire}
+xswc3 vsw park3 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd4 dsrc d4 1k
-xl4 vdd 0 d4 ck ckb park parkb gp4 gn4 gc4 nepdac_latch
-cgp4 gp4 0 40f
-cgn4 gn4 0 40f
-cgc4 gc4 0 40f
+rpark4 parksrc park4 1k
+xl4 vdd 0 d4 ck park4 gp4 gn4 nepdac_latch
+cgp4 gp4 0 {cwire}
+xswp4 vsw gp4 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn4 gn4 0 {cwire}
+xswn4 vsw gn4 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc4 park4 0 {cwire}
+xswc4 vsw park4 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd5 dsrc d5 1k
-xl5 vdd 0 d5 ck ckb park parkb gp5 gn5 gc5 nepdac_latch
-cgp5 gp5 0 40f
-cgn5 gn5 0 40f
-cgc5 gc5 0 40f
+rpark5 parksrc park5 1k
+xl5 vdd 0 d5 ck park5 gp5 gn5 nepdac_latch
+cgp5 gp5 0 {cwire}
+xswp5 vsw gp5 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn5 gn5 0 {cwire}
+xswn5 vsw gn5 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc5 park5 0 {cwire}
+xswc5 vsw park5 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd6 dsrc d6 1k
-xl6 vdd 0 d6 ck ckb park parkb gp6 gn6 gc6 nepdac_latch
-cgp6 gp6 0 40f
-cgn6 gn6 0 40f
-cgc6 gc6 0 40f
+rpark6 parksrc park6 1k
+xl6 vdd 0 d6 ck park6 gp6 gn6 nepdac_latch
+cgp6 gp6 0 {cwire}
+xswp6 vsw gp6 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn6 gn6 0 {cwire}
+xswn6 vsw gn6 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc6 park6 0 {cwire}
+xswc6 vsw park6 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd7 dsrc d7 1k
-xl7 vdd 0 d7 ck ckb park parkb gp7 gn7 gc7 nepdac_latch
-cgp7 gp7 0 40f
-cgn7 gn7 0 40f
-cgc7 gc7 0 40f
+rpark7 parksrc park7 1k
+xl7 vdd 0 d7 ck park7 gp7 gn7 nepdac_latch
+cgp7 gp7 0 {cwire}
+xswp7 vsw gp7 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn7 gn7 0 {cwire}
+xswn7 vsw gn7 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc7 park7 0 {cwire}
+xswc7 vsw park7 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd8 dsrc d8 1k
-xl8 vdd 0 d8 ck ckb park parkb gp8 gn8 gc8 nepdac_latch
-cgp8 gp8 0 40f
-cgn8 gn8 0 40f
-cgc8 gc8 0 40f
+rpark8 parksrc park8 1k
+xl8 vdd 0 d8 ck park8 gp8 gn8 nepdac_latch
+cgp8 gp8 0 {cwire}
+xswp8 vsw gp8 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn8 gn8 0 {cwire}
+xswn8 vsw gn8 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc8 park8 0 {cwire}
+xswc8 vsw park8 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd9 dsrc d9 1k
-xl9 vdd 0 d9 ck ckb park parkb gp9 gn9 gc9 nepdac_latch
-cgp9 gp9 0 40f
-cgn9 gn9 0 40f
-cgc9 gc9 0 40f
+rpark9 parksrc park9 1k
+xl9 vdd 0 d9 ck park9 gp9 gn9 nepdac_latch
+cgp9 gp9 0 {cwire}
+xswp9 vsw gp9 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn9 gn9 0 {cwire}
+xswn9 vsw gn9 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc9 park9 0 {cwire}
+xswc9 vsw park9 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd10 dsrc d10 1k
-xl10 vdd 0 d10 ck ckb park parkb gp10 gn10 gc10 nepdac_latch
-cgp10 gp10 0 40f
-cgn10 gn10 0 40f
-cgc10 gc10 0 40f
+rpark10 parksrc park10 1k
+xl10 vdd 0 d10 ck park10 gp10 gn10 nepdac_latch
+cgp10 gp10 0 {cwire}
+xswp10 vsw gp10 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn10 gn10 0 {cwire}
+xswn10 vsw gn10 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc10 park10 0 {cwire}
+xswc10 vsw park10 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd11 dsrc d11 1k
-xl11 vdd 0 d11 ck ckb park parkb gp11 gn11 gc11 nepdac_latch
-cgp11 gp11 0 40f
-cgn11 gn11 0 40f
-cgc11 gc11 0 40f
+rpark11 parksrc park11 1k
+xl11 vdd 0 d11 ck park11 gp11 gn11 nepdac_latch
+cgp11 gp11 0 {cwire}
+xswp11 vsw gp11 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn11 gn11 0 {cwire}
+xswn11 vsw gn11 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc11 park11 0 {cwire}
+xswc11 vsw park11 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd12 dsrc d12 1k
-xl12 vdd 0 d12 ck ckb park parkb gp12 gn12 gc12 nepdac_latch
-cgp12 gp12 0 40f
-cgn12 gn12 0 40f
-cgc12 gc12 0 40f
+rpark12 parksrc park12 1k
+xl12 vdd 0 d12 ck park12 gp12 gn12 nepdac_latch
+cgp12 gp12 0 {cwire}
+xswp12 vsw gp12 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn12 gn12 0 {cwire}
+xswn12 vsw gn12 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc12 park12 0 {cwire}
+xswc12 vsw park12 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd13 dsrc d13 1k
-xl13 vdd 0 d13 ck ckb park parkb gp13 gn13 gc13 nepdac_latch
-cgp13 gp13 0 40f
-cgn13 gn13 0 40f
-cgc13 gc13 0 40f
+rpark13 parksrc park13 1k
+xl13 vdd 0 d13 ck park13 gp13 gn13 nepdac_latch
+cgp13 gp13 0 {cwire}
+xswp13 vsw gp13 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn13 gn13 0 {cwire}
+xswn13 vsw gn13 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc13 park13 0 {cwire}
+xswc13 vsw park13 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd14 dsrc d14 1k
-xl14 vdd 0 d14 ck ckb park parkb gp14 gn14 gc14 nepdac_latch
-cgp14 gp14 0 40f
-cgn14 gn14 0 40f
-cgc14 gc14 0 40f
+rpark14 parksrc park14 1k
+xl14 vdd 0 d14 ck park14 gp14 gn14 nepdac_latch
+cgp14 gp14 0 {cwire}
+xswp14 vsw gp14 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn14 gn14 0 {cwire}
+xswn14 vsw gn14 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc14 park14 0 {cwire}
+xswc14 vsw park14 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd15 dsrc d15 1k
-xl15 vdd 0 d15 ck ckb park parkb gp15 gn15 gc15 nepdac_latch
-cgp15 gp15 0 40f
-cgn15 gn15 0 40f
-cgc15 gc15 0 40f
+rpark15 parksrc park15 1k
+xl15 vdd 0 d15 ck park15 gp15 gn15 nepdac_latch
+cgp15 gp15 0 {cwire}
+xswp15 vsw gp15 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn15 gn15 0 {cwire}
+xswn15 vsw gn15 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc15 park15 0 {cwire}
+xswc15 vsw park15 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd16 dsrc d16 1k
-xl16 vdd 0 d16 ck ckb park parkb gp16 gn16 gc16 nepdac_latch
-cgp16 gp16 0 40f
-cgn16 gn16 0 40f
-cgc16 gc16 0 40f
+rpark16 parksrc park16 1k
+xl16 vdd 0 d16 ck park16 gp16 gn16 nepdac_latch
+cgp16 gp16 0 {cwire}
+xswp16 vsw gp16 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn16 gn16 0 {cwire}
+xswn16 vsw gn16 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc16 park16 0 {cwire}
+xswc16 vsw park16 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd17 dsrc d17 1k
-xl17 vdd 0 d17 ck ckb park parkb gp17 gn17 gc17 nepdac_latch
-cgp17 gp17 0 40f
-cgn17 gn17 0 40f
-cgc17 gc17 0 40f
+rpark17 parksrc park17 1k
+xl17 vdd 0 d17 ck park17 gp17 gn17 nepdac_latch
+cgp17 gp17 0 {cwire}
+xswp17 vsw gp17 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn17 gn17 0 {cwire}
+xswn17 vsw gn17 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc17 park17 0 {cwire}
+xswc17 vsw park17 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd18 dsrc d18 1k
-xl18 vdd 0 d18 ck ckb park parkb gp18 gn18 gc18 nepdac_latch
-cgp18 gp18 0 40f
-cgn18 gn18 0 40f
-cgc18 gc18 0 40f
+rpark18 parksrc park18 1k
+xl18 vdd 0 d18 ck park18 gp18 gn18 nepdac_latch
+cgp18 gp18 0 {cwire}
+xswp18 vsw gp18 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn18 gn18 0 {cwire}
+xswn18 vsw gn18 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc18 park18 0 {cwire}
+xswc18 vsw park18 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 rd19 dsrc d19 1k
-xl19 vdd 0 d19 ck ckb park parkb gp19 gn19 gc19 nepdac_latch
-cgp19 gp19 0 40f
-cgn19 gn19 0 40f
-cgc19 gc19 0 40f
+rpark19 parksrc park19 1k
+xl19 vdd 0 d19 ck park19 gp19 gn19 nepdac_latch
+cgp19 gp19 0 {cwire}
+xswp19 vsw gp19 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgn19 gn19 0 {cwire}
+xswn19 vsw gn19 vsw 0 sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+cgc19 park19 0 {cwire}
+xswc19 vsw park19 vsw 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .control
 set num_threads=1
-save v(clk) v(vdd) v(ckb) v(xl1.m3) v(gp1) v(gn1) v(gc1) v(gp19) v(gn19) i(vdd)
+save v(clk) v(vdd) v(ck) v(d1) v(gp1) v(gn1) v(gp19) v(gn19) i(vdd)
 tran 50p 385n
 let vhalf = v(vdd)[0] / 2
+let low = 0.1 * v(vdd)[0]
+let high = 0.9 * v(vdd)[0]
 let dif1 = v(gp1) - v(gn1)
 let dif19 = v(gp19) - v(gn19)
 
@@ -160,11 +240,13 @@ meas tran dp3 find dif1 at=124.5n
 meas tran dp4 find dif1 at=144.5n
 let data_ok = (dp1 gt vhalf) and (dp2 lt -vhalf) and (dp3 gt vhalf) and (dp4 lt -vhalf)
 
-* both halves are open from ck's fall until ckb has risen; data launched at that
-* edge must reach the slave rail only after it
-meas tran tckbr when v(ckb)=$&vhalf rise=4
-meas tran tm3 when v(xl1.m3)=$&vhalf cross=1 td=75n
-let hold_margin_ns = (tm3 - tckbr) * 1e9
+* the sense stage samples d only while ck is high; the data launched at the
+* falling edge must come after that pulse
+meas tran tckr when v(ck)=$&vhalf rise=4
+meas tran tckf when v(ck)=$&vhalf fall=4
+meas tran tmove when v(d1)=$&vhalf fall=1 td=70n
+let hold_margin_ns = (tmove - tckf) * 1e9
+let pulse_ns = (tckf - tckr) * 1e9
 
 * four cycles with every latch toggling, then the clock stopped and d still
 meas tran iavg avg i(vdd) from=60n to=140n
@@ -172,22 +254,21 @@ meas tran ileak avg i(vdd) from=250n to=350n
 let i_avg_ua = -iavg * 1e6
 let i_leak_na = -ileak * 1e9
 
-* park with the clock running (30 ns) and stopped (380 ns); gc low between (100 ns)
+* park with the clock running (30 ns) and stopped (363 ns); released with the
+* clock stopped, a latch settles to gn high (380 ns)
 meas tran gpa find v(gp1) at=30n
 meas tran gna find v(gn1) at=30n
-meas tran gca find v(gc1) at=30n
-meas tran gcr find v(gc1) at=100n
-meas tran gpb find v(gp1) at=380n
-meas tran gnb find v(gn1) at=380n
-meas tran gcb find v(gc1) at=380n
-let low = 0.1 * v(vdd)[0]
-let high = 0.9 * v(vdd)[0]
-let park_ok = (gpa lt low) and (gna lt low) and (gca gt high) and (gcr lt low) and (gpb lt low) and (gnb lt low) and (gcb gt high)
+meas tran gpb find v(gp1) at=363n
+meas tran gnb find v(gn1) at=363n
+meas tran gpc find v(gp1) at=380n
+meas tran gnc find v(gn1) at=380n
+let park_ok = (gpa lt low) and (gna lt low) and (gpb lt low) and (gnb lt low) and (gpc lt low) and (gnc gt high)
 
 echo "t_cross_ns = $&t_cross_ns"
 echo "v_cross = $&v_cross"
 echo "data_ok = $&data_ok"
 echo "hold_margin_ns = $&hold_margin_ns"
+echo "pulse_ns = $&pulse_ns"
 echo "i_avg_ua = $&i_avg_ua"
 echo "i_leak_na = $&i_leak_na"
 echo "park_ok = $&park_ok"

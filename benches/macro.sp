@@ -6,27 +6,23 @@ xctrl vdd vss clk rst_n pd cal_start din0 din1 din2 din3 din4 din5 din6 din7 cmp
 + addr0 addr1 addr2 addr3 wdata0 wdata1 wdata2 wdata3 d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6
 + d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_b0 d_b1 d_b2 d_b3 park_u0 park_u1 park_u2
 + park_u3 park_u4 park_u5 park_u6 park_u7 park_u8 park_u9 park_u10 park_u11 park_u12
-+ park_u13 park_u14 park_ub0 park_ub1 park_ub2 park_ub3 park_ub4 park_ub5 park_ub6
-+ park_ub7 park_ub8 park_ub9 park_ub10 park_ub11 park_ub12 park_ub13 park_ub14 park_r
-+ park_rb temp_en sk0 sk1 sk2 sk3 sk4 sk5 sk6 sk7 sk8 sk9 sk10 sk11 sk12 sk13 sk14 sk15
-+ sk16 sk17 sk18 sk19 sk20 sk21 sk22 sk23 sk24 sk25 sk26 sk27 sk28 sk29 sk30 sk31 sk32
-+ sk33 sk34 sk35 sk36 sk37 sk38 sk39 sk40 sk41 sk42 sk43 sk44 sk45 sk46 sk47 srb0 srb1
-+ srb2 srb3 srb4 srb5 srb6 srb7 srb8 srb9 srb10 srb11 srb12 srb13 srb14 srb15 srb16 srb17
-+ srb18 srb19 srb20 srb21 srb22 srb23 srb24 srb25 srb26 srb27 srb28 srb29 srb30 srb31
-+ srb32 srb33 srb34 srb35 srb36 srb37 srb38 srb39 srb40 srb41 srb42 srb43 srb44 srb45
-+ srb46 srb47 cmp_en cmp_enb eq eqb cmp_clk clk_en pd_core range_any cal_incomplete
++ park_u13 park_u14 park_r park_rb temp_en sk0 sk1 sk2 sk3 sk4 sk5 sk6 sk7 sk8 sk9 sk10 sk11
++ sk12 sk13 sk14 sk15 sk16 sk17 sk18 sk19 sk20 sk21 sk22 sk23 sk24 sk25 sk26 sk27 sk28 sk29
++ sk30 sk31 sk32 sk33 sk34 sk35 sk36 sk37 sk38 sk39 sk40 sk41 sk42 sk43 sk44 sk45 sk46 sk47
++ srb0 srb1 srb2 srb3 srb4 srb5 srb6 srb7 srb8 srb9 srb10 srb11 srb12 srb13 srb14 srb15
++ srb16 srb17 srb18 srb19 srb20 srb21 srb22 srb23 srb24 srb25 srb26 srb27 srb28 srb29 srb30
++ srb31 srb32 srb33 srb34 srb35 srb36 srb37 srb38 srb39 srb40 srb41 srb42 srb43 srb44 srb45
++ srb46 srb47 cmp_en cmp_enb eq eqb cmp_clk latch_clk pd_core range_any cal_incomplete
 + cal_busy cal_done rrange rdata0 rdata1 rdata2 rdata3 nepdac_ctrl_link
-xcore vdd vss iref ioutp ioutn clk pd_core clk_en d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7
+xcore vdd vss iref ioutp ioutn latch_clk pd_core d_t0 d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7
 + d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_b0 d_b1 d_b2 d_b3 park_u0 park_u1 park_u2
 + park_u3 park_u4 park_u5 park_u6 park_u7 park_u8 park_u9 park_u10 park_u11 park_u12
-+ park_u13 park_u14 park_ub0 park_ub1 park_ub2 park_ub3 park_ub4 park_ub5 park_ub6
-+ park_ub7 park_ub8 park_ub9 park_ub10 park_ub11 park_ub12 park_ub13 park_ub14 park_r
-+ park_rb temp_en sk0 sk1 sk2 sk3 sk4 sk5 sk6 sk7 sk8 sk9 sk10 sk11 sk12 sk13 sk14 sk15
-+ sk16 sk17 sk18 sk19 sk20 sk21 sk22 sk23 sk24 sk25 sk26 sk27 sk28 sk29 sk30 sk31 sk32
-+ sk33 sk34 sk35 sk36 sk37 sk38 sk39 sk40 sk41 sk42 sk43 sk44 sk45 sk46 sk47 srb0 srb1
-+ srb2 srb3 srb4 srb5 srb6 srb7 srb8 srb9 srb10 srb11 srb12 srb13 srb14 srb15 srb16 srb17
-+ srb18 srb19 srb20 srb21 srb22 srb23 srb24 srb25 srb26 srb27 srb28 srb29 srb30 srb31
-+ srb32 srb33 srb34 srb35 srb36 srb37 srb38 srb39 srb40 srb41 srb42 srb43 srb44 srb45
++ park_u13 park_u14 park_r park_rb temp_en sk0 sk1 sk2 sk3 sk4 sk5 sk6 sk7 sk8 sk9 sk10 sk11
++ sk12 sk13 sk14 sk15 sk16 sk17 sk18 sk19 sk20 sk21 sk22 sk23 sk24 sk25 sk26 sk27 sk28 sk29
++ sk30 sk31 sk32 sk33 sk34 sk35 sk36 sk37 sk38 sk39 sk40 sk41 sk42 sk43 sk44 sk45 sk46 sk47
++ srb0 srb1 srb2 srb3 srb4 srb5 srb6 srb7 srb8 srb9 srb10 srb11 srb12 srb13 srb14 srb15
++ srb16 srb17 srb18 srb19 srb20 srb21 srb22 srb23 srb24 srb25 srb26 srb27 srb28 srb29 srb30
++ srb31 srb32 srb33 srb34 srb35 srb36 srb37 srb38 srb39 srb40 srb41 srb42 srb43 srb44 srb45
 + srb46 srb47 cmp_en cmp_enb eq eqb cmp_clk cmp_out nepdac_core
 .ends nepdac_macro
 

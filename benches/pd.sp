@@ -46,5 +46,6 @@ tran 1n 3.3u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata pd_wave.txt i(vdd) i(vmp) i(vmn)
+rusage all
 .endc
 .end

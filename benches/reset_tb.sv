@@ -15,7 +15,8 @@ module reset_tb;
   logic        rrange, cal_done, cal_busy, cal_incomplete, range_any;
   logic [14:0] d_t, park_u, park_ub;
   logic [3:0]  d_b;
-  logic        park_r, park_rb, temp_en, cmp_en, cmp_enb, eq, eqb, cmp_clk, clk_en, pd_core;
+  logic        park_r, park_rb, temp_en, cmp_en, cmp_enb, eq, eqb, cmp_clk, clk_en, latch_clk,
+               pd_core;
   logic [47:0] sk, srb;
   int          failures = 0;
 
@@ -24,9 +25,9 @@ module reset_tb;
   always #10 clk = ~clk;
   always @(posedge clk) cmp_out <= $random;
 
-  wire [163:0] outputs = {rdata, rrange, cal_done, cal_busy, cal_incomplete, range_any,
+  wire [164:0] outputs = {rdata, rrange, cal_done, cal_busy, cal_incomplete, range_any,
                           d_t, park_u, park_ub, d_b, park_r, park_rb, temp_en, cmp_en,
-                          cmp_enb, eq, eqb, cmp_clk, clk_en, pd_core, sk, srb};
+                          cmp_enb, eq, eqb, cmp_clk, clk_en, latch_clk, pd_core, sk, srb};
 
   task automatic check(input string when);
     for (int a = 0; a < 16; a++) begin

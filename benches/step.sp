@@ -43,5 +43,6 @@ tran 0.1n 472n 0 0.1n
 set wr_singlescale
 set wr_vecnames
 wrdata step_wave.txt i(vmp) v(clk)
+rusage all
 .endc
 .end

@@ -44,5 +44,6 @@ tran 1n 1.5u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata supply_wave.txt i(vdd)
+rusage all
 .endc
 .end

@@ -46,5 +46,6 @@ tran 1n 5.9u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata wake_wave.txt i(vmp) v(pd) v(rdata0) v(rdata1) v(rdata2) v(rdata3)
+rusage all
 .endc
 .end

@@ -33,6 +33,7 @@ module nepdac_ctrl (
     output logic        eqb,
     output logic        cmp_clk,
     output logic        clk_en,
+    output logic        latch_clk,
     output logic        pd_core
 );
 
@@ -270,7 +271,7 @@ module nepdac_ctrl (
     end
 
   // eq: rises with the code change, opens 30 ns in; cmp_clk: 80 to 90 ns into the slot.
-  // clk_en moves only while clk is low, so the clock buffer's gate makes no runt pulse.
+  // clk_en moves only while clk is low, so the latch clock's gate makes no runt pulse.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       eq_n <= 1'b0;
@@ -283,6 +284,9 @@ module nepdac_ctrl (
     end
 
   assign eq = eq_p & eq_n;
+
+  // latch clock, held low in power-down and calibration
+  assign latch_clk = clk & clk_en;
   assign cmp_clk = ck_p & ck_n;
   assign eqb = ~eq;
   assign cmp_enb = ~cmp_en;

@@ -18,7 +18,8 @@ module nepdac_ctrl_cosim (
   logic        rrange, cal_done, cal_busy, cal_incomplete, range_any;
   logic [14:0] d_t, park_u, park_ub;
   logic [3:0]  d_b;
-  logic        park_r, park_rb, temp_en, cmp_en, cmp_enb, eq, eqb, cmp_clk, clk_en, pd_core;
+  logic        park_r, park_rb, temp_en, cmp_en, cmp_enb, eq, eqb, cmp_clk, clk_en, latch_clk,
+               pd_core;
   logic [47:0] sk, srb;
 
   nepdac_ctrl ctrl (
@@ -27,11 +28,11 @@ module nepdac_ctrl_cosim (
       .wdata(in_bus[21:18]),
       .rdata, .rrange, .cal_done, .cal_busy, .cal_incomplete, .range_any,
       .d_t, .d_b, .park_u, .park_ub, .park_r, .park_rb, .temp_en, .sk, .srb,
-      .cmp_en, .cmp_enb, .eq, .eqb, .cmp_clk, .clk_en, .pd_core);
+      .cmp_en, .cmp_enb, .eq, .eqb, .cmp_clk, .clk_en, .latch_clk, .pd_core);
 
   assign {out5, out4, out3, out2, out1, out0} = out_bus;
-  assign out_bus = {28'd0, rdata, rrange, cal_done, cal_busy, cal_incomplete, range_any,
-                    pd_core, clk_en, cmp_clk, eqb, eq, cmp_enb, cmp_en,
+  assign out_bus = {27'd0, rdata, rrange, cal_done, cal_busy, cal_incomplete, range_any,
+                    pd_core, latch_clk, clk_en, cmp_clk, eqb, eq, cmp_enb, cmp_en,
                     srb, sk, temp_en, park_rb, park_r, park_ub, park_u, d_b, d_t};
 
   // trim log for the bench's record
