@@ -11,10 +11,11 @@ nepdac cal: power-up, cell reads, two-phase calibration, reads again, 127 to 128
 * supplies: the macro's own, and the loads' on their own source
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-* a sine clock sets no breakpoints, so the long calibration costs a third of the time
-* points; the controller and the clock buffer only use its crossing (rising at 10 ns)
-vclk clk_src 0 sin({0.5*vdd} {0.5*vdd} 50meg 0 0 -180)
-rclk clk_src clk 50
+* CLK is a logic input of the controller: it reaches the analog core only as the
+* controller's gated latch clock, with real edges through the controller's drive, so
+* the bench gives it as a logic signal with exact edges (falling at k 20 ns)
+aclock [clk] clock
+.model clock d_source(input_file="$ROOT/build/stim/clock.txt")
 iref 0 iref 8u
 vpd pd 0 0
 
@@ -43,7 +44,7 @@ xdut vdd 0 iref ioutp ioutn clk pd rst_n cal_start din0 din1 din2 din3 din4 din5
 set num_threads=1
 save i(vmp) v(cal_done) v(range_any)
 * the step limit, not the print step, sets the time points between events
-tran 1n 9.62u 0 5n
+tran 1n 9.54u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata cal_wave.txt i(vmp) v(cal_done) v(range_any)

@@ -11,8 +11,11 @@ nepdac pd: power-down current with the clock running and din alternating 0 and 2
 * supplies: the macro's own, and the loads' on their own source
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
-rclk clk_src clk 50
+* CLK is a logic input of the controller: it reaches the analog core only as the
+* controller's gated latch clock, with real edges through the controller's drive, so
+* the bench gives it as a logic signal with exact edges (falling at k 20 ns)
+aclock [clk] clock
+.model clock d_source(input_file="$ROOT/build/stim/clock.txt")
 * power-down at the controller's pin; the reference is gated off with it
 vpd pd_src 0 pwl(0 0 300n 0 300.2n {vdd})
 rpd pd_src pd 200

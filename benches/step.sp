@@ -10,8 +10,13 @@ nepdac step: 127 to 128 at a rising clock edge, codes as the controller holds th
 * supplies: the macro's own, and the loads' on their own source
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
-rclk clk_src clk 50
+* CLK is a logic input of the controller: it reaches the analog core only as the
+* controller's gated latch clock, with real edges through the controller's drive, so
+* the bench gives it as a logic signal with exact edges (falling at k 20 ns)
+aclock [clk] clock
+.model clock d_source(input_file="$ROOT/build/stim/clock.txt")
+* the same clock as a voltage, unloaded, for the post script's edge
+vclk clk_ref 0 sin({0.5*vdd} {0.5*vdd} 50meg 0 0 -180)
 iref 0 iref 8u
 vpd pd 0 0
 
@@ -38,11 +43,11 @@ xdut vdd 0 iref ioutp ioutn clk pd rst_n cal_start din0 din1 din2 din3 din4 din5
 
 .control
 set num_threads=1
-save i(vmp) v(clk)
-tran 0.1n 472n 0 0.1n
+save i(vmp) v(clk_ref)
+tran 0.1n 252n 0 0.1n
 set wr_singlescale
 set wr_vecnames
-wrdata step_wave.txt i(vmp) v(clk)
+wrdata step_wave.txt i(vmp) v(clk_ref)
 rusage all
 .endc
 .end

@@ -11,8 +11,11 @@ nepdac supply: supply current at 50 MS/s, din alternating, caldacs at their larg
 * supplies: the macro's own, and the loads' on their own source
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 10n 0.2n 0.2n 9.8n 20n)
-rclk clk_src clk 50
+* CLK is a logic input of the controller: it reaches the analog core only as the
+* controller's gated latch clock, with real edges through the controller's drive, so
+* the bench gives it as a logic signal with exact edges (falling at k 20 ns)
+aclock [clk] clock
+.model clock d_source(input_file="$ROOT/build/stim/clock.txt")
 iref 0 iref 8u
 vpd pd 0 0
 

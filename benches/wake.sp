@@ -10,9 +10,11 @@ nepdac wake: codes +7 then -7 over the port, each through 2 us of power-down at 
 * supplies: the macro's own, and the loads' on their own source
 vdd vdd 0 {vdd}
 vload vload 0 {vdd}
-* a sine clock sets no breakpoints; the wake figure does not depend on its edges
-vclk clk_src 0 sin({0.5*vdd} {0.5*vdd} 50meg 0 0 -180)
-rclk clk_src clk 50
+* CLK is a logic input of the controller: it reaches the analog core only as the
+* controller's gated latch clock, with real edges through the controller's drive, so
+* the bench gives it as a logic signal with exact edges (falling at k 20 ns)
+aclock [clk] clock
+.model clock d_source(input_file="$ROOT/build/stim/clock.txt")
 * power-down at the controller's pin; the reference is gated off with it
 vpd pd_src 0 pwl(0 0 600n 0 600.2n {vdd} 2600n {vdd} 2600.2n 0 3500n 0 3500.2n {vdd} 5500n {vdd} 5500.2n 0)
 rpd pd_src pd 200
