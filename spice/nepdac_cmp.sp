@@ -21,7 +21,7 @@ xeqn calb eq cala vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 xeqp calb eqb cala vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * disable: buses to vdd, so the mirror carries nothing
-* about 3 kohm into the 3 pF of mirror gates: 10 ns, against the 1 us of a power-down
+* about 3 kohm into the 6 pF of mirror gates: 20 ns, against the 1 us of a power-down
 xpua cala en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpub calb en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
