@@ -132,76 +132,105 @@ x1 vdd 0 iref pd ioutp ioutn cala calb
 .control
 set num_threads=1
 save i(vmp) i(vmn) i(vdd) i(vcala)
-tran 20p 440n
-meas tran i_u0 avg i(vmp) from=55n to=60n
-meas tran i_u1 avg i(vmp) from=75n to=80n
-meas tran i_u2 avg i(vmp) from=95n to=100n
-meas tran i_u3 avg i(vmp) from=115n to=120n
-meas tran i_u4 avg i(vmp) from=135n to=140n
-meas tran i_u5 avg i(vmp) from=155n to=160n
-meas tran i_u6 avg i(vmp) from=175n to=180n
-meas tran i_u7 avg i(vmp) from=195n to=200n
-meas tran i_u8 avg i(vmp) from=215n to=220n
-meas tran i_u9 avg i(vmp) from=235n to=240n
-meas tran i_u10 avg i(vmp) from=255n to=260n
-meas tran i_u11 avg i(vmp) from=275n to=280n
-meas tran i_u12 avg i(vmp) from=295n to=300n
-meas tran i_u13 avg i(vmp) from=315n to=320n
-meas tran i_u14 avg i(vmp) from=335n to=340n
-meas tran i_b0 avg i(vmp) from=355n to=360n
-meas tran i_b1 avg i(vmp) from=375n to=380n
-meas tran i_b2 avg i(vmp) from=395n to=400n
-meas tran i_b3 avg i(vmp) from=415n to=420n
-meas tran i_d1 avg i(vmn) from=435n to=440n
+
+* three runs: the corner's own temperature, then both ends of the range for the drift
+set temp_cold = -40
+set temp_hot = 85
+foreach run 0 1 2
+if $run = 1
+option temp=$temp_cold
+end
+if $run = 2
+option temp=$temp_hot
+end
+tran 100p 440n
+
+* one cell a 20 ns slot into ioutp: unary 0 to 14, then b0 to b3
+let cell_ua = vector(19)
+let k = 0
+while k < 19
+let t_from = 55e-9 + 20e-9*k
+let t_to = t_from + 5e-9
+meas tran i_window avg i(vmp) from=$&t_from to=$&t_to
+let cell_ua[k] = i_window*1e6
+let k = k + 1
+end
+meas tran i_dummy avg i(vmn) from=435n to=440n
 meas tran i_zero avg i(vmp) from=35n to=40n
 meas tran i_bias avg i(vdd) from=35n to=40n
 meas tran i_temp avg i(vcala) from=35n to=40n
-let iref_sum = (i_b0 + i_b1 + i_b2 + i_b3 + i_d1)*1e6
-let iu = vector(15)
-let iu[0] = i_u0*1e6
-let iu[1] = i_u1*1e6
-let iu[2] = i_u2*1e6
-let iu[3] = i_u3*1e6
-let iu[4] = i_u4*1e6
-let iu[5] = i_u5*1e6
-let iu[6] = i_u6*1e6
-let iu[7] = i_u7*1e6
-let iu[8] = i_u8*1e6
-let iu[9] = i_u9*1e6
-let iu[10] = i_u10*1e6
-let iu[11] = i_u11*1e6
-let iu[12] = i_u12*1e6
-let iu[13] = i_u13*1e6
-let iu[14] = i_u14*1e6
-let err = abs(iu - iref_sum)
+let iu = cell_ua[0,14]
+let ib = cell_ua[15,18]
+let i_d1_ua = i_dummy*1e6
+let i_ref_ua = ib[0] + ib[1] + ib[2] + ib[3] + i_d1_ua
+let err = iu - i_ref_ua
+set plot_run$run = $curplot
+end
+
+* figures at the corner's own temperature
+setplot $plot_run0
+let abs_err = abs(err)
+let ratio_err_ua = vecmax(abs_err)
+let ratio_mean_err_ua = mean(err)
 let iu_min = vecmin(iu)
 let iu_max = vecmax(iu)
-let err_max = vecmax(err)
-let err_mean = mean(iu) - iref_sum
-let i_d1_ua = i_d1*1e6
-let i_temp_ua = -i_temp*1e6
-let i_off_ua = i_zero*1e6
-let i_bias_ua = -i_bias*1e6
+echo "i_ref_ua = $&i_ref_ua"
+echo "ratio_err_ua = $&ratio_err_ua"
+echo "ratio_mean_err_ua = $&ratio_mean_err_ua"
+echo "i_unary_min_ua = $&iu_min"
+echo "i_unary_max_ua = $&iu_max"
+
 * spread of the 15 unary cells of one sample: a within-chip estimate of their sigma
 let iu_dev = iu - mean(iu)
 let iu_sigma = sqrt(mean(iu_dev * iu_dev) * 15 / 14)
 let unary_sigma_pct = 100 * iu_sigma / mean(iu)
 echo "unary_sigma_pct = $&unary_sigma_pct"
-echo "i_unary_min_ua = $&iu_min"
-echo "i_unary_max_ua = $&iu_max"
-echo "i_ref_ua = $&iref_sum"
-echo "ratio_err_ua = $&err_max"
-echo "ratio_mean_err_ua = $&err_mean"
-let i_b0_ua = i_b0*1e6
+
+* binary cells against b0 and against 2^k of the reference/16
+let i_lsb_ua = i_ref_ua/16
+let i_b0_ua = ib[0]
+let i_b1_ua = ib[1]
+let i_b2_ua = ib[2]
+let i_b3_ua = ib[3]
+let ratio_b1_b0 = ib[1]/ib[0]
+let ratio_b2_b0 = ib[2]/ib[0]
+let ratio_b3_b0 = ib[3]/ib[0]
+let ratio_d1_b0 = i_d1_ua/ib[0]
+let ratio_b0_ideal = ib[0]/i_lsb_ua
+let ratio_b1_ideal = ib[1]/(2*i_lsb_ua)
+let ratio_b2_ideal = ib[2]/(4*i_lsb_ua)
+let ratio_b3_ideal = ib[3]/(8*i_lsb_ua)
+let ratio_d1_ideal = i_d1_ua/i_lsb_ua
 echo "i_b0_ua = $&i_b0_ua"
-let i_b1_ua = i_b1*1e6
 echo "i_b1_ua = $&i_b1_ua"
-let i_b2_ua = i_b2*1e6
 echo "i_b2_ua = $&i_b2_ua"
-let i_b3_ua = i_b3*1e6
 echo "i_b3_ua = $&i_b3_ua"
 echo "i_d1_ua = $&i_d1_ua"
+echo "ratio_b1_b0 = $&ratio_b1_b0"
+echo "ratio_b2_b0 = $&ratio_b2_b0"
+echo "ratio_b3_b0 = $&ratio_b3_b0"
+echo "ratio_d1_b0 = $&ratio_d1_b0"
+echo "ratio_b0_ideal = $&ratio_b0_ideal"
+echo "ratio_b1_ideal = $&ratio_b1_ideal"
+echo "ratio_b2_ideal = $&ratio_b2_ideal"
+echo "ratio_b3_ideal = $&ratio_b3_ideal"
+echo "ratio_d1_ideal = $&ratio_d1_ideal"
+
+* calibration range: a unary code corrects u - ref plus q_a (one step), the temp code
+* temp - ref plus q_a; the comparator offset is the cmp bench's
+let i_temp_ua = -i_temp*1e6
+let temp_err_ua = i_temp_ua - i_ref_ua
+let range_unary_ua = ratio_err_ua + 1
+let range_temp_ua = abs(temp_err_ua) + 1
+let range_need_ua = max(range_unary_ua, range_temp_ua)
 echo "i_temp_ua = $&i_temp_ua"
+echo "temp_err_ua = $&temp_err_ua"
+echo "range_unary_ua = $&range_unary_ua"
+echo "range_temp_ua = $&range_temp_ua"
+echo "range_need_ua = $&range_need_ua"
+
+let i_off_ua = i_zero*1e6
+let i_bias_ua = -i_bias*1e6
 echo "i_off_ua = $&i_off_ua"
 echo "i_bias_vdd_ua = $&i_bias_ua"
 let i_u0_ua = iu[0]
@@ -234,5 +263,15 @@ let i_u13_ua = iu[13]
 echo "i_u13_ua = $&i_u13_ua"
 let i_u14_ua = iu[14]
 echo "i_u14_ua = $&i_u14_ua"
+
+* drift of each unary cell's error from cold to hot
+let drift = {$plot_run2}.err - {$plot_run1}.err
+let abs_drift = abs(drift)
+let ratio_drift_ua = vecmax(abs_drift)
+let ratio_err_cold_ua = vecmax(abs({$plot_run1}.err))
+let ratio_err_hot_ua = vecmax(abs({$plot_run2}.err))
+echo "ratio_err_cold_ua = $&ratio_err_cold_ua"
+echo "ratio_err_hot_ua = $&ratio_err_hot_ua"
+echo "ratio_drift_ua = $&ratio_drift_ua"
 .endc
 .end

@@ -7,59 +7,53 @@
 
 xbias vdd vss iref pd vbn vbc vbnc vbpc nepdac_bias
 
-* unary cells, 16 lsb
-xsu0 icas0 vbn vss nepdac_src1 w=9.333
-xcu0 vss ioutp ioutn calb gpu0 gnu0 gcu0 icas0 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu1 icas1 vbn vss nepdac_src1 w=9.333
-xcu1 vss ioutp ioutn calb gpu1 gnu1 gcu1 icas1 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu2 icas2 vbn vss nepdac_src1 w=9.333
-xcu2 vss ioutp ioutn calb gpu2 gnu2 gcu2 icas2 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu3 icas3 vbn vss nepdac_src1 w=9.333
-xcu3 vss ioutp ioutn calb gpu3 gnu3 gcu3 icas3 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu4 icas4 vbn vss nepdac_src1 w=9.333
-xcu4 vss ioutp ioutn calb gpu4 gnu4 gcu4 icas4 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu5 icas5 vbn vss nepdac_src1 w=9.333
-xcu5 vss ioutp ioutn calb gpu5 gnu5 gcu5 icas5 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu6 icas6 vbn vss nepdac_src1 w=9.333
-xcu6 vss ioutp ioutn calb gpu6 gnu6 gcu6 icas6 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu7 icas7 vbn vss nepdac_src1 w=9.333
-xcu7 vss ioutp ioutn calb gpu7 gnu7 gcu7 icas7 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu8 icas8 vbn vss nepdac_src1 w=9.333
-xcu8 vss ioutp ioutn calb gpu8 gnu8 gcu8 icas8 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu9 icas9 vbn vss nepdac_src1 w=9.333
-xcu9 vss ioutp ioutn calb gpu9 gnu9 gcu9 icas9 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu10 icas10 vbn vss nepdac_src1 w=9.333
-xcu10 vss ioutp ioutn calb gpu10 gnu10 gcu10 icas10 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu11 icas11 vbn vss nepdac_src1 w=9.333
-xcu11 vss ioutp ioutn calb gpu11 gnu11 gcu11 icas11 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu12 icas12 vbn vss nepdac_src1 w=9.333
-xcu12 vss ioutp ioutn calb gpu12 gnu12 gcu12 icas12 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu13 icas13 vbn vss nepdac_src1 w=9.333
-xcu13 vss ioutp ioutn calb gpu13 gnu13 gcu13 icas13 vbc nepdac_cell wc=8 wsw=3 wswc=4
-xsu14 icas14 vbn vss nepdac_src1 w=9.333
-xcu14 vss ioutp ioutn calb gpu14 gnu14 gcu14 icas14 vbc nepdac_cell wc=8 wsw=3 wswc=4
+* unary cells, 16 lsb, four unit sources each
+xsu0 icas0 vbn vss nepdac_src
+xcu0 vss ioutp ioutn calb gpu0 gnu0 gcu0 icas0 vbc nepdac_cell
+xsu1 icas1 vbn vss nepdac_src
+xcu1 vss ioutp ioutn calb gpu1 gnu1 gcu1 icas1 vbc nepdac_cell
+xsu2 icas2 vbn vss nepdac_src
+xcu2 vss ioutp ioutn calb gpu2 gnu2 gcu2 icas2 vbc nepdac_cell
+xsu3 icas3 vbn vss nepdac_src
+xcu3 vss ioutp ioutn calb gpu3 gnu3 gcu3 icas3 vbc nepdac_cell
+xsu4 icas4 vbn vss nepdac_src
+xcu4 vss ioutp ioutn calb gpu4 gnu4 gcu4 icas4 vbc nepdac_cell
+xsu5 icas5 vbn vss nepdac_src
+xcu5 vss ioutp ioutn calb gpu5 gnu5 gcu5 icas5 vbc nepdac_cell
+xsu6 icas6 vbn vss nepdac_src
+xcu6 vss ioutp ioutn calb gpu6 gnu6 gcu6 icas6 vbc nepdac_cell
+xsu7 icas7 vbn vss nepdac_src
+xcu7 vss ioutp ioutn calb gpu7 gnu7 gcu7 icas7 vbc nepdac_cell
+xsu8 icas8 vbn vss nepdac_src
+xcu8 vss ioutp ioutn calb gpu8 gnu8 gcu8 icas8 vbc nepdac_cell
+xsu9 icas9 vbn vss nepdac_src
+xcu9 vss ioutp ioutn calb gpu9 gnu9 gcu9 icas9 vbc nepdac_cell
+xsu10 icas10 vbn vss nepdac_src
+xcu10 vss ioutp ioutn calb gpu10 gnu10 gcu10 icas10 vbc nepdac_cell
+xsu11 icas11 vbn vss nepdac_src
+xcu11 vss ioutp ioutn calb gpu11 gnu11 gcu11 icas11 vbc nepdac_cell
+xsu12 icas12 vbn vss nepdac_src
+xcu12 vss ioutp ioutn calb gpu12 gnu12 gcu12 icas12 vbc nepdac_cell
+xsu13 icas13 vbn vss nepdac_src
+xcu13 vss ioutp ioutn calb gpu13 gnu13 gcu13 icas13 vbc nepdac_cell
+xsu14 icas14 vbn vss nepdac_src
+xcu14 vss ioutp ioutn calb gpu14 gnu14 gcu14 icas14 vbc nepdac_cell
 
-* binary cells 1, 2, 4, 8 lsb: four-device strings; widths from the cells bench, each string
-* 2^k of one lsb at tt, their sum centred so that the unary-to-reference error is -0.9 to
-* +0.9 ua over the three corners
-xsb0 icasb0 vbn vss nepdac_src4 w=2.885
-xcb0 vss ioutp ioutn calb gpb0 gnb0 gcb0 icasb0 vbc nepdac_cell wc=0.5 wsw=0.42 wswc=0.42
-xsb1 icasb1 vbn vss nepdac_src4 w=5.421
-xcb1 vss ioutp ioutn calb gpb1 gnb1 gcb1 icasb1 vbc nepdac_cell wc=1.0 wsw=0.42 wswc=0.5
-xsb2 icasb2 vbn vss nepdac_src4 w=10.573
-xcb2 vss ioutp ioutn calb gpb2 gnb2 gcb2 icasb2 vbc nepdac_cell wc=2.0 wsw=0.75 wswc=1
-xsb3 icasb3 vbn vss nepdac_src4 w=21.021
-xcb3 vss ioutp ioutn calb gpb3 gnb3 gcb3 icasb3 vbc nepdac_cell wc=4.0 wsw=1.5 wswc=2
+* temp 16 lsb, a unary cell's twin; it steers to cala only
+xst icast vbn vss nepdac_src
+xct vss vdd vdd cala vss vss gct icast vbc nepdac_cell
 
-* dummy 1 lsb: its swp is tied off, so no path to ioutp
-xsd1 icasd1 vbn vss nepdac_src4 w=2.885
-xcd1 vss vdd ioutn calb vss gnd1 gcd1 icasd1 vbc nepdac_cell wc=0.5 wsw=0.42 wswc=0.42
+* reference: master of four unit sources, split 1, 2, 4, 8 and 1 ways
+xsm icasm vbn vss nepdac_src
+xsplit icasm vbc vss xb0 xb1 xb2 xb3 xd1 nepdac_split
+xwb0 vss ioutp ioutn calb gpb0 gnb0 gcb0 xb0 nepdac_switch wsw=0.42 wswc=0.42
+xwb1 vss ioutp ioutn calb gpb1 gnb1 gcb1 xb1 nepdac_switch wsw=0.42 wswc=0.5
+xwb2 vss ioutp ioutn calb gpb2 gnb2 gcb2 xb2 nepdac_switch wsw=0.75 wswc=1
+xwb3 vss ioutp ioutn calb gpb3 gnb3 gcb3 xb3 nepdac_switch wsw=1.5 wswc=2
+* dummy: its swp is tied off, so no path to ioutp
+xwd1 vss vdd ioutn calb vss gnd1 gcd1 xd1 nepdac_switch wsw=0.42 wswc=0.42
 
-* temp 16 lsb, two in series on 4x a unary area; it steers to cala only
-xst icast vbn vss nepdac_src2 w=19.95
-xct vss vdd vdd cala vss vss gct icast vbc nepdac_cell wc=8 wsw=3 wswc=4
-
-* wire estimate
+* wire estimates, until the array is drawn
 cwvbn vbn vss 150f
 cwvbc vbc vss 100f
 cwoutp ioutp vss 80f

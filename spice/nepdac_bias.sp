@@ -17,7 +17,11 @@ xmp1 vbc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8
 * vbc = vbn + 64 ua * r puts the cascode sources (icas) near 0.3 v
 xr vbc vbn vss sky130_fd_pr__res_high_po w=1 l=16
 xmrc vbn vbc nref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
-xmref nref vbn vss vss sky130_fd_pr__nfet_01v8 w=9.33 l=0.7 ad=2.71 as=2.71 pd=19.2 ps=19.2
+* replica source: four unit sources as in nepdac_src
+xmref1 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24
+xmref2 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24
+xmref3 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24
+xmref4 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24
 
 * caldac unit biases: each reference device has its drain at the icas level, as its units do
 * iref copy under a cell-density cascode (w=1 at 8 ua, as w=8 at 64 ua); at a 0.3 v drain
