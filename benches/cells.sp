@@ -148,7 +148,7 @@ tran 100p 440n
 * one cell a 20 ns slot into ioutp: unary 0 to 14, then b0 to b3
 let cell_ua = vector(19)
 let k = 0
-while k < 19
+while k lt 19
 let t_from = 55e-9 + 20e-9*k
 let t_to = t_from + 5e-9
 meas tran i_window avg i(vmp) from=$&t_from to=$&t_to

@@ -47,7 +47,7 @@ xct vss vdd vdd cala vss vss gct icast vbc nepdac_cell
 xsm icasm vbn vss nepdac_src
 xsplit icasm vbc vss xb0 xb1 xb2 xb3 xd1 nepdac_split
 xwb0 vss ioutp ioutn calb gpb0 gnb0 gcb0 xb0 nepdac_switch wsw=0.42 wswc=0.42
-xwb1 vss ioutp ioutn calb gpb1 gnb1 gcb1 xb1 nepdac_switch wsw=0.42 wswc=0.5
+xwb1 vss ioutp ioutn calb gpb1 gnb1 gcb1 xb1 nepdac_switch wsw=0.84 wswc=0.84
 xwb2 vss ioutp ioutn calb gpb2 gnb2 gcb2 xb2 nepdac_switch wsw=0.75 wswc=1
 xwb3 vss ioutp ioutn calb gpb3 gnb3 gcb3 xb3 nepdac_switch wsw=1.5 wswc=2
 * dummy: its swp is tied off, so no path to ioutp
