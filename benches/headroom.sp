@@ -1,4 +1,4 @@
-headroom bench: saturation margins of every source, cascode and split device (dr1)
+headroom bench: saturation margins of every source, cascode and split device
 * reltol 1e-4 as the other block benches; the margins are tens of mV
 .options reltol=1e-4
 vdd vdd 0 {vdd}

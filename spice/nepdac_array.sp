@@ -47,6 +47,8 @@ xct vss vdd vdd cala vss vss gct icast vbc nepdac_cell
 xsm icasm vbn vss nepdac_src
 xsplit icasm vbc vss xb0 xb1 xb2 xb3 xd1 nepdac_split
 xwb0 vss ioutp ioutn calb gpb0 gnb0 gcb0 xb0 nepdac_switch wsw=0.42 wswc=0.42
+* b1 at b0's current per width: at 0.42 um its split devices came within 31 mV of triode at
+* ss, 1.62 v, 85 c (headroom bench)
 xwb1 vss ioutp ioutn calb gpb1 gnb1 gcb1 xb1 nepdac_switch wsw=0.84 wswc=0.84
 xwb2 vss ioutp ioutn calb gpb2 gnb2 gcb2 xb2 nepdac_switch wsw=0.75 wswc=1
 xwb3 vss ioutp ioutn calb gpb3 gnb3 gcb3 xb3 nepdac_switch wsw=1.5 wswc=2
