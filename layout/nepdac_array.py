@@ -6,8 +6,8 @@ import gdstk
 
 # sizes in um; every width is one finger (nf fingers in parallel)
 UNIT = (2.33, 0.7)
-SPLIT = (2.6, 2.6)
-CASCODE = (4.0, 0.5, 2)
+SPLIT = (1.75, 2.6)
+CASCODE = (8.0, 0.5, 1)
 SWITCH_LENGTH = 0.15
 SWITCHES = {
     "unary": (3.0, 3.0, 4.0),
@@ -31,12 +31,12 @@ BIAS = [
     ("xmp1", "plvt", "vbc", "pg", "vdd", 4.0, 1.0, 8),
     ("xmpc", "plvt", "vbpc", "vbpc", "vdd", 0.5, 2.0, 8),
     ("xmpn", "plvt", "vbnc", "vbpc", "vdd", 0.5, 2.0, 8),
-    ("xbp1", "plvt", "bt", "vbpc", "vdd", 4.6, 1.0, 2),
-    ("xbp2", "plvt", "bu", "vbpc", "vdd", 4.6, 1.0, 2),
+    ("xbp1", "plvt", "bt", "vbpc", "vdd", 9.2, 1.0, 1),
+    ("xbp2", "plvt", "bu", "vbpc", "vdd", 9.2, 1.0, 1),
     ("xind", "n", "pdb", "pd", "vss", 0.42, 0.15, 1),
     ("xmi", "n", "iref", "iref", "vss", 2.0, 1.0, 1),
     ("xmi2", "n", "pg", "iref", "vss", 2.0, 1.0, 1),
-    ("xmrc", "n", "vbn", "vbc", "nref", 4.0, 0.5, 2),
+    ("xmrc", "n", "vbn", "vbc", "nref", 8.0, 0.5, 1),
     ("xmi3", "n", "fc", "iref", "vss", 2.14, 1.0, 1),
     ("xmc3", "n", "vbpc", "vbc", "fc", 1.0, 0.5, 1),
     ("xmcn", "n", "vbnc", "vbc", "nd", 1.0, 0.5, 1),
@@ -45,10 +45,10 @@ BIAS = [
     ("xg3", "n", "tbb", "pdb", "g1", 0.42, 0.15, 1),
     ("xg4", "n", "g1", "dly", "vss", 0.42, 0.15, 1),
     ("xg6", "n", "tb", "tbb", "vss", 0.42, 0.15, 1),
-    ("xbi1", "n", "bf1", "iref", "vss", 3.25, 1.0, 2),
+    ("xbi1", "n", "bf1", "iref", "vss", 6.5, 1.0, 1),
     ("xbs1", "n", "bf1", "tb", "vbpc", 2.0, 0.15, 1),
     ("xbs2", "n", "bt", "tb", "vbpc", 2.0, 0.15, 1),
-    ("xbn2", "n", "bnd", "vbnc", "vss", 3.0, 0.5, 2),
+    ("xbn2", "n", "bnd", "vbnc", "vss", 6.0, 0.5, 1),
     ("xbs4", "n", "bnd", "tb", "vbnc", 1.0, 0.15, 1),
     ("xcn1", "n", "vbn", "pd", "vss", 1.0, 0.15, 1),
     ("xcn2", "n", "vbc", "pd", "vss", 1.0, 0.15, 1),
@@ -342,28 +342,30 @@ def main(path):
     vss_x = right + 700
     edge = right + 1500
 
-    # bands, bottom up
+    # bands, bottom up; a tap row sits above each device row
     buses = Tracks(["vss", "vdd", "cala", "calb", "ioutn", "ioutp"], 1200, 1400)
     y_switch = 9900
-    y_switch_tap = y_switch + 4400
-    local_x, local_vbc = 15500, 16200
-    y_cascode = 17300
+    y_switch_tap = y_switch + max(nm(w) for widths in SWITCHES.values() for w in widths) + 400
+    local_x = y_switch_tap + 1200
+    local_vbc = local_x + TRACK_PITCH
+    y_cascode = local_vbc + 1100
     y_cascode_tap = y_cascode + nm(CASCODE[0]) + 400
-    local_icas = 22900
-    split_low = Tracks(["vbc", "xd1", "xb3", "xb2", "xb1", "xb0"], 23600)
-    y_split = 28100
+    local_icas = y_cascode_tap + 1200
+    split_low = Tracks(["vbc", "xd1", "xb3", "xb2", "xb1", "xb0"], local_icas + TRACK_PITCH)
+    y_split = split_low.top + 800
     y_split_tap = y_split + nm(SPLIT[0]) + 400
-    split_high = Tracks(["icasm", "vss"], 32300)
+    split_high = Tracks(["icasm", "vss"], y_split_tap + 1200)
     channel_nets = ["nref"] + [f"icas{k}" for k in range(15)] + ["icast", "icasm"]
-    channel = Tracks(channel_nets, 33700)
+    channel = Tracks(channel_nets, split_high.top + 500)
     pitch_x, pitch_y = 2440, 3660
-    gy0 = 46800
+    gy0 = channel.top + 1000
     bias_nets = ["vss", "nref", "vbn", "vbc", "fc", "nd", "g1", "bf1", "bnd", "iref", "pd", "pdb",
                  "pg", "dly", "tbb", "tb", "bt", "vbpc", "vbnc", "bu", "vdd"]
     grid_top = gy0 + 5 * pitch_y + 2800
     bias = Tracks(bias_nets, grid_top + 1600)
     y_bias = bias.top + 1000
-    height = y_bias + 4600 + 1800
+    y_bias_tap = y_bias + max(f.w for f in fets) + 400
+    height = y_bias_tap + 1200
 
     # slices: switches, cascodes, their local tracks
     bus_wide = {}
@@ -534,14 +536,13 @@ def main(path):
             x += fet.width + GAP
         end = x - GAP
         if group is p_fets:
-            y_tap = y_bias + 4600 + 400
-            rail = tap_strip("n", start, end, y_tap)
-            rect("nwell", start - 700, y_bias - 700, end + 180 + 125, y_tap + 420 + 180)
+            rail = tap_strip("n", start, end, y_bias_tap)
+            rect("nwell", start - 700, y_bias - 700, end + 180 + 125, y_bias_tap + 420 + 180)
             rect("m1", vdd_x, rail - 150, end, rail + 150)
             via(vdd_x, rail, "m1", "m4")
             x += 1500
         else:
-            rail = tap_strip("p", start - 475, end, y_bias + 4600 + 400)
+            rail = tap_strip("p", start - 475, end, y_bias_tap)
             rect("m1", start - 475, rail - 150, vss_x, rail + 150)
             via(vss_x, rail, "m1", "m4")
     for net in ("iref", "pd", "vbnc", "vbpc"):
