@@ -9,6 +9,7 @@ LINK := $(BUILD)/cosim/nepdac_ctrl_link.sp
 STIM := $(BUILD)/stim/cal.txt
 CTRL_TB := $(BUILD)/ctrl/obj/Vctrl_tb
 RESET_TB := $(BUILD)/reset/reset_tb
+GDS := $(BUILD)/layout/nepdac_array.gds
 
 .PHONY: all cosim stim tables cal ctrl-bench reset-test test pytest signoff layout pex model datasheet clean
 
@@ -66,7 +67,17 @@ signoff: all
 
 test: all pytest signoff
 
-layout pex model datasheet:
+$(GDS): layout/nepdac_array.py
+	$(PYTHON) layout/nepdac_array.py $@
+
+layout: $(GDS)
+	$(PYTHON) scripts/plot_layout.py $(GDS) $(BUILD)/layout/nepdac_array.png
+
+# magic extraction and the netgen match; exits non-zero on any difference
+pex: $(GDS)
+	signoff extract signoff/nepdac_array.toml nepdac_array
+
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:
