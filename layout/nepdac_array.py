@@ -333,14 +333,10 @@ def main(path):
     width_slices = len(slices) * slice_pitch
     pins = []
 
-    # bias row widths, p group first (left), n group after a well gap
+    # bias devices: the p group over the top channel, the n group beside the grid over its own
     fets = [Fet(*spec) for spec in BIAS]
     p_fets = [f for f in fets if f.kind != "n"]
     n_fets = [f for f in fets if f.kind == "n"]
-    bias_width = sum(f.width + GAP for f in fets) + 1500
-    right = x0 + max(bias_width, width_slices) + 1000
-    vss_x = right + 700
-    edge = right + 1500
 
     # bands, bottom up; a tap row sits above each device row
     buses = Tracks(["vss", "vdd", "cala", "calb", "ioutn", "ioutp"], 1200, 1400)
@@ -355,17 +351,33 @@ def main(path):
     y_split = split_low.top + 800
     y_split_tap = y_split + nm(SPLIT[0]) + 400
     split_high = Tracks(["icasm", "vss"], y_split_tap + 1200)
-    channel_nets = ["nref"] + [f"icas{k}" for k in range(15)] + ["icast", "icasm"]
+    channel_nets = ["nref"] + [f"icas{k}" for k in range(15)] + ["icast", "icasm", "vss"]
     channel = Tracks(channel_nets, split_high.top + 500)
     pitch_x, pitch_y = 2440, 3660
     gy0 = channel.top + 1000
-    bias_nets = ["vss", "nref", "vbn", "vbc", "fc", "nd", "g1", "bf1", "bnd", "iref", "pd", "pdb",
-                 "pg", "dly", "tbb", "tb", "bt", "vbpc", "vbnc", "bu", "vdd"]
     grid_top = gy0 + 5 * pitch_y + 2800
-    bias = Tracks(bias_nets, grid_top + 1600)
-    y_bias = bias.top + 1000
-    y_bias_tap = y_bias + max(f.w for f in fets) + 400
-    height = y_bias_tap + 1200
+    gx0 = x0 + 1000
+    vbn_x = gx0 + 20 * pitch_x + 800
+    nref_x = vbn_x + 900
+    n_x0 = nref_x + 1000
+    n_nets = ["vss", "nref", "vbn", "vbc", "fc", "nd", "g1", "bf1", "bnd", "iref", "pd", "pdb", "pg",
+              "dly", "tbb", "tb", "bt", "vbpc", "vbnc"]
+    n_channel = Tracks(n_nets, channel.top + 1000)
+    y_n = n_channel.top + 1000
+    y_n_tap = y_n + max(f.w for f in n_fets) + 400
+    shared = ["iref", "vbc", "pd", "pdb", "pg", "dly", "tbb", "tb", "bt", "vbpc", "vbnc"]
+    top_nets = ["vss"] + shared + ["bu", "vdd"]
+    p_channel = Tracks(top_nets, max(grid_top, y_n_tap + 420) + 1600)
+    y_p = p_channel.top + 1000
+    y_p_tap = y_p + max(f.w for f in p_fets) + 400
+    height = y_p_tap + 1200
+    n_end = n_x0 + 475 + sum(f.width + GAP for f in n_fets) - GAP
+    p_end = x0 + 475 + sum(f.width + GAP for f in p_fets) - GAP
+    r_x0 = p_end + 2500
+    r_end = r_x0 + nm(RESISTOR[3]) + 4560
+    right = max(x0 + width_slices, n_end, r_end) + 1000
+    vss_x = right + 700
+    edge = right + 1500
 
     # slices: switches, cascodes, their local tracks
     bus_wide = {}
@@ -460,13 +472,12 @@ def main(path):
 
     # source grid: ring of dummies, quadrants mirrored about the centre
     plan = grid_plan(pitch_x / 1000, pitch_y / 1000)
-    gx0 = (x0 + width_slices // 2 - 10 * pitch_x) // 5 * 5
     tops = {}
     for r in range(6):
         base = gy0 + r * pitch_y
         rail = tap_strip("p", gx0 - 200, gx0 + 19 * pitch_x + 1480, base - 690)
-        rect("m1", gx0 - 200, rail - 200, vss_x, rail + 200)
-        via(vss_x, rail, "m1", "m4")
+        rect("m1", gx0 - 1145, rail - 200, gx0 + 19 * pitch_x + 1480, rail + 200)
+        via(gx0 - 1000, rail, "m1", "m2")
         for c in range(20):
             ux = gx0 + c * pitch_x
             if r in (0, 5) or c in (0, 19):
@@ -480,80 +491,89 @@ def main(path):
             tops[(net, track)] = max(tops.get((net, track), 0), base + 1165)
         if 1 <= r <= 4:
             strap = base + nm(UNIT[0]) + 130
-            rect("m1", gx0 - 1145, strap, gx0 + 18 * pitch_x + 1200, strap + 290)
-            via(gx0 - 1000, strap + 145, "m1", "m2")
+            rect("m1", gx0 + pitch_x + 400, strap, vbn_x + 145, strap + 290)
+            via(vbn_x, strap + 145, "m1", "m2")
     for (net, track), y in tops.items():
         stub(track, y, channel.reach(net, track))
-    vbn_top = grid_top
-    rect("m2", gx0 - 1145, gy0 + pitch_y + 2000, gx0 - 855, vbn_top)
-    via(gx0 - 1000, vbn_top, "m2", "m4")
-    link(gx0 - 1000, vbn_top, bias.reach("vbn", gx0 - 1000))
-    nref_x = gx0 + 20 * pitch_x + 1500
-    link(nref_x, channel.reach("nref", nref_x), bias.reach("nref", nref_x))
+    stub(gx0 - 1000, gy0 + 5 * pitch_y - 480, channel.reach("vss", gx0 - 1000))
+    stub(vbn_x, gy0 + 4 * pitch_y + nm(UNIT[0]) + 275, n_channel.reach("vbn", vbn_x))
+    link(nref_x, channel.reach("nref", nref_x), n_channel.reach("nref", nref_x))
+    channel.reach("vss", vss_x)
+    centred("via3", vss_x, channel.y["vss"], 200, 200)
     channel.draw()
 
-    # vbc resistor (high-resistance poly), beside the grid
-    r_w, r_l = nm(RESISTOR[2]), nm(RESISTOR[3])
-    rx, ry = gx0 - 4000, gy0 + 8500
-    rect("poly", rx - r_w // 2, ry - r_l // 2 - 2080, rx + r_w // 2, ry + r_l // 2 + 2080)
-    rect("polyres", rx - r_w // 2, ry - r_l // 2, rx + r_w // 2, ry + r_l // 2)
-    rect("rpm", rx - r_w // 2 - 200, ry - r_l // 2 - 2280, rx + r_w // 2 + 200, ry + r_l // 2 + 2280)
-    rect("psdm", rx - r_w // 2 - 110, ry - r_l // 2 - 2190, rx + r_w // 2 + 110, ry + r_l // 2 + 2190)
-    rect("npc", rx - r_w // 2 - 95, ry - r_l // 2 - 2175, rx + r_w // 2 + 95, ry + r_l // 2 + 2175)
-    heads = []
-    for sign in (1, -1):
-        inner, outer = ry + sign * r_l // 2, ry + sign * (r_l // 2 + 2000)
-        rect("licon", rx - 95, inner, rx + 95, outer)
-        rect("li", rx - r_w // 2, inner - sign * 80, rx + r_w // 2, outer + sign * 80)
-        cuts("mcon", rx - r_w // 2 + 80, min(inner, outer) + 10, rx + r_w // 2 - 80, max(inner, outer) - 10, 170, 190)
-        rect("m1", rx - r_w // 2 + 50, inner - sign * 55, rx + r_w // 2 - 50, outer + sign * 50)
-        heads.append((inner + outer) // 2)
-    via(rx, heads[0], "m1", "m4")
-    link(rx, heads[0], bias.reach(RESISTOR[0], rx))
-    rect("m1", rx - 450, heads[1] - 500, rx + 1045, heads[1] + 500)
-    via(rx + 900, heads[1], "m1", "m4")
-    link(rx + 900, heads[1], bias.reach(RESISTOR[1], rx + 900))
+    # n group of the bias beside the grid
+    x = n_x0 + 475
+    for fet in n_fets:
+        fet.draw(x, y_n)
+        connect(fet, n_channel)
+        x += fet.width + GAP
+    rail = tap_strip("p", n_x0, x - GAP, y_n_tap)
+    rect("m1", n_x0, rail - 150, vss_x, rail + 150)
+    via(vss_x, rail, "m1", "m4")
+    n_channel.reach("vss", vss_x)
+    centred("via3", vss_x, n_channel.y["vss"], 200, 200)
 
-    # timer capacitor (mim), its top plate first
-    cx, cy = gx0 - 12000, grid_top - 9000
+    # p group of the bias in one well, over the top channel
+    x = x0 + 475
+    for fet in p_fets:
+        fet.draw(x, y_p)
+        connect(fet, p_channel)
+        x += fet.width + GAP
+    rail = tap_strip("n", x0 + 475, p_end, y_p_tap)
+    rect("nwell", x0 - 225, y_p - 700, p_end + 305, y_p_tap + 600)
+    rect("m1", vdd_x, rail - 150, p_end, rail + 150)
+    via(vdd_x, rail, "m1", "m4")
+
+    # vbc resistor (high-resistance poly) beside the p group, lying along x
+    r_w, r_l = nm(RESISTOR[2]), nm(RESISTOR[3])
+    ry = y_p_tap - 800
+    body = r_x0 + 2280
+    rect("poly", body - 2080, ry - r_w // 2, body + r_l + 2080, ry + r_w // 2)
+    rect("polyres", body, ry - r_w // 2, body + r_l, ry + r_w // 2)
+    rect("rpm", body - 2280, ry - r_w // 2 - 200, body + r_l + 2280, ry + r_w // 2 + 200)
+    rect("psdm", body - 2190, ry - r_w // 2 - 110, body + r_l + 2190, ry + r_w // 2 + 110)
+    rect("npc", body - 2175, ry - r_w // 2 - 95, body + r_l + 2175, ry + r_w // 2 + 95)
+    heads = []
+    for inner, outer in ((body, body - 2000), (body + r_l, body + r_l + 2000)):
+        sign = 1 if outer > inner else -1
+        rect("licon", inner, ry - 95, outer, ry + 95)
+        rect("li", inner - sign * 80, ry - r_w // 2, outer + sign * 80, ry + r_w // 2)
+        cuts("mcon", min(inner, outer) + 10, ry - r_w // 2 + 80, max(inner, outer) - 10, ry + r_w // 2 - 80, 170, 190)
+        rect("m1", inner - sign * 55, ry - r_w // 2 + 50, outer + sign * 50, ry + r_w // 2 - 50)
+        heads.append((inner + outer) // 2)
+    via(heads[0], ry, "m1", "m4")
+    link(heads[0], ry, p_channel.reach(RESISTOR[0], heads[0]), first=False)
+    via(heads[1], ry, "m1", "m4")
+    link(heads[1], ry, n_channel.reach(RESISTOR[1], heads[1]), first=False)
+
+    # timer capacitor (mim) under the resistor, its top plate first
     c_w, c_l = nm(CAPACITOR[2]), nm(CAPACITOR[3])
+    cx, cy = heads[0] + 1500, p_channel.top + 1800
     rect("m3", cx - 200, cy - 200, cx + c_w + 1660, cy + c_l + 200)
     rect("capm", cx, cy, cx + c_w, cy + c_l)
     cuts("via3", cx + 400, cy + 400, cx + c_w - 400, cy + c_l - 400, 200, 200)
     rect("m4", cx + 195, cy + 195, cx + c_w - 195, cy + c_l - 195)
     cuts("via3", cx + c_w + 1300, cy + 200, cx + c_w + 1500, cy + c_l - 200, 200, 200)
     rect("m4", cx + c_w + 1160, cy + 60, cx + c_w + 1640, cy + c_l - 60)
-    link(cx + c_w // 2, cy + c_l - 400, bias.reach(CAPACITOR[0], cx + c_w // 2), first=False)
-    link(cx + c_w + 1400, cy + c_l - 400, bias.reach(CAPACITOR[1], cx + c_w + 1400), first=False)
+    link(cx + c_w // 2, cy + 400, p_channel.reach(CAPACITOR[0], cx + c_w // 2), first=False)
+    link(cx + c_w + 1400, cy + 400, p_channel.reach(CAPACITOR[1], cx + c_w + 1400), first=False)
 
-    # bias row over its channel, p group in one well
-    x = x0 + 475
-    for group in (p_fets, n_fets):
-        start = x
-        for fet in group:
-            fet.draw(x, y_bias)
-            connect(fet, bias)
-            x += fet.width + GAP
-        end = x - GAP
-        if group is p_fets:
-            rail = tap_strip("n", start, end, y_bias_tap)
-            rect("nwell", start - 700, y_bias - 700, end + 180 + 125, y_bias_tap + 420 + 180)
-            rect("m1", vdd_x, rail - 150, end, rail + 150)
-            via(vdd_x, rail, "m1", "m4")
-            x += 1500
-        else:
-            rail = tap_strip("p", start - 475, end, y_bias_tap)
-            rect("m1", start - 475, rail - 150, vss_x, rail + 150)
-            via(vss_x, rail, "m1", "m4")
+    # nets of both bias groups: one metal-4 link each from the n channel up to the top channel
+    x = n_x0 + 300
+    for net in shared:
+        while abs(x - heads[1]) < 800:
+            x += TRACK_PITCH
+        link(x, n_channel.reach(net, x), p_channel.reach(net, x))
+        x += TRACK_PITCH
+    n_channel.draw()
     for net in ("iref", "pd", "vbnc", "vbpc"):
-        bias.reach(net, 0)
-        pins.append(("m3", net, 200, bias.y[net]))
-    bias.reach("vdd", vdd_x)
-    bias.reach("vbc", vbc_x)
-    bias.reach("vss", vss_x)
+        p_channel.reach(net, 0)
+        pins.append(("m3", net, 200, p_channel.y[net]))
     for net, x in (("vdd", vdd_x), ("vbc", vbc_x), ("vss", vss_x)):
-        centred("via3", x, bias.y[net], 200, 200)
-    bias.draw()
+        p_channel.reach(net, x)
+        centred("via3", x, p_channel.y[net], 200, 200)
+    p_channel.draw()
 
     # buses, trunks, pins
     for net in ("ioutp", "ioutn", "calb", "cala"):
@@ -566,7 +586,7 @@ def main(path):
     centred("via3", vdd_x, buses.y["vdd"], 200, 200)
     centred("via3", vss_x, buses.y["vss"], 200, 200)
     rect("m4", vdd_x - 400, buses.y["vdd"] - 400, vdd_x + 400, height - 600)
-    rect("m4", vbc_x - 200, local_vbc - 200, vbc_x + 200, bias.y["vbc"] + 200)
+    rect("m4", vbc_x - 200, local_vbc - 200, vbc_x + 200, p_channel.y["vbc"] + 200)
     rect("m4", vss_x - 400, buses.y["vss"] - 400, vss_x + 400, height - 600)
     pins.append(("m4", "vdd", vdd_x, buses.y["vdd"]))
     pins.append(("m4", "vss", vss_x, buses.y["vss"]))
