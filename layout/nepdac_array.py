@@ -351,12 +351,12 @@ def main(path):
     y_split = split_low.top + 800
     y_split_tap = y_split + nm(SPLIT[0]) + 400
     split_high = Tracks(["icasm", "vss"], y_split_tap + 1200)
-    channel_nets = ["nref"] + [f"icas{k}" for k in range(15)] + ["icast", "icasm", "vss"]
+    channel_nets = ["nref"] + [f"icas{k}" for k in range(15)] + ["icast", "icasm"]
     channel = Tracks(channel_nets, split_high.top + 500)
     pitch_x, pitch_y = 2440, 3660
-    gy0 = channel.top + 1000
+    gy0 = channel.top + 1300
     grid_top = gy0 + 5 * pitch_y + 2800
-    gx0 = x0 + 1000
+    gx0 = x0 + 1500
     vbn_x = gx0 + 20 * pitch_x + 800
     nref_x = vbn_x + 900
     n_x0 = nref_x + 1000
@@ -476,8 +476,11 @@ def main(path):
     for r in range(6):
         base = gy0 + r * pitch_y
         rail = tap_strip("p", gx0 - 200, gx0 + 19 * pitch_x + 1480, base - 690)
-        rect("m1", gx0 - 1145, rail - 200, gx0 + 19 * pitch_x + 1480, rail + 200)
-        via(gx0 - 1000, rail, "m1", "m2")
+        rect("m3", gx0 - 1800, base - 780, gx0 + 48900, base + 120)
+        for c in range(20):
+            via(gx0 + c * pitch_x + 640, rail, "m1", "m3")
+        for x in (gx0 - 1300, gx0 + 48400):
+            cuts("via3", x - 400, base - 680, x + 400, base + 20, 200, 200)
         for c in range(20):
             ux = gx0 + c * pitch_x
             if r in (0, 5) or c in (0, 19):
@@ -495,11 +498,14 @@ def main(path):
             via(vbn_x, strap + 145, "m1", "m2")
     for (net, track), y in tops.items():
         stub(track, y, channel.reach(net, track))
-    stub(gx0 - 1000, gy0 + 5 * pitch_y - 480, channel.reach("vss", gx0 - 1000))
+    # the sources' return: a metal-3 strap on every tap rail, metal-4 collectors at both sides
+    for x in (gx0 - 1300, gx0 + 48400):
+        buses.reach("vss", x - 500)
+        buses.reach("vss", x + 500)
+        rect("m4", x - 500, buses.y["vss"] - 400, x + 500, gy0 + 5 * pitch_y + 120)
+        cuts("via3", x - 400, buses.y["vss"] - 400, x + 400, buses.y["vss"] + 400, 200, 200)
     stub(vbn_x, gy0 + 4 * pitch_y + nm(UNIT[0]) + 275, n_channel.reach("vbn", vbn_x))
     link(nref_x, channel.reach("nref", nref_x), n_channel.reach("nref", nref_x))
-    channel.reach("vss", vss_x)
-    centred("via3", vss_x, channel.y["vss"], 200, 200)
     channel.draw()
 
     # n group of the bias beside the grid
