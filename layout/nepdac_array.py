@@ -143,9 +143,9 @@ def label(layer, x, y, text, box=None):
         top.add(gdstk.rectangle((x0 / 1000, y0 / 1000), (x1 / 1000, y1 / 1000), layer=number, datatype=PIN_PURPOSE))
 
 
-def strip(cx, y0, y1, diff_y0, diff_y1):
-    """Contacts of one source or drain: licon, li, mcon, m1; returns the m1 span."""
-    spots = cuts("licon", cx - 85, diff_y0 + 60, cx + 85, diff_y1 - 60)[1]
+def strip(cx, y0, y1):
+    """Contacts of one source or drain over a diffusion from y0 to y1; returns the m1 span."""
+    spots = cuts("licon", cx - 85, y0 + 60, cx + 85, y1 - 60)[1]
     rect("li", cx - 85, spots[0] - 80, cx + 85, spots[-1] + 250)
     spots = cuts("mcon", cx - 85, spots[0], cx + 85, spots[-1] + 170, 170, 190)[1]
     rect("m1", cx - 115, spots[0] - 60, cx + 115, spots[-1] + 230)
@@ -168,7 +168,6 @@ class Fet:
 
     def draw(self, x, y):
         w, l, nf = self.w, self.l, self.nf
-        self.x, self.y = x, y
         rect("diff", x, y, x + self.width, y + w)
         implant = "nsdm" if self.kind == "n" else "psdm"
         rect(implant, x - 125, y - 125, x + self.width + 125, y + w + 125)
@@ -185,12 +184,12 @@ class Fet:
         self.terminals = [(self.gate, x - 310, y - 335, y - 335)]
         for k in range(nf + 1):
             cx = x + SD // 2 + k * (l + SD)
-            low, high = strip(cx, y, y + w, y, y + w)
-            bottom, top_ = low + 165, max(high - 165, low + 165)
-            via(cx, bottom, "m1", "m2")
-            if top_ != bottom:
-                via(cx, top_, "m1", "m2")
-            self.terminals.append((self.nets[k % 2], cx, bottom, top_))
+            low, high = strip(cx, y, y + w)
+            low, high = low + 165, max(high - 165, low + 165)
+            via(cx, low, "m1", "m2")
+            if high != low:
+                via(cx, high, "m1", "m2")
+            self.terminals.append((self.nets[k % 2], cx, low, high))
         return self
 
 
@@ -307,7 +306,7 @@ def unit(ux, uy, drain_track=None):
     rect("npc", head - 100, uy + w + 90, head + 270, uy + w + 460)
     rect("li", head, uy + w + 110, head + 170, uy + w + 440)
     for cx in (ux + SD // 2, ux + SD + l + SD // 2):
-        low, _ = strip(cx, uy, uy + w, uy, uy + w)
+        low, _ = strip(cx, uy, uy + w)
     rect("m1", ux + 30, uy - 400, ux + 260, low)
     drain = ux + SD + l + SD // 2
     if drain_track is None:
@@ -380,7 +379,7 @@ def main(path):
     edge = right + 1500
 
     # slices: switches, cascodes, their local tracks
-    bus_wide = {}
+    vbc_slices = Tracks(["vbc"], local_vbc)
     for sx, kind, index in slices:
         if kind == "unary":
             nets = dict(x=f"x{index}", icas=f"icas{index}", gp=f"gpu{index}", gn=f"gnu{index}",
@@ -397,7 +396,7 @@ def main(path):
         for k, (gate, out) in enumerate((("gp", "p"), ("gn", "n"), ("gc", "cal"))):
             fet = Fet(f"sw{gate}", "n", nets[out], nets[gate], nets["x"], widths[k], SWITCH_LENGTH, 1)
             fet.draw(sx + 475 + k * 1330, y_switch)
-            gate_net, gate_x, gate_y, _ = fet.terminals[0]
+            _, gate_x, gate_y, _ = fet.terminals[0]
             if nets[gate] == "vss":
                 stub(gate_x, gate_y, buses.reach("vss", gate_x))
             else:
@@ -412,12 +411,10 @@ def main(path):
             fet = Fet("cascode", "n", nets["x"], "vbc", nets["icas"], *CASCODE)
             fet.draw(sx + 475, y_cascode)
             icas = Tracks([nets["icas"]], local_icas)
-            vbc = Tracks(["vbc"], local_vbc)
             connect(fet, icas, up=(nets["icas"],))
             connect(fet, local)
             _, gate_x, gate_y, _ = fet.terminals[0]
-            stub(gate_x, gate_y, local_vbc)
-            bus_wide.setdefault("vbc", []).append(gate_x)
+            stub(gate_x, gate_y, vbc_slices.reach("vbc", gate_x))
             rect("m2", sx + 4015, 0, sx + 4305, local_icas + 185)
             centred("via2", sx + 4160, local_icas, 200, 200)
             pins.append(("m2", nets["icas"], sx + 4160, 0))
@@ -429,10 +426,7 @@ def main(path):
             local.reach(nets["x"], sx + 3300)
             link(sx + 3300, local_x, split_low.reach(nets["x"], sx + 3300))
         local.draw()
-    vbc_slices = Tracks(["vbc"], local_vbc)
     vbc_slices.reach("vbc", vbc_x)
-    for x in bus_wide["vbc"]:
-        vbc_slices.reach("vbc", x)
     vbc_slices.draw()
     centred("via3", vbc_x, local_vbc, 200, 200)
 
@@ -444,8 +438,7 @@ def main(path):
 
     # split devices: one row, interdigitated, a dummy at each end
     order = ["b3", "b2", "b3", "b1", "b3", "b2", "b3", "b0", "d1", "b3", "b2", "b3", "b1", "b3", "b2", "b3"]
-    split = Fet("split", "n", "", "vbc", "icasm", SPLIT[0], SPLIT[1], 1)
-    split_pitch = split.width + GAP
+    split_pitch = Fet("split", "n", "", "vbc", "icasm", SPLIT[0], SPLIT[1], 1).width + GAP
     centre = slices[11][0] + slice_pitch // 2
     sx0 = centre - (18 * split_pitch - GAP) // 2 // 5 * 5
     for k, group in enumerate(["dummy"] + order + ["dummy"]):
