@@ -62,8 +62,9 @@ cal: cosim stim
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: all
+signoff: all $(GDS)
 	signoff run signoff/nepdac.toml
+	signoff run signoff/nepdac_array.toml
 
 test: all pytest signoff
 
