@@ -7,6 +7,8 @@ import gdstk
 # sizes in um; every width is one finger (nf fingers in parallel)
 UNIT = (2.33, 0.7)
 SPLIT = (1.75, 2.6)
+# branch groups of the split row, left to right; b0 and the dummy branch share the centre
+SPLIT_ORDER = ["b3", "b2", "b3", "b1", "b3", "b2", "b3", "b0", "d1", "b3", "b2", "b3", "b1", "b3", "b2", "b3"]
 CASCODE = (8.0, 0.5, 1)
 SWITCH_LENGTH = 0.15
 SWITCHES = {
@@ -319,7 +321,8 @@ def unit(ux, uy, drain_track=None):
 
 
 def main(path):
-    global top
+    global top, implants
+    implants = {"nsdm": [], "psdm": []}
     library = gdstk.Library(unit=1e-6, precision=5e-9)
     top = library.new_cell("nepdac_array")
 
@@ -437,11 +440,10 @@ def main(path):
         via(vss_x, rail, "m1", "m4")
 
     # split devices: one row, interdigitated, a dummy at each end
-    order = ["b3", "b2", "b3", "b1", "b3", "b2", "b3", "b0", "d1", "b3", "b2", "b3", "b1", "b3", "b2", "b3"]
     split_pitch = Fet("split", "n", "", "vbc", "icasm", SPLIT[0], SPLIT[1], 1).width + GAP
     centre = slices[11][0] + slice_pitch // 2
     sx0 = centre - (18 * split_pitch - GAP) // 2 // 5 * 5
-    for k, group in enumerate(["dummy"] + order + ["dummy"]):
+    for k, group in enumerate(["dummy"] + SPLIT_ORDER + ["dummy"]):
         if group == "dummy":
             fet = Fet("dummy", "n", "vss", "vss", "vss", SPLIT[0], SPLIT[1], 1).draw(sx0 + k * split_pitch, y_split)
             for net, x, low, high in fet.terminals:
