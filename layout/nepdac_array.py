@@ -466,15 +466,18 @@ def main(path):
     split_high.draw()
 
     # source grid: ring of dummies, quadrants mirrored about the centre
+    # the sources return through a metal-3 strap on every tap rail to metal-4 collectors at both
+    # sides, so that the rails' drop is symmetric and small
     plan = grid_plan(pitch_x / 1000, pitch_y / 1000)
+    collectors = (gx0 - 1300, gx0 + 20 * pitch_x - 400)
     tops = {}
     for r in range(6):
         base = gy0 + r * pitch_y
         rail = tap_strip("p", gx0 - 200, gx0 + 19 * pitch_x + 1480, base - 690)
-        rect("m3", gx0 - 1800, base - 780, gx0 + 48900, base + 120)
+        rect("m3", collectors[0] - 500, base - 780, collectors[1] + 500, base + 120)
         for c in range(20):
             via(gx0 + c * pitch_x + 640, rail, "m1", "m3")
-        for x in (gx0 - 1300, gx0 + 48400):
+        for x in collectors:
             cuts("via3", x - 400, base - 680, x + 400, base + 20, 200, 200)
         for c in range(20):
             ux = gx0 + c * pitch_x
@@ -493,8 +496,7 @@ def main(path):
             via(vbn_x, strap + 145, "m1", "m2")
     for (net, track), y in tops.items():
         stub(track, y, channel.reach(net, track))
-    # the sources' return: a metal-3 strap on every tap rail, metal-4 collectors at both sides
-    for x in (gx0 - 1300, gx0 + 48400):
+    for x in collectors:
         buses.reach("vss", x - 500)
         buses.reach("vss", x + 500)
         rect("m4", x - 500, buses.y["vss"] - 400, x + 500, gy0 + 5 * pitch_y + 120)
