@@ -404,7 +404,7 @@ def main(path):
                 stub(gate_x, gate_y, buses.reach("vss", gate_x))
             else:
                 stub(gate_x, gate_y, 0, track=False)
-                pins.append(("m2", nets[gate], gate_x, 0))
+                pins.append(("m2", nets[gate], gate_x, 200))
             for net, x, low, high in fet.terminals[1:]:
                 if net == nets["x"]:
                     stub(x, high, local.reach(net, x))
@@ -420,7 +420,7 @@ def main(path):
             stub(gate_x, gate_y, vbc_slices.reach("vbc", gate_x))
             rect("m2", sx + 4015, 0, sx + 4305, local_icas + 185)
             centred("via2", sx + 4160, local_icas, 200, 200)
-            pins.append(("m2", nets["icas"], sx + 4160, 0))
+            pins.append(("m2", nets["icas"], sx + 4160, 200))
             icas.reach(nets["icas"], sx + 4160)
             icas.reach(nets["icas"], sx + 3300)
             icas.draw()
@@ -571,7 +571,7 @@ def main(path):
         x += TRACK_PITCH
     n_channel.draw()
     for net in ("iref", "pd", "vbnc", "vbpc"):
-        p_channel.reach(net, 0)
+        p_channel.reach(net, 200)
         pins.append(("m3", net, 200, p_channel.y[net]))
     for net, x in (("vdd", vdd_x), ("vbc", vbc_x), ("vss", vss_x)):
         p_channel.reach(net, x)
