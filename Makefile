@@ -11,7 +11,7 @@ CTRL_TB := $(BUILD)/ctrl/obj/Vctrl_tb
 RESET_TB := $(BUILD)/reset/reset_tb
 GDS := $(BUILD)/layout/nepdac_array.gds
 
-.PHONY: all cosim stim tables cal ctrl-bench reset-test test pytest signoff layout pex model datasheet clean
+.PHONY: all cosim stim tables cal headroom ctrl-bench reset-test test pytest signoff layout pex model datasheet clean
 
 all: cosim stim $(CTRL_TB) $(RESET_TB)
 
@@ -58,6 +58,11 @@ cal: cosim stim
 	$(PYTHON) scripts/run_deck.py benches/cal.sp --corner $(CORNER) --seed $(SEED) \
 		--out $(BUILD)/cal/$(CORNER)_seed$(SEED) --post "benches/cal_post.py"
 	$(PYTHON) scripts/plot_cal.py $(BUILD)/cal/$(CORNER)_seed$(SEED)
+
+# saturation margins of the array's devices, read from the schematic by device name
+headroom:
+	$(PYTHON) scripts/run_deck.py benches/headroom.sp --corner $(CORNER) --seed 0 \
+		--out $(BUILD)/headroom/$(CORNER)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

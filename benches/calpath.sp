@@ -1,4 +1,4 @@
-calpath bench: a unary cell on calb at its balance level and into the load, and its caldac steps
+calpath bench: a unary cell and the reference on calb at the comparator's balance level, and the caldac steps
 * reltol 1e-4: the figures are fractions of a percent of a cell's current
 .options reltol=1e-4
 vdd vdd 0 {vdd}
@@ -15,10 +15,20 @@ vmn vload ln 0
 rln ln ioutn 50
 cln ioutn vload 1p
 
-* comparator mirror stand-in: calb at balance, 0.65 v at 1.62 v, 0.92 v at 1.8 v, 1.19 v at 1.98 v
-.param vbal={0.65 + (vdd-1.62)*1.5}
-vcalb calb 0 {vbal}
-vcala cala 0 {vdd-0.45}
+* the comparator on its buses, enabled, equaliser open, clock low: the temp cell's 64 ua in its
+* cala diode sets the balance level, which the control section copies to vcalb
+xcmp vdd 0 cala calbf cen cenb ceq ceqb cclk cout nepdac_cmp
+vcen cen 0 {vdd}
+vcenb cenb 0 0
+vceq ceq 0 0
+vceqb ceqb 0 {vdd}
+vcclk cclk 0 0
+
+* calb forced at the balance level, then 0.3 v above it from 400 ns (every device well clear
+* of its knee) for the reference's own current; vmcalb meters what the array sinks from calb
+vcalb calbs 0 0.6
+vlift calbf calbs pwl(0 0 400n 0 400.2n 0.3)
+vmcalb calbf calb 0
 
 * gate lines, 200 ps edges through 100 ohm
 vgpu0 gpu0s 0 pwl(0n {vdd} 60n {vdd} 60.2n 0 80n 0 80.2n {vdd})
@@ -83,25 +93,31 @@ vgnu14 gnu14s 0 {vdd}
 rgnu14 gnu14s gnu14 100
 vgcu14 gcu14 0 0
 vgpb0 gpb0 0 0
-vgnb0 gnb0s 0 {vdd}
+vgnb0 gnb0s 0 pwl(0 {vdd} 380n {vdd} 380.2n 0)
 rgnb0 gnb0s gnb0 100
-vgcb0 gcb0 0 0
+vgcb0 gcb0s 0 pwl(0 0 380n 0 380.2n {vdd})
+rgcb0 gcb0s gcb0 100
 vgpb1 gpb1 0 0
-vgnb1 gnb1s 0 {vdd}
+vgnb1 gnb1s 0 pwl(0 {vdd} 380n {vdd} 380.2n 0)
 rgnb1 gnb1s gnb1 100
-vgcb1 gcb1 0 0
+vgcb1 gcb1s 0 pwl(0 0 380n 0 380.2n {vdd})
+rgcb1 gcb1s gcb1 100
 vgpb2 gpb2 0 0
-vgnb2 gnb2s 0 {vdd}
+vgnb2 gnb2s 0 pwl(0 {vdd} 380n {vdd} 380.2n 0)
 rgnb2 gnb2s gnb2 100
-vgcb2 gcb2 0 0
+vgcb2 gcb2s 0 pwl(0 0 380n 0 380.2n {vdd})
+rgcb2 gcb2s gcb2 100
 vgpb3 gpb3 0 0
-vgnb3 gnb3s 0 {vdd}
+vgnb3 gnb3s 0 pwl(0 {vdd} 380n {vdd} 380.2n 0)
 rgnb3 gnb3s gnb3 100
-vgcb3 gcb3 0 0
-vgnd1 gnd1s 0 {vdd}
+vgcb3 gcb3s 0 pwl(0 0 380n 0 380.2n {vdd})
+rgcb3 gcb3s gcb3 100
+vgnd1 gnd1s 0 pwl(0 {vdd} 380n {vdd} 380.2n 0)
 rgnd1 gnd1s gnd1 100
-vgcd1 gcd1 0 0
-vgct gct 0 0
+vgcd1 gcd1s 0 pwl(0 0 380n 0 380.2n {vdd})
+rgcd1 gcd1s gcd1 100
+vgct gcts 0 {vdd}
+rgct gcts gct 100
 
 vsk0 sk0s 0 pwl(0n 0 240n 0 240.2n {vdd} 260n {vdd} 260.2n 0 280n 0 280.2n {vdd} 300n {vdd} 300.2n 0 320n 0 320.2n {vdd} 340n {vdd} 340.2n 0 360n 0 360.2n {vdd})
 rsk0 sk0s sk0 100
@@ -116,6 +132,7 @@ rsk2 sk2s sk2 100
 vsrb2 srb2s 0 pwl(0n {vdd} 80n {vdd} 80.2n 0 160n 0 160.2n {vdd})
 rsrb2 srb2s srb2 100
 .include $ROOT/spice/nepdac_array.sp
+.include $ROOT/spice/nepdac_cmp.sp
 x1 vdd 0 iref pd ioutp ioutn cala calb
 + gpu0 gpu1 gpu2 gpu3 gpu4 gpu5 gpu6 gpu7 gpu8 gpu9 gpu10 gpu11 gpu12 gpu13 gpu14
 + gnu0 gnu1 gnu2 gnu3 gnu4 gnu5 gnu6 gnu7 gnu8 gnu9 gnu10 gnu11 gnu12 gnu13 gnu14
@@ -126,10 +143,18 @@ xcal0 vdd 0 icas0 vbnc vbpc sk0 sk1 sk2 srb0 srb1 srb2 nepdac_caldac
 
 .control
 set num_threads=1
-save i(vmp) i(vcalb) calb
-tran 20p 380n
+
+* balance level from the operating point, with cell 0 in the load and the temp cell on cala
+op
+let v_bus_v = v(cala)
+echo "v_bus_v = $&v_bus_v"
+alter vcalb dc = $&v_bus_v
+save i(vmp) i(vmcalb) calb
+tran 20p 420n
 meas tran m_load avg i(vmp) from=55n to=60n
-meas tran m_bus avg i(vcalb) from=75n to=80n
+meas tran m_bus avg i(vmcalb) from=75n to=80n
+meas tran m_ref_bal avg i(vmcalb) from=395n to=400n
+meas tran m_ref_high avg i(vmcalb) from=415n to=420n
 meas tran m_c0 avg i(vmp) from=95n to=100n
 meas tran m_c1 avg i(vmp) from=115n to=120n
 meas tran m_c2 avg i(vmp) from=135n to=140n
@@ -146,8 +171,12 @@ meas tran m_c12 avg i(vmp) from=335n to=340n
 meas tran m_c13 avg i(vmp) from=355n to=360n
 meas tran m_c14 avg i(vmp) from=375n to=380n
 let i_load_ua = m_load*1e6
-let i_bus_ua = -m_bus*1e6
+let i_bus_ua = m_bus*1e6
 let calpath_err_ua = abs(i_bus_ua - i_load_ua)
+* phase a: the binary cells and the dummy on calb at balance against 0.3 v higher
+let i_ref_bus_ua = m_ref_bal*1e6
+let i_ref_high_ua = m_ref_high*1e6
+let calpath_ref_err_ua = abs(i_ref_bus_ua - i_ref_high_ua)
 let ic = vector(15)
 let ic[0] = m_c0*1e6
 let ic[1] = m_c1*1e6
@@ -171,6 +200,9 @@ let caldac_step_ua = (ic[14] - ic[0])/14
 let caldac_range_ua = ic[14] - ic[0]
 meas tran v_calb_v avg v(calb) from=75n to=80n
 echo "v_calb_v = $&v_calb_v"
+echo "i_ref_bus_ua = $&i_ref_bus_ua"
+echo "i_ref_high_ua = $&i_ref_high_ua"
+echo "calpath_ref_err_ua = $&calpath_ref_err_ua"
 echo "i_load_ua = $&i_load_ua"
 echo "i_bus_ua = $&i_bus_ua"
 echo "calpath_err_ua = $&calpath_err_ua"

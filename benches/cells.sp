@@ -17,6 +17,9 @@ cln ioutn vload 1p
 
 * calibration buses held near their balance level
 vcala cala 0 {vdd-0.45}
+
+* the kit's mismatch switch, read by the control section
+vmismatch mismatch 0 {mc_mm_switch}
 vcalb calb 0 {vdd-0.45}
 
 * gate lines, 200 ps edges through 100 ohm
@@ -131,11 +134,14 @@ x1 vdd 0 iref pd ioutp ioutn cala calb
 
 .control
 set num_threads=1
-save i(vmp) i(vmn) i(vdd) i(vcala)
+save i(vmp) i(vmn) i(vdd) i(vcala) v(mismatch)
 
-* three runs: the corner's own temperature, then both ends of the range for the drift
+* three runs: the corner's own temperature, then both ends of the range for the drift; a
+* mismatch sample (the kit's mc_mm_switch at 1) stops after the first, since its figures
+* are the corner's own
 set temp_cold = -40
 set temp_hot = 85
+set nominal = 1
 foreach run 0 1 2
 if $run = 1
 option temp=$temp_cold
@@ -143,7 +149,11 @@ end
 if $run = 2
 option temp=$temp_hot
 end
+if $run = 0 or $nominal = 1
 tran 100p 440n
+if v(mismatch)[0] gt 0.5
+set nominal = 0
+end
 
 * one cell a 20 ns slot into ioutp: unary 0 to 14, then b0 to b3
 let cell_ua = vector(19)
@@ -165,6 +175,7 @@ let i_d1_ua = i_dummy*1e6
 let i_ref_ua = ib[0] + ib[1] + ib[2] + ib[3] + i_d1_ua
 let err = iu - i_ref_ua
 set plot_run$run = $curplot
+end
 end
 
 * figures at the corner's own temperature
@@ -264,14 +275,19 @@ echo "i_u13_ua = $&i_u13_ua"
 let i_u14_ua = iu[14]
 echo "i_u14_ua = $&i_u14_ua"
 
-* drift of each unary cell's error from cold to hot
+* drift of each unary cell's error from cold to hot, and the largest error at the three
+* temperatures (nominal runs only)
+if $nominal = 1
 let drift = {$plot_run2}.err - {$plot_run1}.err
 let abs_drift = abs(drift)
 let ratio_drift_ua = vecmax(abs_drift)
 let ratio_err_cold_ua = vecmax(abs({$plot_run1}.err))
 let ratio_err_hot_ua = vecmax(abs({$plot_run2}.err))
+let ratio_err_range_ua = max(ratio_err_ua, max(ratio_err_cold_ua, ratio_err_hot_ua))
 echo "ratio_err_cold_ua = $&ratio_err_cold_ua"
 echo "ratio_err_hot_ua = $&ratio_err_hot_ua"
+echo "ratio_err_range_ua = $&ratio_err_range_ua"
 echo "ratio_drift_ua = $&ratio_drift_ua"
+end
 .endc
 .end

@@ -55,11 +55,4 @@ xwb3 vss ioutp ioutn calb gpb3 gnb3 gcb3 xb3 nepdac_switch wsw=1.5 wswc=2
 * dummy: its swp is tied off, so no path to ioutp
 xwd1 vss vdd ioutn calb vss gnd1 gcd1 xd1 nepdac_switch wsw=0.42 wswc=0.42
 
-* wire estimates, until the array is drawn
-cwvbn vbn vss 150f
-cwvbc vbc vss 100f
-cwoutp ioutp vss 80f
-cwoutn ioutn vss 80f
-cwcala cala vss 40f
-cwcalb calb vss 80f
 .ends nepdac_array
