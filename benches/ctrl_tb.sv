@@ -67,9 +67,14 @@ module ctrl_tb;
     cmp_out <= decision;
   end
 
-  // the switch latches hold still while the comparator works (DR9)
-  always @(posedge latch_clk)
+  // the switch latches hold still while the comparator works (DR9); cmp_en is read after
+  // the edge, since a new cal_start's flush clocks the latches as the comparator turns off
+  int latch_edges = 0;
+  always @(posedge latch_clk) begin
+    latch_edges++;
+    #1;
     if (cmp_en) fail("latch clock running in calibration");
+  end
 
   task automatic fail(input string what);
     failures++;
@@ -87,7 +92,10 @@ module ctrl_tb;
     cycles(3);
     rst_n = 1'b1;
     pd = 1'b0;
+    latch_edges = 0;
     cycles(12);
+    // the latches start from an unknown state, so they take the data once after reset
+    if (latch_edges != 1) fail($sformatf("%0d latch clock edges after reset, expected 1", latch_edges));
   endtask
 
   task automatic start_cal();
@@ -301,10 +309,21 @@ module ctrl_tb;
     @(posedge clk);
     #1;
     if (d_t !== 15'h00ff || d_b !== 4'h0) fail("data moved at the next rising edge");
-    if (latch_clk !== 1'b1) fail("latch clock stopped at a rising edge");
+    if (latch_clk !== 1'b1) fail("latch clock stopped at a rising edge that takes new data");
     @(negedge clk);
     #1;
     if (latch_clk !== 1'b0) fail("latch clock high after a falling edge");
+    // a held code moves no latch
+    repeat (3) begin
+      @(posedge clk);
+      #1;
+      if (latch_clk !== 1'b0) fail("latch clock running on a held code");
+    end
+    @(negedge clk);
+    din = 8'h81;
+    cycles(2);
+    #1;
+    if (d_b !== 4'h1 || latch_clk !== 1'b1) fail("latch clock stopped when one binary bit moved");
   endtask
 
   initial begin

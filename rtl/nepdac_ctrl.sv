@@ -246,6 +246,14 @@ module nepdac_ctrl (
       d_b <= din_q[3:0];
     end
 
+  // the latches take a clock edge only when the data launched at a falling edge differs
+  // from what they hold, through the flush, and once after reset; they are static and
+  // hold still in between
+  logic fresh;
+  logic moved;
+
+  assign moved = (therm != d_t) || (din_q[3:0] != d_b);
+
   // parking and comparator strobes
   logic searching;
   logic eq_p, eq_n, ck_p, ck_n;
@@ -277,15 +285,18 @@ module nepdac_ctrl (
       eq_n <= 1'b0;
       ck_n <= 1'b0;
       clk_en <= 1'b0;
+      fresh <= 1'b1;
     end else begin
-      clk_en <= (state == IDLE || state == FLUSH) && !pd_sync[1];
+      clk_en <= ((state == IDLE && (moved || fresh)) || state == FLUSH) && !pd_sync[1];
+      if (state == IDLE && !pd_sync[1])
+        fresh <= 1'b0;
       eq_n <= (state == SETTLING) || (searching && (slot == SLOT[2:0] - 3'd1 || slot == 3'd0));
       ck_n <= searching && (slot == SLOT[2:0] - 3'd2);
     end
 
   assign eq = eq_p & eq_n;
 
-  // latch clock, held low in power-down and calibration
+  // latch clock, held low in power-down, in calibration and while the data holds
   assign latch_clk = clk & clk_en;
   assign cmp_clk = ck_p & ck_n;
   assign eqb = ~eq;

@@ -1,7 +1,8 @@
 """Run one bench deck at one corner and mismatch seed, outside sign-off (make cal).
 
 The kit's combined models are called as in signoff's own runs; the leaf cells come from
-the schematic files listed in signoff/nepdac.toml.
+signoff/nepdac.toml: a drawn cell's extracted netlist once `make pex` has written it (as
+signoff simulates it), else its schematic files.
 """
 import argparse
 import os
@@ -49,14 +50,20 @@ def options():
     return [f".options {text}"] if text else []
 
 
-def cells():
-    files = []
+def cells(schematic=False):
+    """The leaf cells' netlists, and the schematic files that they stand for."""
+    files, replaced = [], []
     for cell in config().get("cell", []):
+        extracted = ROOT / "build/extracted" / f"{cell['name']}.spice"
+        if cell.get("parasitics") and extracted.is_file() and not schematic:
+            files.append(extracted)
+            replaced += [ROOT / f for f in cell.get("schematic", [])]
+            continue
         # one file may hold several cells (nepdac_src.sp): include it once
-        files += [f for f in cell.get("schematic", []) if f not in files]
+        files += [ROOT / f for f in cell.get("schematic", []) if ROOT / f not in files]
     if not files:
         raise SystemExit("run_deck: no cells in signoff/nepdac.toml")
-    return [ROOT / f for f in files]
+    return files, replaced
 
 
 def main():
@@ -66,13 +73,18 @@ def main():
     parser.add_argument("--seed", type=int, default=1)
     parser.add_argument("--out", required=True)
     parser.add_argument("--post")
+    parser.add_argument("--schematic", action="store_true", help="drawn cells as schematics")
     args = parser.parse_args()
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     head, vdd, temp = header(args.corner, args.seed)
-    deck = (ROOT / args.deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
-    body = [deck[0], head] + options() + [f".include {f}" for f in cells()] + deck[1:]
+    files, replaced = cells(args.schematic)
+    # the deck's own includes of a leaf cell give way to the cell's netlist above
+    deck = [line for line in (ROOT / args.deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
+            if not (line.startswith(".include ") and Path(line.split()[1]) in files + replaced)]
+    body = [deck[0], head] + options() + [f".include {f}" for f in files] + deck[1:]
+    print("netlists: " + ", ".join(str(f.relative_to(ROOT)) for f in files))
     (out / "run.sp").write_text("\n".join(body) + "\n")
 
     with (out / "run.log").open("w") as log:
