@@ -50,17 +50,27 @@ def options():
     return [f".options {text}"] if text else []
 
 
-def cells(schematic=False):
-    """The leaf cells' netlists, and the schematic files that they stand for."""
+def cells():
+    """Every leaf cell's schematic files."""
+    files = []
+    for cell in config().get("cell", []):
+        # one file may hold several cells (nepdac_src.sp): include it once
+        files += [ROOT / f for f in cell.get("schematic", []) if ROOT / f not in files]
+    if not files:
+        raise SystemExit("run_deck: no cells in signoff/nepdac.toml")
+    return files
+
+
+def netlists(schematic=False):
+    """The leaf cells as signoff simulates them, and the schematic files that give way."""
     files, replaced = [], []
     for cell in config().get("cell", []):
         extracted = ROOT / "build/extracted" / f"{cell['name']}.spice"
         if cell.get("parasitics") and extracted.is_file() and not schematic:
             files.append(extracted)
             replaced += [ROOT / f for f in cell.get("schematic", [])]
-            continue
-        # one file may hold several cells (nepdac_src.sp): include it once
-        files += [ROOT / f for f in cell.get("schematic", []) if ROOT / f not in files]
+        else:
+            files += [ROOT / f for f in cell.get("schematic", []) if ROOT / f not in files]
     if not files:
         raise SystemExit("run_deck: no cells in signoff/nepdac.toml")
     return files, replaced
@@ -79,7 +89,7 @@ def main():
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     head, vdd, temp = header(args.corner, args.seed)
-    files, replaced = cells(args.schematic)
+    files, replaced = netlists(args.schematic)
     # the deck's own includes of a leaf cell give way to the cell's netlist above
     deck = [line for line in (ROOT / args.deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
             if not (line.startswith(".include ") and Path(line.split()[1]) in files + replaced)]
