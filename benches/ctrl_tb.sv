@@ -55,8 +55,17 @@ module ctrl_tb;
     return s;
   endfunction
 
+  // dr3: the buses are equalised at every code change and left open 50 ns before a decision
+  realtime eq_opened = 0;
+  always @(negedge eq) eq_opened = $realtime;
+  always @(sk or srb) begin
+    #1;
+    if (dut.state == dut.SEARCH && !eq) fail("caldac code moved with the buses open");
+  end
+
   always @(posedge cmp_clk) begin
     logic decision;
+    if (eq || $realtime - eq_opened < 50.0) fail("decision less than 50 ns after the buses opened");
     decision = (calb_ua() > cala_ua() + offset_ua);
     if (stuck == 1) decision = 1'b1;
     if (stuck == 2) decision = 1'b0;

@@ -256,7 +256,7 @@ module nepdac_ctrl (
 
   // parking and comparator strobes
   logic searching;
-  logic eq_p, eq_n, ck_p, ck_n;
+  logic eq_p, eq_n, ck_p;
 
   assign searching = (state == SEARCH);
 
@@ -278,12 +278,12 @@ module nepdac_ctrl (
       ck_p <= searching && (slot == SLOT[2:0] - 3'd2);
     end
 
-  // eq: rises with the code change, opens 30 ns in; cmp_clk: 80 to 90 ns into the slot.
+  // eq: rises with the code change, opens 30 ns in. cmp_clk: from 80 ns into the slot to its
+  // end, so the comparator resets at the next code change while eq shorts the buses.
   // clk_en moves only while clk is low, so the latch clock's gate makes no runt pulse.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       eq_n <= 1'b0;
-      ck_n <= 1'b0;
       clk_en <= 1'b0;
       fresh <= 1'b1;
     end else begin
@@ -291,14 +291,13 @@ module nepdac_ctrl (
       if (state == IDLE && !pd_sync[1])
         fresh <= 1'b0;
       eq_n <= (state == SETTLING) || (searching && (slot == SLOT[2:0] - 3'd1 || slot == 3'd0));
-      ck_n <= searching && (slot == SLOT[2:0] - 3'd2);
     end
 
   assign eq = eq_p & eq_n;
 
   // latch clock, held low in power-down, in calibration and while the data holds
   assign latch_clk = clk & clk_en;
-  assign cmp_clk = ck_p & ck_n;
+  assign cmp_clk = ck_p;
   assign eqb = ~eq;
   assign cmp_enb = ~cmp_en;
   assign park_ub = ~park_u;

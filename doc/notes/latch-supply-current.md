@@ -1,10 +1,39 @@
 # Latch supply current over its 60 uA budget
 
-With every latch toggling at 50 MS/s the latch bench draws 167 uA from VDD at tt (192 uA at
-ff_hot) against a 60 uA budget for 19 latches and the clock buffer. The budget can't be met
-with these loads: one of gp and gn rises each cycle into 40 fF, which alone is
-19 x 40 fF x 1.8 V x 50 MHz = 68 uA, and the 2 x 100 fF of clock wire adds 18 uA. The rest is
-the outputs' own junctions and the cross-coupled gates (about 7 fF), the slave rails
-(about 20 fF) and the master nodes. Not fixed: a reduced-swing gate drive (gp and gn low
-at about 0.5 V) is the one change that would cut the load part, and it needs a
-low-level supply of its own. The supply row (0.6 mA for the macro) keeps room for it.
+The block budget gives the 19 latches and the clock buffer 60 uA at 50 MS/s with every latch
+toggling (row `latch_supply`, latch bench). The row stays missed: the switch-gate lines alone
+need about that much, before any node of the latch itself.
+
+## The load's own need
+
+With every latch toggling, one of gp and gn rises from 0 to VDD in each latch every 20 ns, and
+its charge comes from VDD. Each line carries the wire of the floorplan estimate, 34 fF
+(doc/notes/switch-gate-wires.md), and the unary switch's gate, 2.5 to 2.9 fF at ss, tt and ff
+(charge over swing, W = 3 um, channel at 0.45 VDD; a deck in the kit's models, 2026-12-20):
+
+| Corner | VDD | 19 x (34 + Cgate) fF x VDD x 50 MHz |
+|---|---|---|
+| ss | 1.62 V | 56 uA |
+| tt | 1.80 V | 63 uA |
+| ff | 1.98 V | 69 uA |
+
+The latch's own output junctions and the gates of the other output add about 5 fF a line
+(another 9 uA at tt), and the clock line (25 fF of wire and 19 tails) about 8 uA. So 60 uA can't
+be met at tt or ff by any full-swing latch on this load; only a reduced gate swing (gp and gn
+low near 0.5 V, from a low-level supply of their own) or shorter gate lines would cut the load
+part. The specification's supply row (0.6 mA for the macro at tt) has room for it.
+
+## Attempts
+
+| Attempt | Latch | tt | ss_cold | ff_hot | Kept? |
+|---|---|---|---|---|---|
+| First cut (CI run of e6c10c9) | 32 transistors, master-slave, 40 fF loads, 2 x 100 fF of clock wire | 167 uA | 146 uA | 192 uA | replaced |
+| 1 | 22: sense-amplifier flip-flop into the static output latch | 119.5 uA | 105.1 uA | 133.7 uA | no: clock feedthrough (doc/notes/latch-sense-feedthrough.md) |
+| 2 | 24: the sense stage discharges only when its output must change | 114.6 uA | 101.9 uA | 128.0 uA | no: takes data at the falling edge (doc/notes/latch-falling-edge-race.md) |
+| 3 | 20: as 2 without the cross-coupled pairs, on a 1.1 to 1.9 ns clock pulse | 116.7 uA | 102.6 uA | 130.6 uA | yes |
+
+Every attempt from 1 on has the real load (34 fF and a switch on each line). The figures are the
+latch bench at each corner's own temperature (-40 C at ss_cold, 85 C at ff_hot; 2026-12-20).
+Attempt 3 also runs the controller's clock gate: the latch
+clock passes an edge only when the data moves, so a held code costs no latch current at all;
+the bench toggles every latch, so its figure does not show that.
