@@ -109,9 +109,10 @@ def step_timeline():
     return tl
 
 
-# wake: codes +7 then -7 over the port, each held through 2 us of power-down at full scale
-WAKE = {"reset_off": 60e-9, "writes": (100e-9, 3000e-9), "pd_rise": (600e-9, 3500e-9),
-        "pd_length": 2000e-9, "read_back": (2900e-9, 5800e-9), "stop": 5900e-9}
+# wake: codes +7 then -7 over the port, each held through 1 us of power-down at full scale;
+# the wake figure was the same as with 2 us (doc/notes/cal-run-time.md)
+WAKE = {"reset_off": 60e-9, "writes": (100e-9, 2000e-9), "pd_rise": (600e-9, 2500e-9),
+        "pd_length": 1000e-9, "read_back": (1900e-9, 3800e-9), "stop": 3900e-9}
 WAKE_CODES = (7, -7)
 WAKE_READ_CELL = 7
 

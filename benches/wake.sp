@@ -1,4 +1,4 @@
-nepdac wake: codes +7 then -7 over the port, each through 2 us of power-down at full scale
+nepdac wake: codes +7 then -7 over the port, each through 1 us of power-down at full scale
 * reltol 1e-4: the figures are fractions of an LSB of the full-scale current;
 * KLU: 15 % faster than Sparse 1.3 in the cal bench, with the same figures there
 .options reltol=1e-4 klu
@@ -16,9 +16,9 @@ vload vload 0 {vdd}
 aclock [clk] clock
 .model clock d_source(input_file="$ROOT/build/stim/clock.txt")
 * power-down at the controller's pin; the reference is gated off with it
-vpd pd_src 0 pwl(0 0 600n 0 600.2n {vdd} 2600n {vdd} 2600.2n 0 3500n 0 3500.2n {vdd} 5500n {vdd} 5500.2n 0)
+vpd pd_src 0 pwl(0 0 600n 0 600.2n {vdd} 1600n {vdd} 1600.2n 0 2500n 0 2500.2n {vdd} 3500n {vdd} 3500.2n 0)
 rpd pd_src pd 200
-iref 0 iref pwl(0 8u 600n 8u 600.2n 0 2600n 0 2600.2n 8u 3500n 8u 3500.2n 0 5500n 0 5500.2n 8u)
+iref 0 iref pwl(0 8u 600n 8u 600.2n 0 1600n 0 1600.2n 8u 2500n 8u 2500.2n 0 3500n 0 3500.2n 8u)
 
 * loads: 50 ohm to the supply and 1 pF on each output
 vmp vload lp 0
@@ -44,7 +44,7 @@ xdut vdd 0 iref ioutp ioutn clk pd rst_n cal_start din0 din1 din2 din3 din4 din5
 .control
 set num_threads=1
 save i(vmp) v(pd) v(rdata0) v(rdata1) v(rdata2) v(rdata3)
-tran 1n 5.9u 0 2n
+tran 1n 3.9u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata wake_wave.txt i(vmp) v(pd) v(rdata0) v(rdata1) v(rdata2) v(rdata3)

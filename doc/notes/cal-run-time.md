@@ -1,9 +1,10 @@
-# The `cal` run takes nearly three times its time budget
+# The `cal` run is over its time budget
 
-DR9 gives a `cal` run at most 4 minutes on one core at ss_cold. After three recorded
-attempts the best converged run takes about 11 minutes there (637 s, seed 1, alone on the
-machine; 706 s with other runs beside it). The budget stays missed; this note says why, and
-what was tried.
+DR9 gave a `cal` run at most 4 minutes on one core at ss_cold, and the review of the first cut
+(R3-12) 6 minutes. After three recorded attempts the first cut took about 11 minutes there
+(637 s, seed 1, alone on the machine). A fourth attempt, with design levers, brought the run to
+about 7.5 minutes of CPU with the drawn array: 72,000 Newton iterations against 100,000. The
+budget stays missed; this note says why, and what was tried.
 
 ## Attempt 1 (2026-12-19): step limit and clock
 
@@ -67,10 +68,97 @@ against 145 while it calibrates. The timeline had 480 ns of idle clocking: reads
 cal_done (was 350). cal_done comes a fixed 8.452 us after cal_start. With KLU, the same
 codes and figures to four decimals as the first measurement; the run ends at 9.62 us.
 
-## Where it stands
+## Where it stood after attempt 3
 
 Seed 1 at ss_cold, alone on the machine: 1111 s before, 637 s after (KLU, reltol 1e-3, the
 shorter timeline; `scripts/run_deck.py benches/cal.sp --corner ss --seed 1`, 2026-12-20),
 with the same figures. The two thirds of the remaining time that the latches take would go only
 with fewer transistors in them, and the clock-edge points only with a looser time step than
 converged figures allow. A budget of 4 minutes asks for about a third of the converged run.
+
+## Attempt 4 (2026-12-20): where the points go, and design levers
+
+### Where the points went
+
+In the first cut's run at ss_cold, seed 1, the latch clock ran at about 480 accepted points a
+100 ns (reads) and a 100 ns compare took about 145. Within a compare about 44 points, and 24
+rejected ones, came from the sine clock alone: a 1 us deck of the sine through 50 ohm into the
+clock buffer's two input gates takes 439 accepted and 240 rejected points at TRTOL 1 (211 and 0
+at TRTOL 7, and 210 with no capacitance on the clock). The rest of a compare were the controller's
+events, each a cluster of 15 to 40 points: the code change with the equaliser, the equaliser
+opening, the comparator clock's rise (its decision) and its fall (its reset). The clock crossing
+itself costs no points; an adc_bridge only samples at the analog time points
+(doc/notes/cosim-clock-crossing.md).
+
+### Levers taken
+
+- The switch latch of 20 transistors (32 before) on a pulsed latch clock; the latches are 380
+  of the macro's transistors (608 before).
+- The latch clock gated in the controller, and CLK a logic input of the controller: no analog
+  node follows the clock while the latches stop, so a compare lost the sine's 68 points.
+- The latch clock passes an edge only when the data moves: a held code costs no points, which
+  matters most in `wake`, `step` and `pd`.
+- The comparator clock held to the end of the compare slot, so its reset falls on the next code
+  change: one event fewer a compare (about 20 points). The `cmp` bench with the clock high from
+  80 ns to the slot's end gave the same trip point, noise and decisions at tt, ss_cold and ff_hot
+  (0.020586, -0.0012996 and 0.038506 uA; no wrong decision).
+- The timeline: pre-reads from 100 ns (was 120), post-reads two periods after calibration
+  (was five); the run ends at 9.54 us.
+
+A compare now takes about 100 points: the equaliser opening (about 12), the comparator's
+decision (about 40), the code change with the comparator's reset (about 30), and steps at the
+5 ns limit between them. A read cycle takes about 100, the trims' park changes about 40 each.
+
+### Levers tried and not taken
+
+| Lever | Run | Iterations | Figures against reltol 1e-4 |
+|---|---|---|---|
+| Controller lines other than the clocks at 1 ns edges (150 ps) | 2.6 us window, ss_cold seed 1 | -1 % | not run |
+| Step limit 10 ns (5 ns) | whole run, reltol 3e-4, TRTOL 7 | -1 % | inl_pre and dnl_pre moved 0.0001 |
+| `set xtrtol=7`, reltol 1e-3 | ss_cold seed 1, before the comparator clock change | -39 % | all four moved by 0.002 |
+| `set xtrtol=7`, reltol 5e-4 | ss_cold 1, tt 2, ff_hot 3 | -27 % (ss), -22 % (ff) | ff_hot seed 3: unary 7 at -3 (-4), INL 0.4156 (0.3393) |
+| `set xtrtol=7`, reltol 3e-4 | ss_cold 1, tt 2, ff_hot 3 | -18 % (ss), -11 % (ff) | ff_hot seed 3: unary 7 at -3 (-4), INL 0.4157 (0.3393) |
+
+TRTOL 7 leaves the truncation error of the comparator's 50 ns integration seven times looser;
+at ff_hot seed 3 the last compare of unary 7 lies close enough to the balance that it turns.
+The run at reltol 1e-3 and TRTOL 1 gave that cell's code as the reference did.
+
+A shorter compare slot would only save the steps between events (about 12 points a compare),
+and DR3 wants 50 ns of open buses before the decision and the equaliser long enough to undo a
+railed bus at ss_cold; not tried.
+
+## Where it stands
+
+ss_cold, seed 1, `python3 scripts/run_deck.py benches/cal.sp --corner ss --seed 1 --out
+build/cal/ss_seed1 --post benches/cal_post.py`, with the drawn array's extracted netlist: 71,840
+Newton iterations, 14,461 accepted and 3,943 rejected points, 536 s of CPU with other runs on the
+machine. At 5.9 ms an iteration (a run of this netlist at a load average of 1.8: 63,114
+iterations in 375 s of analysis) and 22 s of reading and expansion, that is about 450 s alone,
+against 360 s. The rest of the run is the comparator's events, the reads and the mismatch
+expansion (31 s for about 1,000 instances). The levers left are outside the switch latches:
+the comparator's decision (about 40 % of a compare's points) and the 50 dummy devices that the
+extracted array keeps (about 5 % of every iteration).
+
+## Run record
+
+CPU is user seconds from /usr/bin/time; every run 2026-12-20, one thread, with other helpers'
+runs sharing the machine unless stated; `run_deck.py DECK --corner C --seed S`.
+
+| Run | Design | Options | Corner, seed | CPU s | Iterations |
+|---|---|---|---|---|---|
+| first cut | 32-transistor latch, first array (schematic) | reltol 1e-3 | ss 1 | 845, 885, 911, 739 (load 8 to 1) | 99,867 |
+| 22-transistor sense latch | first array | reltol 1e-3 | ss 1 | 674 | 94,491 |
+| 20-transistor latch, latch clock from the controller | first array | reltol 1e-3 | ss 1 | 554 | 78,808 |
+| the same | first array | reltol 1e-4 | ss 1 | 1073 | |
+| CLK a logic input | first array | reltol 1e-3 | ss 1 | 531 | 79,673 |
+| the same | first array | reltol 1e-4 | ss 1 | 925 | |
+| drawn array merged, extracted | | reltol 1e-3 | ss 1 | 530 | 76,761 |
+| the same | | reltol 1e-4 | ss 1 | 934 | |
+| the same | | reltol 3e-4, xtrtol 7 | ss 1 | 458; 397 at load 1.8 | 63,114 |
+| the same | | reltol 1e-3, xtrtol 7 | ss 1 | 339 | 46,875 |
+| comparator clock to the slot's end (the design now) | | reltol 1e-3 | ss 1 | 536 | 71,840 |
+| the same | | reltol 1e-4 | ss 1, tt 2, ff 3 | 940, 1044, 1098 | 137,519 (ss) |
+| the same | | reltol 1e-3 | ff 3 | 520 | 71,131 |
+| the same | | reltol 3e-4, xtrtol 7 | ss 1, tt 2, ff 3 | 452, 452, 472 | 59,223 (ss) |
+| the same | | reltol 5e-4, xtrtol 7 | ss 1, tt 2, ff 3 | 357, 405, 381 | 52,256 (ss) |
+| the same | | reltol 3e-4, xtrtol 7, step limit 10 ns | ss 1 | 393 | 58,539 |
