@@ -1,6 +1,7 @@
 nepdac cal: power-up, cell reads, two-phase calibration, reads again, 127 to 128
-* ngspice's reltol of 1e-3: the same 16 codes as 1e-4 and the same figures within 0.0001 LSB
-* (ss_cold seed 1, tt seed 2, ff_hot seed 3; doc/notes/cal-run-time.md) at 60 % of the time;
+* ngspice's reltol of 1e-3: the same 16 codes as 1e-4 and the same figures within 0.0002 LSB
+* (ss_cold seed 1, tt seed 2, ff_hot seed 3; doc/notes/cal-run-time.md) at half the iterations;
+* TRTOL stays at XSPICE's 1, since 7 turned a marginal code at ff_hot seed 3
 * KLU: 15 % faster than Sparse 1.3, with the same figures
 .options klu
 .include $ROOT/spice/nepdac_array.sp

@@ -139,6 +139,37 @@ expansion (31 s for about 1,000 instances). The levers left are outside the swit
 the comparator's decision (about 40 % of a compare's points) and the 50 dummy devices that the
 extracted array keeps (about 5 % of every iteration).
 
+## Figures against the reference
+
+The design as it stands (drawn array, extracted), each run against its reference at reltol
+1e-4, TRTOL 1 (2026-12-20). The 16 trim codes were the same in every pair.
+
+| Corner, seed | Run | INL | DNL | INL before | DNL before | Codes (unary 0 to 14, temp) |
+|---|---|---|---|---|---|---|
+| ss_cold 1 | reltol 1e-4 | 0.2453 | 0.1738 | 0.9403 | 0.6769 | -2 1 2 1 1 0 1 1 -1 0 2 2 1 0 2, 2 |
+| ss_cold 1 | reltol 1e-3 | 0.2454 | 0.1738 | 0.9403 | 0.6769 | the same |
+| tt 2 | reltol 1e-4 | 0.2554 | 0.1372 | 0.4287 | 0.4765 | -1 -1 1 0 -1 -1 0 0 -1 1 -2 0 0 -1 -1, 0 |
+| tt 2 | reltol 1e-3 | 0.2553 | 0.1372 | 0.4285 | 0.4765 | the same |
+| ff_hot 3 | reltol 1e-4 | 0.3393 | 0.1231 | 0.7334 | 0.7968 | -2 -2 -2 -2 -3 -3 0 -4 -2 -1 -3 -2 -3 -2 -2, -3 |
+| ff_hot 3 | reltol 1e-3 | 0.3392 | 0.1231 | 0.7334 | 0.7968 | the same |
+
+The comparator clock change left the reference runs at ss_cold 1 and tt 2 unchanged to four
+decimals. On the first array, the new latch and clocking moved the trims of ss_cold seed 1
+(six unary codes up by one, INL 0.4257 to 0.3523, both at reltol 1e-4): the buses' difference
+at phase A's balance, with the equaliser on, was 22 mV against 12 mV, a change of about 0.25 uA
+in the temp source against the reference as the comparator sees it. The cells' reads agreed
+within 0.01 uA. Not traced further; the first array is gone.
+
+## Other macro decks
+
+| Bench | Change | Figure | CPU |
+|---|---|---|---|
+| `step`, ss_cold | 252 ns (472), no clock edge on a held code | t_settle_ns 3.51 to 3.70 at -40, 27, 85 C | 67 to 79 s a run (about 210 s before) |
+| `wake`, tt | 1 us of power-down (2 us), no clock edge on a held code | t_wake_ns 142.5 (142.6 with 2 us; 142.6 with the design before these changes) | 117 s (128 s with 2 us; 832 s before) |
+
+The wake figure of 142.6 ns at tt comes with the drawn array and its bias: the same deck on the
+controller and latches of before gave 142.6 ns too.
+
 ## Run record
 
 CPU is user seconds from /usr/bin/time; every run 2026-12-20, one thread, with other helpers'

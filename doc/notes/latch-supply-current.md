@@ -34,6 +34,6 @@ part. The specification's supply row (0.6 mA for the macro at tt) has room for i
 
 Every attempt from 1 on has the real load (34 fF and a switch on each line). The figures are the
 latch bench at each corner's own temperature (-40 C at ss_cold, 85 C at ff_hot; 2026-12-20).
-Attempt 3 also runs the controller's clock gate: the latch
-clock passes an edge only when the data moves, so a held code costs no latch current at all;
-the bench toggles every latch, so its figure does not show that.
+Attempt 3 also runs the controller's clock gate: the latch clock passes an edge only when the
+data moves, so a held code costs no latch current at all; the bench toggles every latch, so its
+figure does not show that.
