@@ -19,46 +19,34 @@ SWITCHES = {
     "b3": (1.5, 1.5, 2.0),
     "d1": (0.42, 0.42, 0.42),
 }
-# bias block: name, kind (n, p, plvt), drain, gate, source, finger width, length, fingers
+# bias block: name, kind (n, nlvt, p, plvt), drain, gate, source, finger width, length, fingers
 BIAS = [
     ("xipd", "p", "pdb", "pd", "vdd", 0.84, 0.15, 1),
     ("xcp1", "p", "pg", "pdb", "vdd", 0.84, 0.15, 1),
-    ("xcp2", "p", "vbpc", "pdb", "vdd", 0.84, 0.15, 1),
-    ("xtp", "p", "dly", "pdb", "vdd", 0.42, 0.15, 1),
-    ("xg1", "p", "tbb", "pdb", "vdd", 0.42, 0.15, 1),
-    ("xg2", "p", "tbb", "dly", "vdd", 0.42, 0.15, 1),
-    ("xg5", "p", "tb", "tbb", "vdd", 0.84, 0.15, 1),
-    ("xbs3", "p", "bu", "tbb", "vbnc", 1.0, 0.15, 1),
+    ("xcp2", "p", "vbnc", "pdb", "vdd", 0.84, 0.15, 1),
     ("xmp0", "plvt", "pg", "pg", "vdd", 4.0, 1.0, 1),
     ("xmp1", "plvt", "vbc", "pg", "vdd", 4.0, 1.0, 8),
-    ("xmpc", "plvt", "vbpc", "vbpc", "vdd", 0.5, 2.0, 8),
-    ("xmpn", "plvt", "vbnc", "vbpc", "vdd", 0.5, 2.0, 8),
-    ("xbp1", "plvt", "bt", "vbpc", "vdd", 9.2, 1.0, 1),
-    ("xbp2", "plvt", "bu", "vbpc", "vdd", 9.2, 1.0, 1),
+    ("xmpc", "plvt", "dpc", "vbpc", "vdd", 0.5, 2.0, 16),
+    ("xmpn", "plvt", "vbnc", "vbpc", "vdd", 0.5, 2.0, 16),
+    ("xmpt", "plvt", "vbnc", "vbpc", "vdd", 0.5, 5.0, 1),
+    ("xspp", "p", "dpc", "pd", "vbpc", 1.0, 0.15, 1),
     ("xind", "n", "pdb", "pd", "vss", 0.42, 0.15, 1),
-    ("xmi", "n", "iref", "iref", "vss", 2.0, 1.0, 1),
-    ("xmi2", "n", "pg", "iref", "vss", 2.0, 1.0, 1),
+    ("xca", "nlvt", "iref", "iref", "ia", 4.0, 0.5, 1),
+    ("xmi", "n", "ia", "iref", "vss", 1.4, 2.8, 1),
+    ("xcb", "nlvt", "pg", "iref", "ib", 4.0, 0.5, 1),
+    ("xmi2", "n", "ib", "iref", "vss", 1.4, 2.8, 1),
     ("xmrc", "n", "vbn", "vbc", "nref", 8.0, 0.5, 1),
-    ("xmi3", "n", "fc", "iref", "vss", 2.14, 1.0, 1),
-    ("xmc3", "n", "vbpc", "vbc", "fc", 1.0, 0.5, 1),
-    ("xmcn", "n", "vbnc", "vbc", "nd", 1.0, 0.5, 1),
-    ("xmnc", "n", "nd", "vbnc", "vss", 0.5, 1.0, 8),
-    ("xtn", "n", "dly", "iref", "vss", 0.5, 1.0, 1),
-    ("xg3", "n", "tbb", "pdb", "g1", 0.42, 0.15, 1),
-    ("xg4", "n", "g1", "dly", "vss", 0.42, 0.15, 1),
-    ("xg6", "n", "tb", "tbb", "vss", 0.42, 0.15, 1),
-    ("xbi1", "n", "bf1", "iref", "vss", 6.5, 1.0, 1),
-    ("xbs1", "n", "bf1", "tb", "vbpc", 2.0, 0.15, 1),
-    ("xbs2", "n", "bt", "tb", "vbpc", 2.0, 0.15, 1),
-    ("xbn2", "n", "bnd", "vbnc", "vss", 6.0, 0.5, 1),
-    ("xbs4", "n", "bnd", "tb", "vbnc", 1.0, 0.15, 1),
+    ("xmi3", "n", "fc", "iref", "vss", 1.435, 2.8, 2),
+    ("xmc3", "nlvt", "dpc", "iref", "fc", 4.0, 0.5, 2),
+    ("xspc", "n", "dpc", "pdb", "vbpc", 1.0, 0.15, 1),
+    ("xmnc", "n", "dnc", "vbnc", "vss", 1.0, 2.0, 16),
+    ("xsnc", "n", "dnc", "pdb", "vbnc", 1.0, 0.15, 1),
     ("xcn1", "n", "vbn", "pd", "vss", 1.0, 0.15, 1),
     ("xcn2", "n", "vbc", "pd", "vss", 1.0, 0.15, 1),
-    ("xcn3", "n", "vbnc", "pd", "vss", 0.42, 0.15, 1),
+    ("xcn3", "n", "vbpc", "pd", "vss", 0.42, 0.15, 1),
     ("xcn4", "n", "iref", "pd", "vss", 0.42, 0.15, 1),
 ]
 RESISTOR = ("vbc", "vbn", 1.0, 16.0)
-CAPACITOR = ("dly", "vss", 5.0, 5.0)
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -171,9 +159,9 @@ class Fet:
     def draw(self, x, y):
         w, l, nf = self.w, self.l, self.nf
         rect("diff", x, y, x + self.width, y + w)
-        implant = "nsdm" if self.kind == "n" else "psdm"
+        implant = "nsdm" if self.kind[0] == "n" else "psdm"
         rect(implant, x - 125, y - 125, x + self.width + 125, y + w + 125)
-        if self.kind == "plvt":
+        if self.kind.endswith("lvt"):
             rect("lvtn", x + SD - 180, y - 180, x + self.width - SD + 180, y + w + 180)
         for k in range(nf):
             left = x + SD + k * (l + SD)
@@ -337,8 +325,8 @@ def main(path):
 
     # bias devices: the p group over the top channel, the n group beside the grid over its own
     fets = [Fet(*spec) for spec in BIAS]
-    p_fets = [f for f in fets if f.kind != "n"]
-    n_fets = [f for f in fets if f.kind == "n"]
+    p_fets = [f for f in fets if f.kind[0] == "p"]
+    n_fets = [f for f in fets if f.kind[0] == "n"]
 
     # bands, bottom up; a tap row sits above each device row
     buses = Tracks(["vss", "vdd", "cala", "calb", "ioutn", "ioutp"], 1200, 1400)
@@ -362,13 +350,13 @@ def main(path):
     vbn_x = gx0 + 20 * pitch_x + 800
     nref_x = vbn_x + 900
     n_x0 = nref_x + 1000
-    n_nets = ["vss", "nref", "vbn", "vbc", "fc", "nd", "g1", "bf1", "bnd", "iref", "pd", "pdb", "pg",
-              "dly", "tbb", "tb", "bt", "vbpc", "vbnc"]
+    n_nets = ["vss", "nref", "vbn", "vbc", "ia", "ib", "fc", "dnc", "dpc", "iref", "pd", "pdb", "pg",
+              "vbpc", "vbnc"]
     n_channel = Tracks(n_nets, channel.top + 1000)
     y_n = n_channel.top + 1000
     y_n_tap = y_n + max(f.w for f in n_fets) + 400
-    shared = ["iref", "vbc", "pd", "pdb", "pg", "dly", "tbb", "tb", "bt", "vbpc", "vbnc"]
-    top_nets = ["vss"] + shared + ["bu", "vdd"]
+    shared = ["iref", "vbc", "pd", "pdb", "pg", "dpc", "vbpc", "vbnc"]
+    top_nets = shared + ["vdd"]
     p_channel = Tracks(top_nets, max(grid_top, y_n_tap + 420) + 1600)
     y_p = p_channel.top + 1000
     y_p_tap = y_p + max(f.w for f in p_fets) + 400
@@ -550,18 +538,6 @@ def main(path):
     via(heads[1], ry, "m1", "m4")
     link(heads[1], ry, n_channel.reach(RESISTOR[1], heads[1]), first=False)
 
-    # timer capacitor (mim) under the resistor, its top plate first
-    c_w, c_l = nm(CAPACITOR[2]), nm(CAPACITOR[3])
-    cx, cy = heads[0] + 1500, p_channel.top + 1800
-    rect("m3", cx - 200, cy - 200, cx + c_w + 1660, cy + c_l + 200)
-    rect("capm", cx, cy, cx + c_w, cy + c_l)
-    cuts("via3", cx + 400, cy + 400, cx + c_w - 400, cy + c_l - 400, 200, 200)
-    rect("m4", cx + 195, cy + 195, cx + c_w - 195, cy + c_l - 195)
-    cuts("via3", cx + c_w + 1300, cy + 200, cx + c_w + 1500, cy + c_l - 200, 200, 200)
-    rect("m4", cx + c_w + 1160, cy + 60, cx + c_w + 1640, cy + c_l - 60)
-    link(cx + c_w // 2, cy + 400, p_channel.reach(CAPACITOR[0], cx + c_w // 2), first=False)
-    link(cx + c_w + 1400, cy + 400, p_channel.reach(CAPACITOR[1], cx + c_w + 1400), first=False)
-
     # nets of both bias groups: one metal-4 link each from the n channel up to the top channel
     x = n_x0 + 300
     for net in shared:
@@ -573,7 +549,7 @@ def main(path):
     for net in ("iref", "pd", "vbnc", "vbpc"):
         p_channel.reach(net, 200)
         pins.append(("m3", net, 200, p_channel.y[net]))
-    for net, x in (("vdd", vdd_x), ("vbc", vbc_x), ("vss", vss_x)):
+    for net, x in (("vdd", vdd_x), ("vbc", vbc_x)):
         p_channel.reach(net, x)
         centred("via3", x, p_channel.y[net], 200, 200)
     p_channel.draw()
