@@ -61,7 +61,7 @@ cal: cosim stim
 
 # saturation margins of the array's devices, read from the schematic by device name
 headroom:
-	$(PYTHON) scripts/run_deck.py benches/headroom.sp --corner $(CORNER) --seed 0 \
+	$(PYTHON) scripts/run_deck.py benches/headroom.sp --schematic --corner $(CORNER) --seed 0 \
 		--out $(BUILD)/headroom/$(CORNER)
 
 pytest:

@@ -197,7 +197,8 @@ let steps = ic[1,14] - ic[0,13]
 let caldac_step_min_ua = vecmin(steps)
 let caldac_step_max_ua = vecmax(steps)
 let caldac_step_ua = (ic[14] - ic[0])/14
-let caldac_range_ua = ic[14] - ic[0]
+* the reach of a trim from code 0, the smaller of its two directions
+let caldac_reach_ua = min(ic[14] - ic[7], ic[7] - ic[0])
 meas tran v_calb_v avg v(calb) from=75n to=80n
 echo "v_calb_v = $&v_calb_v"
 echo "i_ref_bus_ua = $&i_ref_bus_ua"
@@ -209,6 +210,7 @@ echo "calpath_err_ua = $&calpath_err_ua"
 echo "caldac_step_ua = $&caldac_step_ua"
 echo "caldac_step_min_ua = $&caldac_step_min_ua"
 echo "caldac_step_max_ua = $&caldac_step_max_ua"
+echo "caldac_reach_ua = $&caldac_reach_ua"
 print steps
 .endc
 .end

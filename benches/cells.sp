@@ -188,6 +188,9 @@ let iu_max = vecmax(iu)
 echo "i_ref_ua = $&i_ref_ua"
 echo "ratio_err_ua = $&ratio_err_ua"
 echo "ratio_mean_err_ua = $&ratio_mean_err_ua"
+* the part common to every unary cell: on a die, the master's and the cells' mismatch
+let ratio_common_err_ua = abs(ratio_mean_err_ua)
+echo "ratio_common_err_ua = $&ratio_common_err_ua"
 echo "i_unary_min_ua = $&iu_min"
 echo "i_unary_max_ua = $&iu_max"
 

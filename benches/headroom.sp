@@ -11,10 +11,16 @@ rlp lp ioutp 50
 vmn vdd ln 0
 rln ln ioutn 50
 
-* both buses at the comparator's balance level: 0.65 v at 1.62 v, as in calpath
-.param vbal={0.65 + (vdd-1.62)*1.5}
-vcala cala 0 {vbal}
-vcalb calb 0 {vbal}
+* the comparator on its buses, enabled, equaliser open, clock low: the temp cell's current in
+* its cala diode sets the balance level, which the control section copies to vcalb (as calpath)
+.include $ROOT/spice/nepdac_cmp.sp
+xcmp vdd 0 cala calb cen cenb ceq ceqb cclk cout nepdac_cmp
+vcen cen 0 {vdd}
+vcenb cenb 0 0
+vceq ceq 0 0
+vceqb ceqb 0 {vdd}
+vcclk cclk 0 0
+vcalb calb 0 0.6
 
 * gate lines in groups: unary 0, the other unary cells, the binary cells, dummy, temp
 * first state: full scale, every unary and binary cell on ioutp, dummy on ioutn, temp off
@@ -41,6 +47,16 @@ x1 vdd 0 iref pd ioutp ioutn cala calb
 
 .control
 set num_threads=1
+
+* balance level: the temp cell on cala alone
+op
+let vsup = v(vdd)
+alter vgct = $&vsup
+op
+let v_bus_v = v(cala)
+echo "v_bus_v = $&v_bus_v"
+alter vcalb = $&v_bus_v
+alter vgct = 0
 
 * three states; the margins vds - vdsat are read from the devices after each operating point
 foreach state 1 2 3

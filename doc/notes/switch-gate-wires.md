@@ -12,14 +12,18 @@ on each output. The estimate comes from a floorplan and the kit's own extraction
 
 | Item | Value |
 |---|---|
-| Array side (drawn core, estimate) | at most 120 um |
-| Longest run: across the array, a jog along the latch row, into the row | 120 + 60 + 10 = 190 um |
+| Array side (drawn core: 128.19 x 85.35 um, `make layout`, 2026-12-20) | at most 130 um |
+| Longest run: across the array, a jog along the latch row, into the row | 130 + 60 + 10 = 200 um |
 | Metal2, 0.14 um wide at 0.28 um spacing, a still neighbour or shield each side | 0.180 fF/um |
 | of which to substrate / to each neighbour | 0.0073 / 0.086 fF/um |
-| Wire on each line | 34 fF |
-| Wire resistance (0.125 ohm/sq), delay into 34 fF | 170 ohm, about 3 ps (left out) |
+| Wire on each line | 36 fF |
+| Wire resistance (0.125 ohm/sq), delay into 36 fF | 180 ohm, about 3 ps (left out) |
 
 The capacitance per um is Magic's extraction of five parallel 100 um lines drawn with the kit's
 `sky130A.tech` (nominal variant), the middle line read. The gate lines of one latch are drawn gp,
 park, gn, with a VSS shield between latches, so no line has a neighbour that moves the other way
 at the same edge. The clock line along the latch row is about 130 um, 25 fF in nepdac_clkbuf.
+
+The first estimate took the array's side as at most 120 um (34 fF). The drawn array came out
+128.19 um wide once the CALDAC bias diodes grew (doc/notes/caldac-mismatch.md), so the estimate
+is now 36 fF on a side of at most 130 um, in nepdac_core and the latch bench alike.
