@@ -1,134 +1,223 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given
-only the requirements and the plan. Each finding below is a failing case, worked as a
-calculation or a short ngspice run, with the fix carried into the design and the test or run
-that would fail without it. Severity is high where a binding row would be
-missed, medium where a margin or a measurement would be wrong.
-
-First round
------------
+One row per finding of the design review: DR1 to DR13 on the plan, R2-1 and R2-2 from its
+second read, R3-1 to R3-14 from the review of the first cut and of the revised plan. The
+severity of DR1 to DR12 is the one this table has always given them (high where a binding
+row would be missed, medium where a margin or a measurement would be wrong); the review
+itself marks only DR13 as lower. Rows, faults and benches are those of
+``signoff/nepdac.toml`` and ``signoff/nepdac_array.toml``; a row listed in
+``signoff/pending`` is unmet or not built. A state is given only where a run, a note or the
+pending list records it. The README's results table is CI's run of e6c10c9 (2026-12-20),
+before the changes made for R3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 38 8 28 20
+   :widths: 16 8 36 40
 
-   * - Case
-     - Failing case
+   * - Finding
      - Severity
      - Fix
      - Test or run
-   * - DR1
-     - A pfet_01v8 diode on CALA at 64 uA sits 0.22 to 0.43 V above VSS at ss, -40 C,
-       1.62 V, below the 0.55 V the cell stack needs, so cells are trimmed in triode.
+   * - DR1 Calibration buses starve the cell stack
      - high
-     - Low-drop mirror subtraction on pfet_01v8_lvt holding both buses near one level;
-       headroom checked on the buses.
-     - ``calpath`` row, every corner
-   * - DR2
-     - Phase B reusing phase A's sense walks a high cell to +7; one final step up in both
-       phases gives errors of 0 to 2 uA; a step at -0 wraps; +7 overflows.
+     - ``nepdac_cmp``: low-drop mirror subtraction on pfet_01v8_lvt (W=400, L=1) with
+       4.2 kohm res_high_po degeneration, holding CALA and CALB near one level at balance
+       (doc/notes/cmp-mirror-offset.md, doc/notes/cmp-offset-ff-hot.md).
+     - Rows ``calpath`` and ``calpath_ref`` (at most 0.1 uA, samples 1 to 5, the three
+       corners), at the comparator's own bus level. Bus headroom: ``make headroom`` on the
+       schematic, outside CI, and ``tests/test_headroom.py`` (the bench's margins follow the
+       bus); the row ``headroom`` left ``signoff/nepdac.toml`` in b1b54a6, so no row gates the
+       50 mV margin now. Two crossings in doc/notes/calpath-bus-level-crossings.md.
+   * - DR2 Search direction, final step and code ends
      - high
-     - Phase table, monotonic code -7..+7 shown as sign and magnitude, final step up in A
-       and down in B, saturation with a range flag.
-     - ``ctrl`` bench directed cases; planted fault inverting phase B
-   * - DR3
-     - CALB rails after a large imbalance and takes 170 ns to return at 0.5 uA, longer than
-       the 100 ns slot, so later bits follow the previous decision.
+     - ``rtl/nepdac_ctrl.sv``: phase table (``cell_low``), monotonic code -7..+7 driven as
+       sign and magnitude, final step up in phase A and down in phase B, saturation at +-7
+       with a range flag.
+     - ``ctrl`` bench (row ``ctrl_bench``): unary 3 uA high, balance at +-6.5 and +-7.5
+       steps in both phases, stuck-high and stuck-low comparator, one wrong decision near
+       balance, random cells, offsets and steps. Fault ``phase_b_sense`` fails
+       ``ctrl_bench``.
+   * - DR3 Memory on CALB
      - high
-     - Equaliser from CALB to CALA at every code change, opened 50 ns before CMP_CLK.
-     - ``cmp`` row ``wrong_decisions``, every corner
-   * - DR4
-     - With 0.2 uA of comparator noise the end-point INL is 0.54 to 0.68 LSB at 3 sigma.
+     - Equaliser ``eq`` in ``nepdac_cmp``; the controller shorts the buses at every code
+       change and opens them 50 ns before ``cmp_clk`` (720af75).
+     - Row ``cmp_decisions`` (``cmp`` bench, no wrong decision at +-0.25 uA after +-7 uA,
+       the three corners, nominal). The ``ctrl`` bench fails a decision less than 50 ns after
+       the buses open and a code change with the buses open.
+   * - DR4 INL and DNL budget off by 2x
      - high
-     - Noise at most 0.05 uA rms and residual offset 0.05 uA.
-     - ``cmp`` row ``noise_ua``; the model's yield (not built yet)
-   * - DR5
-     - Blocks simulated alone at a seed are not the cells of the ``cal`` deck at that seed.
+     - Comparator sized for noise at most 0.05 uA rms and trip point at most 1 uA at
+       3 sigma: mirror and input pair at L=1 (doc/notes/cmp-offset-ff-hot.md).
+     - Rows ``cmp_noise`` (an estimate from .noise) and ``cmp_offset`` (``cmp_trip``,
+       3 sigma over 30 samples). Partly covered: the residual offset of 0.05 uA has no row,
+       and the model's yield over seeds is not built (``model`` in ``signoff/pending``).
+   * - DR5 The model row compares another chip
      - medium
-     - The model takes cell currents, CALDAC steps and trip point from the same top-level
-       netlist.
-     - ``model`` bench (not built yet)
-   * - DR6
-     - ``wake`` passes with codes held by bench sources, or a pattern summing to zero.
+     - Open: the ``model`` bench is not built.
+     - Open: ``model`` and ``nepdac:spec:model_inl`` in ``signoff/pending``; ``make model``
+       fails.
+   * - DR6 ``wake`` cannot fail when codes are lost
      - high
-     - Controller in the deck, codes written at +7 then -7 over the port, PD at its pin,
-       figure only if the output fell below 1 LSB.
-     - ``wake`` bench; planted fault clearing codes (not built yet)
-   * - DR7
-     - With din moving in power-down the latch inputs draw about 4.7 uA.
+     - ``benches/wake.sp`` with the controller; ``benches/plan.py`` writes +7, then -7,
+       to the 15 unary codes over the code port, PD at the controller's pin;
+       ``benches/macro_post.py`` gives no figure unless IOUTP fell below 1 LSB in
+       power-down, and fails if unary 7's code read back after wake differs.
+     - Row ``wake``; ``tests/test_macro_post.py``
+       (``test_wake_refuses_lost_codes_and_a_live_power_down``). Fault ``pd_clears_codes``
+       (codes cleared in power-down) fails ``ctrl_bench``, whose power-down aborts read
+       back all 16 codes; it is not rerun on ``wake``, the bench DR6 names. Only one code is
+       read back in ``wake``.
+   * - DR7 ``pd`` misses the worst state
      - high
-     - The controller holds data, park and comparator lines still and stops CMP_CLK.
-     - ``pd`` bench with din alternating; ``ctrl`` bench checks the lines hold still
-   * - DR8
-     - PD in phase B leaves the comparator deciding on dead buses, and the remaining trims
-       run to the rails and are kept.
+     - ``rtl/nepdac_ctrl.sv`` holds data, park and comparator lines, ``cmp_clk`` and the
+       latch clock still in power-down.
+     - Row ``pd_current`` (``pd`` bench at ff_hot, controller in the deck, din alternating
+       0 and 255). The ``ctrl`` bench fails if any of those lines moves in power-down with
+       din moving.
+   * - DR8 PD, rst_n or cal_start mid-calibration
      - high
-     - Abort with scratch registers committed only at the end, old codes kept, cal_done low
-       with an incomplete flag; cal_start refused until PD has been low for 10 cycles.
-     - ``ctrl`` bench, PD and cal_start in every state
-   * - DR9
-     - About 7 ms a time point and CLK edges every 10 ns make one ``cal`` run 8 to 40
-       minutes.
+     - ``rtl/nepdac_ctrl.sv``: abort to idle, scratch registers committed only at the end,
+       old codes kept, ``cal_done`` low with ``cal_incomplete``; cal_start refused until PD
+       has been low for 10 cycles; a new cal_start restarts at phase A.
+     - ``ctrl`` bench: PD and cal_start at steps through a whole run (every 4 cycles for
+       the first 90, then every 23 or 37), the 10-cycle refusal, rst_n once mid-run; row
+       ``ctrl_reset`` (Icarus, rst_n once mid-calibration). Not every state for rst_n.
+   * - DR9 The ``cal`` run overruns CI
      - medium
-     - Latch clock stopped in calibration, five compares a trim, one code a 20 ns read,
-       only needed nodes saved.
-     - the time of a ``cal`` run and of CI, in the README's run record; nearly three times the
-       budget after three recorded attempts (doc/notes/cal-run-time.md)
-   * - DR10
-     - The last exit from the band with no end lets falling-edge feedthrough read as
-       settling.
+     - Latch clock stopped in calibration (controller's gated ``latch_clk``), five compares
+       a trim, one code a 20 ns read (``benches/plan.py``), three nodes saved
+       (``benches/cal.sp``); the levers of doc/notes/cal-run-time.md.
+     - Unmet: ``cal_run_time`` in ``signoff/pending``, four attempts in
+       doc/notes/cal-run-time.md. The ``ctrl`` bench fails a latch clock edge in
+       calibration.
+   * - DR10 ``settle`` window
      - medium
-     - Band judged over the whole cycle after the edge against a quiet later cycle's mean;
-       the falling-edge glitch printed on its own.
-     - ``step`` bench
-   * - DR11
-     - Data launched on the falling edge meets a latch closing on that edge.
+     - ``benches/macro_post.py``: band judged over the whole cycle after the edge against a
+       later quiet cycle's mean; ``glitch_fall_lsb`` printed.
+     - Row ``settle``; ``tests/test_macro_post.py``
+       (``test_a_falling_edge_glitch_counts_as_settling``).
+   * - DR11 Data handoff at the falling edge
      - medium
-     - Edge-triggered switch latches on the rising edge, 10 ns of setup and hold.
-     - ``step`` figure ``pre_edge_lsb``; the flow (not built yet)
-   * - DR12
-     - CALDAC range margin is 6 %: about 4 % of seeds put a cell out of range.
+     - Data launched on CLK's falling edge (``rtl/nepdac_ctrl.sv``), taken by the switch
+       latches on a short clock pulse at the rising edge (``nepdac_latch``,
+       ``nepdac_clkbuf``; doc/notes/latch-falling-edge-race.md).
+     - ``step`` prints ``pre_edge_lsb`` and the ``latch`` bench ``hold_margin_ns``, no row
+       gates either; the ``ctrl`` bench checks the launch edge. The flow's timing is open:
+       ``flow_setup``, ``flow_hold`` in ``signoff/pending``.
+   * - DR12 CALDAC range margin
      - high
-     - One channel length for all sources, temp source at 4x a unary cell's area, offset
-       at most 1 uA, systematic error at most 1 uA, range at 3.5 sigma with the low step.
-     - ``cells`` row ``ratio_err_ua``; the range flag in ``cal``
-   * - DR13
-     - 0.1 % must be of current (0.25 mV on VBN), so the wake budget closes at 1.3x.
+     - Every source the same unit device (``nepdac_src``), systematic error at most 0.3 uA
+       and the temp source a unary cell's twin (R3-14 in place of DR12's 1 uA and 4x area),
+       comparator offset at most 1 uA.
+     - Rows ``ratio_err``, ``trim_range``, ``cmp_offset``. ``cal`` prints ``range_flag``;
+       no row gates it. Rows ``caldac_step_low`` and ``caldac_step_high`` are unmet and in
+       ``signoff/pending`` (doc/notes/caldac-mismatch.md).
+   * - DR13 Wake-up margin
      - low
-     - Recorded in the plan.
-     - ``wake`` bench
-
-Not a row: a temperature change after calibration scales each cell's residual error
-(calibrated at 85 C and run at -40 C, about 0.2 LSB rms INL, an estimate).
-
-Second round
-------------
-
-.. list-table::
-   :header-rows: 1
-   :widths: 6 38 8 28 20
-
-   * - Case
-     - Failing case
-     - Severity
-     - Fix
-     - Test or run
-   * - R2-1
-     - With one length and one VBN, area follows current. Binary units at 2 % force
-       unary cells to 0.5 %, and mid-scale INL then passes with no calibration at all;
-       unary cells at 1.6 % give binary units 6.4 %.
+     - Recorded in the plan: 0.1 % of current on each bias line in 100 ns.
+     - Row ``wake``: 77.5 to 89.8 ns against 150 on the extracted array (``wake`` bench,
+       tt, ss_cold, ff_hot at -40, 27, 85 C, main, 2026-12-20).
+   * - R2-1 One length makes sizing impossible
      - high
-     - Binary, dummy and temp sources are series-parallel strings of same-length
-       transistors, so area no longer follows current; unary cells are sized to 1.6 %
-       alone.
-     - ``cells`` sample spread; ``inl_pre_lsb`` beside ``inl_lsb`` in ``cal``
-   * - R2-2
-     - With no reset on the code registers, the CALDAC lines are unknown after the first
-       rst_n and an Icarus reset test must fail; a test that writes codes first would hide
-       random trims of up to 7 uA in silicon.
+     - First series strings for the binary, dummy and temp sources; since 98ea28e the unary
+       cells are four unit devices sized alone for 6-bit matching, and the binary cells and
+       dummy are branches of the split master (R3-1, R3-2).
+     - Row ``unary_sigma`` (tt, mean of samples 1 to 5; doc/notes/unary-sigma.md);
+       ``cal`` prints ``inl_pre_lsb`` beside ``inl_lsb``. The branches' matching is recorded
+       once in doc/notes/split-device-size.md; no row.
+   * - R2-2 rst_n and unknown outputs
      - medium
-     - rst_n clears every code to zero and cal_done low, and calibration must follow it.
-       Only an abort by PD or cal_start keeps the codes.
-     - ``ctrl`` bench rst_n case; ``reset`` test (not built yet)
+     - rst_n clears every code and ``cal_done``; only an abort by PD or cal_start keeps the
+       codes (``rtl/nepdac_ctrl.sv``).
+     - Row ``ctrl_reset`` (Icarus ``reset`` test, no unknown output after reset or a reset
+       in calibration); ``ctrl`` bench rst_n case.
+   * - R3-1 Calibration does not hold over temperature
+     - high (measured)
+     - Every source four unit devices on VBN (``nepdac_src``); the reference a master of
+       four units divided by 16 split devices (``nepdac_split``), sized so that the master's
+       ICAS follows a unary cell's (doc/notes/split-device-size.md).
+     - Rows ``ratio_err`` (largest at -40, 27 and 85 C) and ``ratio_drift``, each corner;
+       ``array_ratio_err`` on the drawn array alone; ``tests/test_cells_drift.py``;
+       ``make drift``, doc/notes/drift.md.
+   * - R3-2 Tuned string widths leave a systematic binary error
+     - high (measured)
+     - Binary cells and dummy as 1, 2, 4, 8 and 1 branches of the split master
+       (``nepdac_split``), drawn as one interdigitated row.
+     - ``cells`` prints each binary cell's ratio at the corner's own temperature and at
+       -40 and 85 C; no row gates them. Fault ``split_branch_group`` fails ``lvs``;
+       ``tests/test_layout.py``. The model's yield is not built (``model`` in
+       ``signoff/pending``).
+   * - R3-3 Switch-gate lines carry no wire
+     - medium (read)
+     - 34 fF on every gate line in ``nepdac_core``; the ``latch`` bench carries the same
+       wire and a unary switch on each output (doc/notes/switch-gate-wires.md).
+     - Rows ``settle``, ``supply`` and the ``latch`` rows run with that load. The estimate
+       assumes an array side of at most 120 um.
+   * - R3-4 The latches are the cost
+     - high (measured)
+     - Switch latch of 20 transistors on a pulsed latch clock gated in the controller
+       (``nepdac_latch``, ``nepdac_clkbuf``; 9baa135).
+     - Rows ``latch_cross``, ``latch_level``; ``latch_supply`` is unmet and in
+       ``signoff/pending`` (doc/notes/latch-supply-current.md); the ``cal`` run time is
+       unmet (``cal_run_time``).
+   * - R3-5 The proof outgrows CI
+     - high (measured)
+     - The levers of doc/notes/cal-run-time.md: fewer latch transistors, the latch clock
+       only when data moves, CLK a logic input of the controller, the comparator clock to
+       the slot's end, shorter timelines, KLU, reltol 1e-3 in ``cal``.
+     - Unmet: ``cal_run_time`` and ``ci_time`` in ``signoff/pending``. The README's run
+       record holds the first cut only.
+   * - R3-6 Block rows ignore mismatch
+     - medium (read)
+     - The rows over mismatch samples (1fe82b8, a823c14).
+     - Rows ``calpath``, ``calpath_ref``, ``caldac_step_low``, ``caldac_step_high`` over
+       samples 1 to 5; ``cmp_offset`` over 30. The two step rows are unmet and in
+       ``signoff/pending``.
+   * - R3-7 Near-misses at the crossings
+     - medium (measured)
+     - Margins kept through the changes; b1's switches widened
+       (doc/notes/b1-switch-headroom.md).
+     - Each block's shortest bench at the crossings, outside CI: doc/notes/crossings.md;
+       earlier runs in doc/notes/calpath-bus-level-crossings.md and
+       doc/notes/b1-switch-headroom.md.
+   * - R3-8 Two review tables
+     - low (read)
+     - This table; the second table and its folder removed, and the README points to
+       doc/ only.
+     - No test: a grep of the repository at this commit finds no path into the removed
+       folder.
+   * - R3-9 A replica per kind of source puts mirror mismatch on every unary cell
+     - high
+     - One VBN for every source (``nepdac_bias``); the reference the split master of unary
+       units (``nepdac_array``).
+     - Row ``trim_range`` (samples 1 to 5); ``cal`` prints ``range_flag``, no row gates it.
+       Partly covered: the row ``ratio_err`` that the review names is judged on the nominal
+       netlist, not over samples.
+   * - R3-10 A second bias line misses the wake budget
+     - high
+     - No second source line: VBN alone (``nepdac_bias``).
+     - Row ``wake`` (as DR13).
+   * - R3-11 The model cannot rebuild phase A
+     - high
+     - Open: the ``model`` deck is not built.
+     - Open: ``model`` and ``nepdac:spec:model_inl`` in ``signoff/pending``.
+   * - R3-12 The cost budgets do not close
+     - high
+     - Budgets of the architecture's "Cost of proof"; the levers as R3-5.
+     - Unmet: ``cal_run_time`` and ``ci_time`` in ``signoff/pending``; the ``step`` and
+       ``wake`` run times in doc/notes/cal-run-time.md.
+   * - R3-13 A full-range drift row cannot pass
+     - medium
+     - The systematic part gated (``ratio_drift``, at most 0.25 uA); the full-range result
+       recorded as a characterisation.
+     - Row ``ratio_drift``; ``make drift``, doc/notes/drift.md. Open: the datasheet's drift
+       record and the model's prediction (``datasheet``, ``model`` in ``signoff/pending``).
+   * - R3-14 The master's mismatch is common to every unary trim
+     - medium
+     - Systematic error at most 0.3 uA; temp source a unary cell's twin (``xst`` in
+       ``nepdac_array``); range budgeted at 3 sigma with q_A.
+     - Rows ``ratio_err``, ``ratio_drift``, ``trim_range`` (its own and the master's
+       mismatch and one step of q_A, samples 1 to 5; the comparator's offset is left to
+       ``cmp_offset``); ``cal`` prints ``range_flag``. The model's range yield is open
+       (``model`` in ``signoff/pending``).

@@ -140,4 +140,4 @@ every item that failed is listed in `signoff/pending`, which CI prints.
 | `scripts/` | Tables, the d_cosim link generator, the `make cal` runner and plot |
 | `signoff/` | The locked limits, the project's configuration and the pending list |
 | `doc/notes/` | One note per design failure, with its cause and fix |
-| `doc/design_review.rst`, `docs/review.md` | The design review and what covers each finding |
+| `doc/design_review.rst` | The design review: each finding, its fix and the test or run that covers it |
