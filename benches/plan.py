@@ -150,8 +150,9 @@ def pd_timeline():
 
 
 # supply: every caldac at its largest sourcing code, din alternating at 50 MS/s
-SUPPLY = {"reset_off": 60e-9, "writes": 100e-9, "toggle": 500e-9, "stop": 1500e-9,
-          "average": 800e-9}
+# 20 toggling cycles, the last 16 averaged (eight periods of the alternating pattern)
+SUPPLY = {"reset_off": 60e-9, "writes": 100e-9, "toggle": 500e-9, "stop": 900e-9,
+          "average": 320e-9}
 
 
 def supply_timeline():

@@ -43,7 +43,7 @@ xdut vdd 0 iref ioutp ioutn clk pd rst_n cal_start din0 din1 din2 din3 din4 din5
 .control
 set num_threads=1
 save i(vdd)
-tran 1n 1.5u 0 2n
+tran 1n 0.9u 0 2n
 set wr_singlescale
 set wr_vecnames
 wrdata supply_wave.txt i(vdd)

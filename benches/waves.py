@@ -21,8 +21,10 @@ def load(path, columns):
 def mean_over(time, value, t_from, t_to):
     if t_from < time[0] or t_to > time[-1] or t_to <= t_from:
         raise SystemExit(f"waves: window {t_from:.4e}..{t_to:.4e} is outside the run")
-    grid = np.linspace(t_from, t_to, 401)
-    return float(np.mean(np.interp(grid, time, value)))
+    # the exact mean of the piecewise-linear waveform: a fixed grid of points aliases the
+    # sub-nanosecond spikes of the clock edges (doc/notes/supply-average-aliasing.md)
+    t, v = span(time, value, t_from, t_to)
+    return float(np.trapezoid(v, t) / (t_to - t_from))
 
 
 def span(time, value, t_from, t_to):

@@ -25,10 +25,12 @@ before the changes made for R3.
        4.2 kohm res_high_po degeneration, holding CALA and CALB near one level at balance
        (doc/notes/cmp-mirror-offset.md, doc/notes/cmp-offset-ff-hot.md).
      - Rows ``calpath`` and ``calpath_ref`` (at most 0.1 uA, samples 1 to 5, the three
-       corners), at the comparator's own bus level. Bus headroom: ``make headroom`` on the
-       schematic, outside CI, and ``tests/test_headroom.py`` (the bench's margins follow the
-       bus); the row ``headroom`` left ``signoff/nepdac.toml`` in b1b54a6, so no row gates the
-       50 mV margin now. Two crossings in doc/notes/calpath-bus-level-crossings.md.
+       corners), at the comparator's own bus level. Row ``headroom`` (at least 0.05 V, the
+       three corners): ``benches/headroom.py`` reads every device on VBN and VBC from the
+       extracted array and holds CALB at the comparator's own balance level (it had left
+       CI in b1b54a6 and is back); ``make headroom`` gives the schematic's margins by group;
+       ``tests/test_headroom.py``. Crossings in doc/notes/crossings.md and
+       doc/notes/calpath-bus-level-crossings.md.
    * - DR2 Search direction, final step and code ends
      - high
      - ``rtl/nepdac_ctrl.sv``: phase table (``cell_low``), monotonic code -7..+7 driven as
@@ -66,8 +68,8 @@ before the changes made for R3.
      - Row ``wake``; ``tests/test_macro_post.py``
        (``test_wake_refuses_lost_codes_and_a_live_power_down``). Fault ``pd_clears_codes``
        (codes cleared in power-down) fails ``ctrl_bench``, whose power-down aborts read
-       back all 16 codes; it is not rerun on ``wake``, the bench DR6 names. Only one code is
-       read back in ``wake``.
+       back all 16 codes; ``wake`` was run once on a copy with its patch and failed at tt,
+       -40, 27 and 85 C (doc/notes/wake-fault.md). Only one code is read back in ``wake``.
    * - DR7 ``pd`` misses the worst state
      - high
      - ``rtl/nepdac_ctrl.sv`` holds data, park and comparator lines, ``cmp_clk`` and the
@@ -110,8 +112,9 @@ before the changes made for R3.
      - Every source the same unit device (``nepdac_src``), systematic error at most 0.3 uA
        and the temp source a unary cell's twin (R3-14 in place of DR12's 1 uA and 4x area),
        comparator offset at most 1 uA.
-     - Rows ``ratio_err``, ``trim_range``, ``cmp_offset``. ``cal`` prints ``range_flag``;
-       no row gates it. Rows ``caldac_step_low`` and ``caldac_step_high`` are unmet and in
+     - Rows ``ratio_err``, ``trim_range``, ``cmp_offset``, ``caldac_reach`` (a CALDAC's
+       reach from code 0 each way, at least 6.3 uA, samples 1 to 5). ``cal`` prints
+       ``range_flag``; no row gates it. Rows ``caldac_step_low`` and ``caldac_step_high`` are unmet and in
        ``signoff/pending`` (doc/notes/caldac-mismatch.md).
    * - DR13 Wake-up margin
      - low
@@ -150,10 +153,11 @@ before the changes made for R3.
        ``signoff/pending``).
    * - R3-3 Switch-gate lines carry no wire
      - medium (read)
-     - 34 fF on every gate line in ``nepdac_core``; the ``latch`` bench carries the same
+     - 36 fF on every gate line in ``nepdac_core``; the ``latch`` bench carries the same
        wire and a unary switch on each output (doc/notes/switch-gate-wires.md).
      - Rows ``settle``, ``supply`` and the ``latch`` rows run with that load. The estimate
-       assumes an array side of at most 120 um.
+       takes an array side of at most 130 um (the drawn array is 128.19 um wide; it was
+       34 fF on 120 um before the array was drawn).
    * - R3-4 The latches are the cost
      - high (measured)
      - Switch latch of 20 transistors on a pulsed latch clock gated in the controller
@@ -192,8 +196,9 @@ before the changes made for R3.
      - One VBN for every source (``nepdac_bias``); the reference the split master of unary
        units (``nepdac_array``).
      - Row ``trim_range`` (samples 1 to 5); ``cal`` prints ``range_flag``, no row gates it.
-       Partly covered: the row ``ratio_err`` that the review names is judged on the nominal
-       netlist, not over samples.
+       ``ratio_err`` is judged on the nominal netlist; over samples the row
+       ``ratio_err_samples`` judges the error common to a die's 15 unary cells against
+       0.3 uA and misses (in ``signoff/pending``: the master's mismatch, R3-14).
    * - R3-10 A second bias line misses the wake budget
      - high
      - No second source line: VBN alone (``nepdac_bias``).

@@ -9,13 +9,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import run_deck  # noqa: E402
 
-BUS = ".param vbal={0.65 + (vdd-1.62)*1.5}"
+BUS = "alter vcalb = $&v_bus_v"
 
 
 def deck(bus):
     text = (ROOT / "benches/headroom.sp").read_text()
     assert BUS in text
-    lines = text.replace(BUS, f".param vbal={bus}").replace("$ROOT", str(ROOT)).splitlines()
+    # calb forced to the given level in place of the comparator's balance level
+    lines = text.replace(BUS, f"alter vcalb = {bus}").replace("$ROOT", str(ROOT)).splitlines()
     head, _, _ = run_deck.header("tt", 0)
     body = [lines[0], head] + run_deck.options() + [f".include {f}" for f in run_deck.cells()] + lines[1:]
     return "\n".join(body) + "\n"

@@ -3,6 +3,7 @@ import pytest
 
 from benches import macro_post as post
 from benches import plan
+from benches.waves import mean_over
 
 VDD = 1.8
 LSB = post.LSB
@@ -104,9 +105,17 @@ def test_pd_and_supply_averages():
             "i_outn": np.full_like(time, 0.1e-6)}
     assert post.pd_figures(wave, VDD)["i_pd_ua"] == pytest.approx(1.8)
     time = np.linspace(0, plan.SUPPLY["stop"], 3001)
-    wave = {"time": time, "i_vdd": np.where(time > 1e-6, -0.4e-3, -0.2e-3)}
-    # the last 800 ns: 300 ns at 0.2 mA and 500 ns at 0.4 mA
+    wave = {"time": time, "i_vdd": np.where(time > 0.7e-6, -0.4e-3, -0.2e-3)}
+    # the last 320 ns: 120 ns at 0.2 mA and 200 ns at 0.4 mA
     assert post.supply_figures(wave, VDD)["i_vdd_ma"] == pytest.approx(0.325, abs=0.002)
+
+
+def test_a_mean_counts_spikes_between_grid_points():
+    # 0.1 mA, and a 0.2 ns triangle of 5 mA every 20 ns: 0.1 + 5 * 0.1 / 20 = 0.125 mA
+    edges = np.arange(0, 1e-6, plan.PERIOD)
+    time = np.sort(np.concatenate([np.linspace(0, 1e-6, 51), edges + 0.1e-9, edges + 0.2e-9]))
+    spike = np.interp(np.mod(time, plan.PERIOD), [0, 0.1e-9, 0.2e-9, plan.PERIOD], [0, 5e-3, 0, 0])
+    assert mean_over(time, 0.1e-3 + spike, 0.2e-6, 0.8e-6) == pytest.approx(0.125e-3, rel=1e-3)
 
 
 def test_missing_short_and_garbled_waveforms_fail(tmp_path):
@@ -116,7 +125,7 @@ def test_missing_short_and_garbled_waveforms_fail(tmp_path):
     bad.write_text("time i(vdd)\n" + "\n".join(f"{k} 1" for k in range(50)))
     with pytest.raises(SystemExit):
         post.load(bad, post.COLUMNS["pd"])
-    time = np.linspace(0, 1e-6, 100)
+    time = np.linspace(0, 0.5e-6, 100)
     wave = {"time": time, "i_vdd": -np.ones_like(time)}
     with pytest.raises(SystemExit):
         post.supply_figures(wave, VDD)

@@ -22,9 +22,10 @@ under 150 ns.
       |          | park_r      | (16 x 6)      | cmp_en    |  cmp_out
    +--v----------v-------------v---------------v-----------v-------+---+
    | nepdac_core (transistors)                                        |
-   |  clkbuf -> 19 edge-triggered latches -> switch gates              |
-   |  array: bias (IREF, PD clamps) + 15 unary + 4 binary + dummy      |
-   |         + temp source, each a cascoded NMOS cell with 3 switches |
+   |  gated latch clock -> 19 switch latches -> switch gates           |
+   |  nepdac_array (drawn): bias on one line VBN, 15 unary cells and  |
+   |    the temp source of four unit devices each, a master of four   |
+   |    units split by 16 devices into binary 1/2/4/8 and dummy 1     |
    |  16 CALDACs (sign and 3 bits, 1 uA steps) at the cascode sources |
    |  comparator: low-drop PMOS mirror CALA -> CALB, StrongARM, SR     |
    +-----------+---------------+-------------------------------------+
