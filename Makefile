@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 SEED ?= 1
+SEEDS ?= 1 2 3 4 5
 BUILD := build
 
 RTL := rtl/nepdac_ctrl.sv
@@ -10,8 +11,9 @@ STIM := $(BUILD)/stim/cal.txt
 CTRL_TB := $(BUILD)/ctrl/obj/Vctrl_tb
 RESET_TB := $(BUILD)/reset/reset_tb
 GDS := $(BUILD)/layout/nepdac_array.gds
+EXTRACTED := $(BUILD)/extracted/nepdac_array.spice
 
-.PHONY: all cosim stim tables cal headroom ctrl-bench reset-test test pytest signoff layout pex model datasheet clean
+.PHONY: all cosim stim tables cal drift headroom ctrl-bench reset-test test pytest signoff layout pex model datasheet clean
 
 all: cosim stim $(CTRL_TB) $(RESET_TB)
 
@@ -59,6 +61,12 @@ cal: cosim stim
 		--out $(BUILD)/cal/$(CORNER)_seed$(SEED) --post "benches/cal_post.py"
 	$(PYTHON) scripts/plot_cal.py $(BUILD)/cal/$(CORNER)_seed$(SEED)
 
+# not in CI: per seed, calibrate at -40 C and read at 85 C with the codes written over the
+# code port, and the reverse; three runs at a time
+drift: cosim stim $(EXTRACTED)
+	$(PYTHON) scripts/drift.py run --corner $(CORNER) --seeds $(SEEDS) --out $(BUILD)/drift/$(CORNER)
+	$(PYTHON) scripts/drift.py table --corner $(CORNER) --seeds $(SEEDS) --out $(BUILD)/drift/$(CORNER)
+
 # saturation margins of the array's devices, read from the schematic by device name
 headroom:
 	$(PYTHON) scripts/run_deck.py benches/headroom.sp --corner $(CORNER) --seed 0 \
@@ -75,6 +83,9 @@ test: all pytest signoff
 
 $(GDS): layout/nepdac_array.py
 	$(PYTHON) layout/nepdac_array.py $@
+
+$(EXTRACTED): $(GDS)
+	signoff extract signoff/nepdac_array.toml nepdac_array
 
 layout: $(GDS)
 	$(PYTHON) scripts/plot_layout.py $(GDS) $(BUILD)/layout/nepdac_array.png

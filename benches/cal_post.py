@@ -31,13 +31,20 @@ def cells(wave, start):
     return i_zero, np.array(i_binary), np.array(i_unary)
 
 
-def figures(wave, vdd):
+def figures(wave, vdd, calibrated=True):
+    """With calibrated false the run wrote its codes over the code port (make drift), so
+    cal_done must stay low."""
     out = {}
     for tag, start in (("pre", plan.CAL["pre_reads"]), ("post", plan.CAL["post_reads"])):
         i_zero, i_binary, i_unary = cells(wave, start)
         inl, dnl = inl_dnl(transfer(i_zero, i_binary, i_unary))
         out[tag] = {"inl": worst(inl), "dnl": worst(dnl), "i_zero": i_zero,
                     "binary": i_binary, "unary": i_unary, "inl_curve": inl, "dnl_curve": dnl}
+    if not calibrated:
+        if np.max(wave["cal_done"]) > 0.5 * vdd:
+            raise SystemExit("cal_post: cal_done rose in a run that writes its codes")
+        out["range_any"] = int(wave["range_any"][-1] > 0.5 * vdd)
+        return out
     done = waves.crossing(wave["time"], wave["cal_done"], 0.5 * vdd, plan.CAL["cal_start"], True)
     if done is None or done > plan.CAL["post_reads"]:
         raise SystemExit("cal_post: cal_done did not rise before the post-calibration reads")
@@ -49,14 +56,16 @@ def figures(wave, vdd):
 def main():
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    result = figures(load(run / "cal_wave.txt"), vdd)
+    calibrated = sys.argv[1:] != ["written"]
+    result = figures(load(run / "cal_wave.txt"), vdd, calibrated)
     post, pre = result["post"], result["pre"]
     lsb_ua = (post["binary"].sum() + post["unary"].sum()) / 255 * 1e6
     print(f"inl_lsb = {post['inl']:.4f}")
     print(f"dnl_lsb = {post['dnl']:.4f}")
     print(f"inl_pre_lsb = {pre['inl']:.4f}")
     print(f"dnl_pre_lsb = {pre['dnl']:.4f}")
-    print(f"cal_time_us = {result['cal_time_us']:.3f}")
+    if calibrated:
+        print(f"cal_time_us = {result['cal_time_us']:.3f}")
     print(f"lsb_ua = {lsb_ua:.4f}")
     print(f"range_flag = {result['range_any']}")
     np.savez(run / "cal_result.npz", **{f"{tag}_{key}": value for tag in ("pre", "post")

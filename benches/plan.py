@@ -62,6 +62,18 @@ class Timeline:
         self.set(t + len(cells) * PERIOD, we=0)
         return t + len(cells) * PERIOD
 
+    def write_each(self, t, codes):
+        """codes[cell] into each cell in address order (unary 0 to 14, then the temp source)."""
+        if len(codes) != 16 or any(not -7 <= code <= 7 for code in codes):
+            raise ValueError(f"16 codes from -7 to +7 needed: {codes}")
+        for cell, code in enumerate(codes):
+            self.set(t + cell * PERIOD, we=1, **{f"addr{i}": (cell >> i) & 1 for i in range(4)},
+                     **{f"wdata{i}": (code & 0xF) >> i & 1 for i in range(4)})
+        # the port ends idle as in a run that calibrates, so the reads that follow match it
+        self.set(t + len(codes) * PERIOD, we=0, **{f"addr{i}": 0 for i in range(4)},
+                 **{f"wdata{i}": 0 for i in range(4)})
+        return t + len(codes) * PERIOD
+
     def text(self):
         times = [t for t, _ in self.rows]
         if any(b <= a for a, b in zip(times, times[1:])):
@@ -81,14 +93,19 @@ def read_windows(start):
     return out
 
 
-def cal_timeline():
+def cal_timeline(codes=None):
+    """The cal bench's timeline; given 16 codes, it writes them over the code port where the
+    calibration would start and never starts it (make drift)."""
     tl = Timeline()
     tl.set(CAL["reset_off"], rst_n=1)
     for k, code in enumerate(READ_CODES):
         tl.din(CAL["pre_reads"] + k * PERIOD, code)
     tl.din(CAL["pre_reads"] + len(READ_CODES) * PERIOD, 0)
-    tl.set(CAL["cal_start"], cal_start=1)
-    tl.set(CAL["cal_start"] + 3 * PERIOD, cal_start=0)
+    if codes is None:
+        tl.set(CAL["cal_start"], cal_start=1)
+        tl.set(CAL["cal_start"] + 3 * PERIOD, cal_start=0)
+    else:
+        tl.write_each(CAL["cal_start"], codes)
     for k, code in enumerate(READ_CODES):
         tl.din(CAL["post_reads"] + k * PERIOD, code)
     tl.din(CAL["step"], 127)

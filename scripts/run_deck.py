@@ -22,9 +22,10 @@ CORNERS = {
 }
 
 
-def header(corner, seed):
-    process, vdd, temp, res, cap, rescap = CORNERS[corner]
-    lines = [f"* {process}, {vdd} V, {temp} C, mismatch seed {seed}",
+def header(corner, seed, temp=None):
+    process, vdd, corner_temp, res, cap, rescap = CORNERS[corner]
+    temp = corner_temp if temp is None else temp
+    lines = [f"* {process}, {vdd} V, {temp:g} C, mismatch seed {seed}",
              f".param MC_MM_SWITCH={1 if seed else 0}", ".param MC_PR_SWITCH=0",
              ".param corner_factor=1", ".param process_mc_factor=1", ".param mismatch_factor=1",
              f".include {KIT}/continuous/parameters_fet_{process}.spice",
@@ -36,7 +37,7 @@ def header(corner, seed):
               f".include {KIT}/corners/{process}/specialized_cells.spice",
               f".include {KIT}/rescap/{rescap}.spice",
               f".include {KIT}/rescap/{rescap}__lin.spice",
-              f".option seed={seed or 1}", f".temp {temp}", f".param vdd={vdd}"]
+              f".option seed={seed or 1}", f".temp {temp:g}", f".param vdd={vdd}"]
     return "\n".join(lines), vdd, temp
 
 
@@ -76,6 +77,30 @@ def netlists(schematic=False):
     return files, replaced
 
 
+def timeline(deck, stim):
+    """The deck with its bench timeline read from another d_source file."""
+    pattern = re.compile(r'(\.model timeline d_source\(input_file=")[^"]*(")')
+    if len(pattern.findall(deck)) != 1:
+        raise SystemExit("run_deck: --stim needs one timeline d_source model in the deck")
+    if not stim.is_file():
+        raise SystemExit(f"run_deck: no stimulus file {stim}")
+    return pattern.sub(lambda m: m.group(1) + str(stim) + m.group(2), deck)
+
+
+def compose(deck, corner, seed, schematic=False, temp=None, stim=None):
+    """The run's netlist text, the leaf netlists it includes, its supply and temperature."""
+    head, vdd, temp = header(corner, seed, temp)
+    files, replaced = netlists(schematic)
+    text = (ROOT / deck).read_text().replace("$ROOT", str(ROOT))
+    if stim:
+        text = timeline(text, Path(stim).resolve())
+    # the deck's own includes of a leaf cell give way to the cell's netlist above
+    lines = [line for line in text.splitlines()
+             if not (line.startswith(".include ") and Path(line.split()[1]) in files + replaced)]
+    body = [lines[0], head] + options() + [f".include {f}" for f in files] + lines[1:]
+    return "\n".join(body) + "\n", files, vdd, temp
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("deck")
@@ -84,18 +109,16 @@ def main():
     parser.add_argument("--out", required=True)
     parser.add_argument("--post")
     parser.add_argument("--schematic", action="store_true", help="drawn cells as schematics")
+    parser.add_argument("--temp", type=float, help="temperature in C, else the corner's")
+    parser.add_argument("--stim", help="the bench timeline from this file, else the deck's")
     args = parser.parse_args()
 
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
-    head, vdd, temp = header(args.corner, args.seed)
-    files, replaced = netlists(args.schematic)
-    # the deck's own includes of a leaf cell give way to the cell's netlist above
-    deck = [line for line in (ROOT / args.deck).read_text().replace("$ROOT", str(ROOT)).splitlines()
-            if not (line.startswith(".include ") and Path(line.split()[1]) in files + replaced)]
-    body = [deck[0], head] + options() + [f".include {f}" for f in files] + deck[1:]
+    body, files, vdd, temp = compose(args.deck, args.corner, args.seed, args.schematic,
+                                     args.temp, args.stim)
     print("netlists: " + ", ".join(str(f.relative_to(ROOT)) for f in files))
-    (out / "run.sp").write_text("\n".join(body) + "\n")
+    (out / "run.sp").write_text(body)
 
     with (out / "run.log").open("w") as log:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
@@ -111,7 +134,7 @@ def main():
             print(line)
     if args.post:
         env = dict(os.environ, SIGNOFF_DIR=str(out.resolve()), SIGNOFF_VDD=str(vdd),
-                   SIGNOFF_TEMP=str(temp), SIGNOFF_CORNER=args.corner, SIGNOFF_SEED=str(args.seed))
+                   SIGNOFF_TEMP=f"{temp:g}", SIGNOFF_CORNER=args.corner, SIGNOFF_SEED=str(args.seed))
         subprocess.run([sys.executable] + args.post.split(), cwd=ROOT, env=env, check=True)
 
 
