@@ -121,6 +121,10 @@ Two commands do all the set-up and the work on a fresh machine:
 Other targets: `make tables` (gm/ID, ID/W, fT, intrinsic gain and switch-delay tables of
 nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the three conditions, into `build/tables/`),
 `make ctrl-bench` and `make reset-test` (the controller's Verilator and Icarus benches).
+`make drift CORNER=tt` (not in CI) runs the `cal` deck calibrating at -40 C, then the same
+deck and seed at 85 C with those codes written over the code port in place of the
+calibration, and the reverse, for seeds 1 to 5 (`SEEDS`), three runs at a time; its record is
+doc/notes/drift.md.
 `make layout pex` and `make model datasheet` are not built yet and fail.
 
 The project needs these tools on PATH: ngspice 45 with its XSPICE code models and
