@@ -83,8 +83,9 @@ def chain(corner, seed, cal_temp, read_temps, out):
 def run(args):
     # with --loopback the cold codes are written at -40 C too: those reads must repeat the
     # cal run's own
-    chains = [(seed, COLD, [HOT, COLD] if args.loopback else [HOT]) for seed in args.seeds]
-    chains += [(seed, HOT, [COLD]) for seed in args.seeds]
+    chains = []
+    for seed in args.seeds:
+        chains += [(seed, COLD, [HOT, COLD] if args.loopback else [HOT]), (seed, HOT, [COLD])]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = [pool.submit(chain, args.corner, seed, cal_temp, reads, args.out)
                 for seed, cal_temp, reads in chains]
@@ -109,6 +110,8 @@ def result(folder):
     out["post_cells"] = np.concatenate([[data["post_i_zero"]], data["post_binary"],
                                         data["post_unary"]])
     out["cpu_s"] = float(cpu.read_text())
+    lsb = (data["post_binary"].sum() + data["post_unary"].sum()) / 255
+    out["unary_error_lsb"] = data["post_unary"] / lsb - 16
     return out
 
 
@@ -125,8 +128,9 @@ def table(args):
     lines = [f"corner {args.corner}, seeds {' '.join(map(str, args.seeds))}",
              "",
              "| Seed | Calibrated at | INL there | DNL there | Read at | INL there | DNL there "
-             "| INL change | DNL change | Cal CPU s | Read CPU s |",
-             "|---|---|---|---|---|---|---|---|---|---|---|"]
+             "| INL change | DNL change | Unary move, mean | Unary move, largest | Cal CPU s "
+             "| Read CPU s |",
+             "|---|---|---|---|---|---|---|---|---|---|---|---|---|"]
     worst = {"inl": 0.0, "dnl": 0.0, "inl_change": 0.0, "dnl_change": 0.0, "pre_ua": 0.0}
     for seed in args.seeds:
         runs = {}
@@ -136,9 +140,13 @@ def table(args):
             runs[("cal", cal_temp)], runs[("read", read_temp)] = cal, read
             inl_change = read["inl_lsb"] - cal["inl_lsb"]
             dnl_change = read["dnl_lsb"] - cal["dnl_lsb"]
+            # each unary cell's error against the run's own LSB, with the same codes
+            move = read["unary_error_lsb"] - cal["unary_error_lsb"]
+            largest = move[np.argmax(np.abs(move))]
             lines.append(f"| {seed} | {label(cal_temp)} | {cal['inl_lsb']:.4f} | {cal['dnl_lsb']:.4f} "
                          f"| {label(read_temp)} | {read['inl_lsb']:.4f} | {read['dnl_lsb']:.4f} "
-                         f"| {inl_change:+.4f} | {dnl_change:+.4f} | {cal['cpu_s']:.0f} "
+                         f"| {inl_change:+.4f} | {dnl_change:+.4f} | {np.mean(move):+.4f} "
+                         f"| {largest:+.4f} | {cal['cpu_s']:.0f} "
                          f"| {read['cpu_s']:.0f} |")
             worst["inl"] = max(worst["inl"], cal["inl_lsb"], read["inl_lsb"])
             worst["dnl"] = max(worst["dnl"], cal["dnl_lsb"], read["dnl_lsb"])
@@ -156,7 +164,7 @@ def table(args):
               + ("held" if worst["dnl"] <= dnl_limit else "not held"),
               f"largest change: INL {worst['inl_change']:.4f} LSB, DNL {worst['dnl_change']:.4f} LSB",
               f"reads before calibration, cal run against code-write run at one temperature: "
-              f"at most {worst['pre_ua']:.6f} uA apart"]
+              f"at most {worst['pre_ua']:.1e} uA apart"]
     for seed in args.seeds:
         cal_dir, read_dir, _ = folders(args.out, seed, COLD, COLD)
         if read_dir.is_dir():
