@@ -2,6 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 SEED ?= 1
 SEEDS ?= 1 2 3 4 5
+JOBS ?= 3
 BUILD := build
 
 RTL := rtl/nepdac_ctrl.sv
@@ -64,7 +65,7 @@ cal: cosim stim
 # not in CI: per seed, calibrate at -40 C and read at 85 C with the codes written over the
 # code port, and the reverse; three runs at a time
 drift: cosim stim $(EXTRACTED)
-	$(PYTHON) scripts/drift.py run --corner $(CORNER) --seeds $(SEEDS) --out $(BUILD)/drift/$(CORNER)
+	$(PYTHON) scripts/drift.py run --corner $(CORNER) --seeds $(SEEDS) --jobs $(JOBS) --out $(BUILD)/drift/$(CORNER)
 	$(PYTHON) scripts/drift.py table --corner $(CORNER) --seeds $(SEEDS) --out $(BUILD)/drift/$(CORNER)
 
 # saturation margins of the array's devices, read from the schematic by device name

@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT))
 from benches import plan  # noqa: E402
 
 COLD, HOT = -40.0, 85.0
+SAME_DIE_UA = 0.001
 TRIM = re.compile(r"trim (unary|temp)(\d+) code = (-?\d+) range = (\d)")
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$", re.M)
 
@@ -177,6 +178,9 @@ def table(args):
     text = "\n".join(lines) + "\n"
     (Path(args.out) / "summary.md").write_text(text)
     print(text, end="")
+    # runs that do not share their draws are not one die: the record is void
+    if worst["pre_ua"] > SAME_DIE_UA:
+        raise SystemExit(f"drift: reads before calibration differ by {worst['pre_ua']:.4f} uA")
 
 
 def main():
