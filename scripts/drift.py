@@ -86,7 +86,10 @@ def run(args):
     # cal run's own
     chains = []
     for seed in args.seeds:
-        chains += [(seed, COLD, [HOT, COLD] if args.loopback else [HOT]), (seed, HOT, [COLD])]
+        if COLD in args.calibrate_at:
+            chains.append((seed, COLD, [HOT, COLD] if args.loopback else [HOT]))
+        if HOT in args.calibrate_at:
+            chains.append((seed, HOT, [COLD]))
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         jobs = [pool.submit(chain, args.corner, seed, cal_temp, reads, args.out)
                 for seed, cal_temp, reads in chains]
@@ -190,6 +193,8 @@ def main():
     parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3, 4, 5])
     parser.add_argument("--out", required=True)
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--calibrate-at", type=float, nargs="+", choices=[COLD, HOT],
+                        default=[COLD, HOT], help="run only the chains calibrating here")
     parser.add_argument("--loopback", action="store_true",
                         help="also write the -40 C codes at -40 C and read")
     args = parser.parse_args()
