@@ -42,15 +42,17 @@ the whole range in both orders; no calibration starts.
 
 Each seed has a cal run and a code-write run at -40 C (calibrating at -40 C, and reading there
 with the 85 C codes), and likewise at 85 C. Their reads before the calibration or the code
-writes agree to 0 uA at every seed and both temperatures (printed to 1e-6 uA), so the two runs
-are the same die. As a check of the code port, seed 1's -40 C codes were also written at -40 C
-(`scripts/drift.py run --loopback`): INL 0.3713 and DNL 0.1281 LSB, equal to the cal run's, with
+writes agree exactly at every seed, both temperatures and both corners run (the largest
+difference printed is 0.0e+00 uA), so the two runs are the same die. `drift.py table` fails
+when they differ by more than 0.001 uA. As a check of the code port, seed 1's -40 C codes were
+also written at -40 C (`scripts/drift.py run --loopback`, tt): INL 0.3713 and DNL 0.1281 LSB, equal to the cal run's, with
 every cell within 0.0002 uA of its read after the calibration.
 
 ## Results at tt
 
-`make drift CORNER=tt` (seeds 1 to 5; seed 1 with `--loopback`), 2026-12-20, tt process at
-1.80 V, the extracted array. INL and DNL are end-point, in LSB, from each cell's read. "Moved"
+Made on 2026-12-20 at the tt process and 1.80 V with the extracted array, by
+`scripts/drift.py run --corner tt` on seed 1 (with `--loopback`) and then on seeds 2 to 5, two
+chains at a time, and `scripts/drift.py table`: the runs of `make drift CORNER=tt`. INL and DNL are end-point, in LSB, from each cell's read. "Moved"
 is each unary cell's error against its run's own LSB, in the code-write run less the cal run
 (the same codes), the mean over the 15 cells and the largest. CPU times are in seconds.
 
@@ -77,11 +79,38 @@ DNL (seed 1, 85 to -40 C). No trim reached its range (range flag 0 in every run)
 The drift is the one that R3-13 describes. The mean move of the unary cells is at most
 0.004 LSB (0.015 uA), so the systematic part is small, as `ratio_drift` requires. Each cell's
 own move follows its mismatch: over the 15 cells of each run it is -0.23 to -0.24 times the
-cell's error before calibration when moving from -40 to 85 C, and 0.32 to 0.34 times it from
+cell's error before calibration when moving from -40 to 85 C, and 0.31 to 0.34 times it from
 85 to -40 C (correlation 0.98 to 1.00 on every seed). The largest move, 0.60 uA (0.15 LSB), is
 on seed 2, whose cells are the furthest apart before calibration (0.85 LSB). The binary cells
 move by at most 0.04 LSB. A DNL change needs a large mover at a major carry, which seed 2 has
 at the carry from 15 to 16 (DNL -0.36 after the move to 85 C).
+
+## Results at ss
+
+The same record at the ss process and 1.62 V, -40 and 85 C, 2026-12-20, made with
+`scripts/drift.py run --corner ss` on seeds 1 and 2, 3, 4 and 5 in turn (`--calibrate-at` to keep
+three runs at a time), which are the runs of `make drift CORNER=ss`.
+
+| Seed | Calibrated at | INL | DNL | Read at | INL | DNL | INL change | DNL change | Moved, mean | Moved, largest | Cal CPU | Read CPU |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | -40 C | 0.3797 | 0.1326 | 85 C | 0.3206 | 0.1629 | -0.0591 | +0.0303 | -0.0031 | -0.0845 | 576 | 257 |
+| 1 | 85 C | 0.2743 | 0.1885 | -40 C | 0.3519 | 0.3217 | +0.0776 | +0.1332 | +0.0032 | +0.0851 | 567 | 285 |
+| 2 | -40 C | 0.1964 | 0.1978 | 85 C | 0.2638 | 0.3137 | +0.0674 | +0.1159 | -0.0021 | +0.1534 | 612 | 246 |
+| 2 | 85 C | 0.1740 | 0.1903 | -40 C | 0.1625 | 0.1791 | -0.0115 | -0.0112 | +0.0021 | -0.1532 | 581 | 296 |
+| 3 | -40 C | 0.2642 | 0.1457 | 85 C | 0.2732 | 0.1589 | +0.0090 | +0.0132 | +0.0008 | -0.0492 | 545 | 191 |
+| 3 | 85 C | 0.2159 | 0.1440 | -40 C | 0.2536 | 0.1763 | +0.0377 | +0.0323 | -0.0008 | -0.0503 | 499 | 224 |
+| 4 | -40 C | 0.2728 | 0.2133 | 85 C | 0.2556 | 0.2161 | -0.0172 | +0.0028 | +0.0018 | -0.0881 | 460 | 190 |
+| 4 | 85 C | 0.2411 | 0.2398 | -40 C | 0.3178 | 0.3124 | +0.0767 | +0.0726 | -0.0020 | +0.0907 | 433 | 258 |
+| 5 | -40 C | 0.3256 | 0.2780 | 85 C | 0.3392 | 0.3135 | +0.0136 | +0.0355 | +0.0028 | -0.1292 | 469 | 231 |
+| 5 | 85 C | 0.2959 | 0.2043 | -40 C | 0.3341 | 0.3371 | +0.0382 | +0.1328 | -0.0027 | +0.1339 | 442 | 210 |
+
+The limits hold at ss too, in both directions on all five seeds: the worst after a move is INL
+0.3519 LSB (seed 1, 85 to -40 C) and DNL 0.3371 LSB (seed 5, 85 to -40 C), and the largest
+changes are 0.0776 LSB of INL and 0.1332 LSB of DNL. Each unary cell moved by -0.23 to -0.25
+times its error before calibration from -40 to 85 C and 0.31 to 0.34 times it from 85 to
+-40 C, at most 0.58 uA, with a mean under 0.013 uA. The moves of a seed are nearly those of the
+same seed at tt, since both draw from the same seed. No trim reached its range. The ff corner was not
+run.
 
 ## Run time
 
@@ -89,4 +118,6 @@ CPU times are those of each run, ngspice and its post script (from `wait4`), mad
 three of these runs at a time while other ngspice runs shared the 8 cores (load average about
 15). At tt a cal run took 541 to 694 s and a code-write run 240 to 311 s: it runs the same
 9.54 us timeline with no comparator activity. The tt record took 20 minutes for seed 1 with its
-loopback and 59 minutes for seeds 2 to 5, two chains at a time. SSTIME
+loopback and 59 minutes for seeds 2 to 5, two chains at a time. At ss a cal run took 433 to
+612 s and a code-write run 190 to 296 s; the machine was less loaded for seeds 3 to 5, whose
+runs were the shorter ones. One chain (a cal run and its code-write run) took 11 to 20 minutes.
