@@ -29,16 +29,19 @@ corner. All runs 2026-12-20, on the drawn array as extracted wherever the bench 
 | `headroom` | headroom (0.05 V) | 0.0500 V | ss_hot_low, a split device in phase A | met with no margin left |
 | `latch` | latch_cross (1 ns), latch_level (1.3 V) | 0.728 ns; 1.339 V | ss_hot_low -40 C; ff_hot_low -40 C | met |
 | `latch` | latch_supply (60 uA) | 130.6 uA | ff_hot_rhigh | missed, as at the locked corners (signoff/pending) |
-| `calpath`, samples 1 to 5 | calpath, calpath_ref (0.1 uA) | CALPATH_WORST | | met |
-| `calpath`, samples 1 to 5 | caldac_step_low (0.9 uA), caldac_step_high (1.1 uA) | STEP_WORST | | missed, as at the locked corners (signoff/pending) |
-| `calpath`, samples 1 to 5 | caldac_reach (6.3 uA) | REACH_WORST | | |
+| `calpath`, samples 1 to 5 | calpath, calpath_ref (0.1 uA) | 0.0164 uA; 0.0325 uA | ss_cold_rlow sample 4; ss_hot_low sample 1 | met |
+| `calpath`, samples 1 to 5 | caldac_step_low (0.9 uA), caldac_step_high (1.1 uA) | 0.751 uA; 1.154 uA | ss_cold_rlow sample 3; ff_hot_rhigh sample 2 | missed, as at the locked corners (signoff/pending) |
+| `calpath`, samples 1 to 5 | caldac_reach (6.3 uA) | 6.547 uA | ss_cold_rlow sample 1 | met |
 
 Runs: `signoff sim build/crossings.toml BENCH --corner ss_hot_low,ff_cold,ff_hot_low,ss_cold_rlow,ff_hot_rhigh`
 (with `--samples 5` for `calpath`; `cmp_trip` and the `cells` rows with samples take them from
 the row). `cmp` and `cmp_trip` were run on the comparator as it stands (its last change,
 doc/notes/cmp-offset-ff-hot.md, came before these runs); `cells`, `headroom`, `latch` and
 `calpath` on the merged design of 2026-12-20 (split master, CALDAC attempt 2 of
-doc/notes/caldac-mismatch.md, 20-transistor latch).
+doc/notes/caldac-mismatch.md, 20-transistor latch). The `latch` runs had the gate-wire estimate
+of 34 fF; it is 36 fF since (doc/notes/switch-gate-wires.md), which moved the locked corners' worst
+`latch_cross` from 0.728 to 0.740 ns and `latch_level` from 1.3757 to 1.3780 V (both at ss_cold,
+-40 C); the crossings were not run again with it.
 
 ## What failed, and what was done
 

@@ -37,3 +37,8 @@ latch bench at each corner's own temperature (-40 C at ss_cold, 85 C at ff_hot; 
 Attempt 3 also runs the controller's clock gate: the latch clock passes an edge only when the
 data moves, so a held code costs no latch current at all; the bench toggles every latch, so its
 figure does not show that.
+
+With the wire estimate at 36 fF for the drawn array's width (doc/notes/switch-gate-wires.md),
+the latch bench gave 120 uA at tt, 106 uA at ss_cold and 134 uA at ff_hot (2026-12-20), and
+the specification's supply row 0.336 mA at tt (`supply` bench, the same day, with the exact
+mean of doc/notes/supply-average-aliasing.md).
