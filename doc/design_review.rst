@@ -8,8 +8,7 @@ row would be missed, medium where a margin or a measurement would be wrong); the
 itself marks only DR13 as lower. Rows, faults and benches are those of
 ``signoff/nepdac.toml`` and ``signoff/nepdac_array.toml``; a row listed in
 ``signoff/pending`` is unmet or not built. A state is given only where a run, a note or the
-pending list records it. The README's results table is CI's run of e6c10c9 (2026-12-20),
-before the changes made for R3.
+pending list records it. The README's results table is CI's run of b6f784f (2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -169,9 +168,11 @@ before the changes made for R3.
      - high (measured)
      - The levers of doc/notes/cal-run-time.md: fewer latch transistors, the latch clock
        only when data moves, CLK a logic input of the controller, the comparator clock to
-       the slot's end, shorter timelines, KLU, reltol 1e-3 in ``cal``.
-     - Unmet: ``cal_run_time`` and ``ci_time`` in ``signoff/pending``. The README's run
-       record holds the first cut only.
+       the slot's end, shorter timelines (``supply`` 0.9 us), KLU, reltol 1e-3 in ``cal``.
+     - The README's run record (CI's run of b6f784f: 1885 s on 8 cores, against the
+       architecture's 40 minutes; ``wake`` 122 s and ``step`` 96 s alone at ss_cold). Unmet:
+       ``cal_run_time`` (469 s alone) and ``ci_time`` (the 30-minute aim) in
+       ``signoff/pending``.
    * - R3-6 Block rows ignore mismatch
      - medium (read)
      - The rows over mismatch samples (1fe82b8, a823c14).
@@ -210,8 +211,9 @@ before the changes made for R3.
    * - R3-12 The cost budgets do not close
      - high
      - Budgets of the architecture's "Cost of proof"; the levers as R3-5.
-     - Unmet: ``cal_run_time`` and ``ci_time`` in ``signoff/pending``; the ``step`` and
-       ``wake`` run times in doc/notes/cal-run-time.md.
+     - The README's run record: ``wake`` 122 s and ``step`` 96 s alone at ss_cold (met), CI
+       1885 s on 8 cores (within 40 minutes). Unmet: ``cal_run_time`` (469 s alone against
+       360) and ``ci_time`` in ``signoff/pending``; doc/notes/cal-run-time.md.
    * - R3-13 A full-range drift row cannot pass
      - medium
      - The systematic part gated (``ratio_drift``, at most 0.25 uA); the full-range result

@@ -34,67 +34,98 @@ under 150 ns.
 
 ## Results
 
-The table is signoff's `spec/table.md` from CI's `signoff run signoff/nepdac.toml` in a clean
-clone of commit e6c10c9 on 2026-12-20 (8 cores, 57.9 minutes for `make test`, SIGNOFF
-OPEN). Every figure is from the schematic, transistors with junction geometry and estimated wire loads: the core is
-not drawn yet. The controller acts through d_cosim in `cal`, `step`, `wake`, `pd` and
-`supply`.
+The table is signoff's `spec/table.md` from CI's `signoff run signoff/nepdac.toml` (`.ci/run`,
+an empty HOME) in a clean clone of commit b6f784f on 2026-12-20: 8 cores, 1885 s for
+`make test`, SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array. The array
+(bias, sources, split master, cascodes and switches) is the extracted layout, with Magic's
+capacitance, in every bench that holds it: `cal`, `step`, `wake`, `pd`, `supply`, `cells`,
+`calpath` and `headroom`. The latches, clock buffer, CALDACs and comparator are schematics with
+junction geometry and the floorplan's wire estimates, so signoff marks a row on a bench that
+holds them "on the schematic". The controller acts through d_cosim in `cal`, `step`, `wake`,
+`pd` and `supply`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| INL after calibration: end-point, from each cell's DC current with the codes that the calibration leaves | at most 0.5 | 0.4208 | LSB | tt sample 5 | 0.1427 | 0.4208 | met on the schematic |
-| DNL after calibration, the binary-to-unary carries included | at most 0.4 | 0.3021 | LSB | ss_cold sample 5 | 0.1184 | 0.3021 | met on the schematic |
-| Wake-up: power-down release to within 0.5 LSB of full scale, calibration codes retained | at most 150 | 117.2 | ns | tt temp=85 | 73.06 | 117.2 | met on the schematic |
-| Power-down current of the analog blocks, reference gated off | at most 2 | 0.3523 | uA | ff_hot | 0.3523 | 0.3523 | met on the schematic |
-| Settling to 0.5 LSB after the 127-to-128 step, from the update clock edge | at most 10 | 0.8858 | ns | ss_cold temp=85 | 0.493 | 0.8858 | met on the schematic |
-| Supply current at 50 MS/s, the output current excluded | at most 0.6 | 0.2943 | mA | tt | 0.2943 | 0.2943 | met on the schematic |
+| INL after calibration: end-point, from each cell's DC current with the codes that the calibration leaves | at most 0.5 | 0.5645 | LSB | ss_cold sample 5 | 0.1294 | 0.5645 | missed on the schematic |
+| DNL after calibration, the binary-to-unary carries included | at most 0.4 | 0.2155 | LSB | ss_cold sample 2 | 0.1292 | 0.2155 | met on the schematic |
+| Wake-up: power-down release to within 0.5 LSB of full scale, calibration codes retained | at most 150 | 89.82 | ns | ss_cold temp=85 | 77.53 | 89.82 | met on the schematic |
+| Power-down current of the analog blocks, reference gated off | at most 2 | 0.3456 | uA | ff_hot | 0.3456 | 0.3456 | met on the schematic |
+| Settling to 0.5 LSB after the 127-to-128 step, from the update clock edge | at most 10 | 3.697 | ns | ss_cold temp=85 | 2.322 | 3.697 | met on the schematic |
+| Supply current at 50 MS/s, the output current excluded | at most 0.6 | 0.336 | mA | tt | 0.336 | 0.336 | met on the schematic |
 | The model's post-calibration INL against the transistors' on the same seed | at most 0.15 |  | LSB |  |  |  | not measured |
 | Controller: failures of its self-checking Verilator bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: failures of its Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller on sky130_fd_sc_hd: worst setup slack of the OpenROAD run, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
 | Controller on sky130_fd_sc_hd: worst hold slack of the OpenROAD run | at least 0 |  | ns |  |  |  | not measured |
 | Controller on sky130_fd_sc_hd: routing DRC and antenna violations of the OpenROAD run | at most 0 |  |  |  |  |  | not measured |
-| Stretch: INL after calibration on the transistors | at most 0.3 | 0.4208 | LSB | tt sample 5 | 0.1427 | 0.4208 | missed on the schematic (stretch) |
+| Stretch: INL after calibration on the transistors | at most 0.3 | 0.5645 | LSB | ss_cold sample 5 | 0.1294 | 0.5645 | missed on the schematic (stretch) |
 | Stretch: the model's SFDR for a tone near fs/10, with the seed's calibrated cells | at least 60 |  | dBc |  |  |  | not measured (stretch) |
 | Reported: leakage of the calibration-code retention registers, from the cell library | no limit |  | nW |  |  |  | not measured (stretch) |
-| INL after calibration at the typical corner, on the mismatch samples | at most 0.5 | 0.4208 | LSB | tt sample 5 | 0.2358 | 0.4208 | met on the schematic |
-| Systematic error of a unary cell against the reference (binary cells plus dummy) | at most 1 | 0.95194 | uA | ff_hot | 0.18486 | 0.95194 | met on the schematic |
-| Unary cell mismatch, sigma over mean of the 15 cells of a sample, averaged over the samples | at most 1.6 | 1.4051 | % | tt, mean of 5 samples | 1.4051 | 1.4051 | met on the schematic |
-| A unary cell's current on CALB at balance against its current into the load | at most 0.1 | 0.01704 | uA | ss_cold | 0.01151 | 0.01704 | met on the schematic |
-| Comparator input-referred noise current, an estimate from .noise | at most 0.05 | 0.02982 | uA | ss_cold | 0.027852 | 0.02982 | met on the schematic |
+| INL after calibration at the typical corner, on the mismatch samples | at most 0.5 | 0.3294 | LSB | tt sample 3 | 0.1656 | 0.3294 | met on the schematic |
+| Systematic error of a unary cell against the reference (binary cells plus dummy), the largest at -40, 27 and 85 C | at most 0.3 | 0.060953 | uA | ff_hot | 0.036186 | 0.060953 | met |
+| Unary-to-reference error common to the 15 unary cells of a die (the mean of their errors), on the mismatch samples | at most 0.3 | 1.7404 | uA | tt sample 5 | 0.076408 | 1.7404 | missed |
+| Largest trim that a unary or the temp code must make, its own and the master's mismatch and one step of q_A | at most 6.3 | 4.7206 | uA | tt sample 5 | 2.5082 | 4.7206 | met |
+| Change of the systematic unary-to-reference error from -40 to 85 C | at most 0.25 | 0.017187 | uA | ff_hot | 0.004988 | 0.017187 | met |
+| Unary cell mismatch, sigma over mean of the 15 cells of a sample, averaged over the samples | at most 1.6 | 1.4422 | % | tt, mean of 5 samples | 1.4422 | 1.4422 | met |
+| A unary cell's current on CALB at the comparator's balance level against its current into the load | at most 0.1 | 0.00874 | uA | tt sample 4 | 0.00359 | 0.00874 | met on the schematic |
+| The reference (binary cells and dummy) on CALB at the comparator's balance level against 0.3 V higher | at most 0.1 | 0.01002 | uA | tt sample 1 | 0.00573 | 0.01002 | met on the schematic |
+| Least saturation margin (VDS - VDSAT) of every source, cascode and split device, at full scale and on the buses at balance | at least 0.05 | 0.07644 | V | ss_cold | 0.07644 | 0.1306 | met |
+| Comparator input-referred noise current, an estimate from .noise | at most 0.05 | 0.02993 | uA | ss_cold | 0.028262 | 0.02993 | met on the schematic |
+| Comparator trip point, three sigma over 30 mismatch samples | at most 1 | 0.59617 | uA | tt, 3sigma of 30 samples | -0.52905 | 0.59617 | met on the schematic |
 | Wrong comparator decisions at +-0.25 uA after +-7 uA | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| CALDAC step, the smallest of the 14 steps from -7 to +7 on a unary cell | at least 0.9 | 0.95884 | uA | ss_cold | 0.95884 | 0.97873 | met on the schematic |
-| CALDAC step, the largest of the 14 steps from -7 to +7 on a unary cell | at most 1.1 | 1.0292 | uA | ff_hot | 0.98797 | 1.0292 | met on the schematic |
-| Update clock edge to the switch-gate crossing, 19 latches and the clock buffer | at most 1 | 0.79113 | ns | ss_cold temp=-40 | 0.3613 | 0.79113 | met on the schematic |
-| Lowest switch-gate crossing level (the switch turns on near 1.3 V at 1.62 V) | at least 1.3 | 1.4198 | V | ss_cold temp=-40 | 1.4198 | 1.7183 | met on the schematic |
-| Average supply current of 19 latches and the clock buffer at 50 MS/s, every latch toggling | at most 60 | 191.76 | uA | ff_hot | 146.19 | 191.76 | missed on the schematic |
+| CALDAC step, the smallest of the 14 steps from -7 to +7 on a unary cell | at least 0.9 | 0.82947 | uA | tt sample 3 | 0.82947 | 0.97627 | missed on the schematic |
+| CALDAC step, the largest of the 14 steps from -7 to +7 on a unary cell | at most 1.1 | 1.1321 | uA | tt sample 2 | 1.0171 | 1.1321 | missed on the schematic |
+| CALDAC reach from code 0 to +7 and to -7, the smaller, against the trim range that trim_range allows | at least 6.3 | 6.7837 | uA | tt sample 1 | 6.7837 | 7.1263 | met on the schematic |
+| Update clock edge to the switch-gate crossing, 19 latches and the clock buffer | at most 1 | 0.7403 | ns | ss_cold temp=-40 | 0.3401 | 0.7403 | met on the schematic |
+| Lowest switch-gate crossing level (the switch turns on near 1.3 V at 1.62 V) | at least 1.3 | 1.378 | V | ss_cold temp=-40 | 1.378 | 1.6389 | met on the schematic |
+| Average supply current of 19 latches and the clock buffer at 50 MS/s, every latch toggling | at most 60 | 134.29 | uA | ff_hot | 105.61 | 134.29 | missed on the schematic |
+
+`signoff run signoff/nepdac_array.toml` in the same run: KLayout's and Magic's DRC clean, netgen's
+LVS match, extraction, the array's own row `array_ratio_err` (0.061 uA at ff_hot, at most 0.3)
+and the layout fault `split_branch_group` caught by LVS. The array is 128.19 x 85.35 um
+(10,941 um2 as signoff measures it).
 
 Before and after calibration, from the same `cal` runs (end-point, LSB, samples 1 to 5):
 
 | Corner | INL before | INL after | DNL before | DNL after |
 |---|---|---|---|---|
-| tt | 0.47 to 1.33 | 0.24 to 0.42 | 0.29 to 0.53 | 0.12 to 0.19 |
-| ss_cold | 0.62 to 1.78 | 0.25 to 0.36 | 0.60 to 0.96 | 0.16 to 0.30 |
-| ff_hot | 0.57 to 1.19 | 0.14 to 0.33 | 0.44 to 0.59 | 0.13 to 0.25 |
+| tt | 0.48 to 0.77 | 0.17 to 0.33 | 0.39 to 0.92 | 0.16 to 0.19 |
+| ss_cold | 0.58 to 0.96 | 0.20 to 0.56 | 0.49 to 1.12 | 0.14 to 0.22 |
+| ff_hot | 0.41 to 0.65 | 0.13 to 0.30 | 0.35 to 0.77 | 0.13 to 0.19 |
 
-No trim hit its range in these runs (range flag 0), and calibration took 8.45 us in each.
-Against the CI run of 252c2a2 (2026-12-19) every `cal` figure is the same but the least of
-the tt samples (INL 0.2157 then, 0.2358 now; DNL 0.1149 then, 0.1184 now): one tt sample
-moved, between the simulator settings and the shorter timeline of doc/notes/cal-run-time.md;
-the three runs compared in that note gave the same figures under both settings. The other
-macro decks now use KLU, and `pd` runs 3 us of power-down in place of 5: `pd` moved from
-0.3422 to 0.3523 uA (0.3525 with KLU and 5 us, CI run of e94e262), `supply` from 0.2975 to
-0.2943 mA, `settle` and `wake` by under 0.03 ns; not studied further.
-The plot below is `scripts/plot_cal.py` drawn from the run folder of tt sample 1 of the same
-run: the IOUTP load current through the reads, the calibration and the reads again, and the
-INL before and after.
+No trim hit its range (range flag 0), and calibration took 8.45 us in each run.
+
+Not met, each listed in `signoff/pending` with its reason and best figure:
+
+- INL after calibration at ss_cold sample 5 (0.5645 LSB). Each unary cell is left within one
+  CALDAC step of the reference, and with the 1 uA step alone about 1.3 % of dies exceed
+  0.5 LSB (doc/notes/inl-quantisation.md).
+- The CALDAC step rows (0.83 to 1.13 uA at tt), after three attempts
+  (doc/notes/caldac-mismatch.md). Every step is positive and the reach is 6.78 uA or more.
+- The error common to a die's unary cells on the mismatch samples (up to 1.74 uA against
+  0.3), which is the master's own mismatch and which the calibration trims (`trim_range` met).
+- The latches' block budget (`latch_supply`, 106 to 134 uA against 60), after three attempts;
+  the macro's supply row is met.
+- The run time of one `cal` run (469 s alone against 360) and CI's 30-minute aim.
+- The model, the controller's OpenROAD run and the datasheet are not built yet.
+
+Records made outside CI: the crossed corners (doc/notes/crossings.md), the drift of a
+calibration from -40 to 85 C and back (`make drift`, doc/notes/drift.md: at tt and ss on
+samples 1 to 5 the worst INL after the move is 0.40 LSB and the worst DNL 0.36 LSB), and the
+`wake` bench under the power-down fault (doc/notes/wake-fault.md).
+
+The plot below is `scripts/plot_cal.py` drawn from the run folder of tt sample 1 of CI's run of
+b6f784f: the IOUTP load current through the reads, the calibration and the reads again, and
+the INL before and after.
 
 ![cal at tt, sample 1](doc/plots/cal_tt_sample1.png)
 
-Not met: the block budget of the latches' supply current (`latch_supply`, listed in
-`signoff/pending` with its reason), DR9's 4-minute budget for one `cal` run (`cal_run_time`,
-listed there too), and the stretch row `inl_stretch` (0.3 LSB), which gates nothing. The
-model, the controller's OpenROAD run, the drawn core and the datasheet are not built yet.
+The drawn array (`scripts/plot_layout.py` from `make layout`, commit b6f784f): the source grid
+with its ring of dummy units, the switch and cascode rows, the split devices' interdigitated
+row with a dummy at each end, and the bias (its n group beside the grid, its p group in one
+well over the top channel, the VBC resistor beside it); supply and bias trunks on the left.
+
+![nepdac_array](doc/plots/nepdac_array.png)
 
 Stability and start-up: the macro has no feedback amplifier and no self-biased block. Every
 bias line is a mirror of IREF (`nepdac_bias`), and the comparator is a mirror into a latch,
@@ -105,10 +136,12 @@ bench shows the lines coming back from their power-down clamps.
 
 | Run | Time |
 |---|---|
-| One `cal` run at ss_cold, seed 1, alone on one core, before the changes of 2026-12-20 (`make cal`) | 1111 s |
-| The same run after them (KLU, reltol 1e-3 in `cal`, shorter timeline) | 637 s alone (706 s with other runs beside it), the same figures; DR9's budget is 240 s (`cal_run_time` in `signoff/pending`, doc/notes/cal-run-time.md) |
-| One `cal` run in the CI run above, eight runs sharing the machine | about 13.5 minutes |
-| `make test` in the CI run above (pytest and `signoff run`), 8 cores | 57.9 minutes (3473 s), against the 60-minute aim |
+| One `cal` run, signoff's deck of ss_cold sample 1, alone on one core (2026-12-20) | 469 s CPU (470 s wall); budget 360 s (`cal_run_time` in `signoff/pending`, doc/notes/cal-run-time.md); 637 s for the first cut |
+| One `wake` run, ss_cold at 85 C, alone | 122 s CPU; budget 240 s |
+| One `step` run, ss_cold at 85 C, alone | 96 s CPU; budget 120 s |
+| One `supply` run at tt, alone | 190 s CPU with the 0.9 us timeline (387 s with the 1.5 us one, the same figure; doc/notes/supply-average-aliasing.md) |
+| In CI's run of b6f784f, eight runs sharing the machine (ngspice's own elapsed time) | `cal` 15 runs, at most 588 s each (8074 s in all); `wake` 9, at most 121 s; `step` 9, at most 87 s; `pd` 138 s; `supply` 221 s |
+| `make test` in CI's run of b6f784f (pytest, layout, both `signoff run`s), 8 cores | 1885 s (31.4 minutes), against the architecture's 40 and the specification's aim of 30 |
 
 ## Use
 
@@ -116,33 +149,40 @@ Two commands do all the set-up and the work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make cal CORNER=ss SEED=7` | The whole macro in ngspice with the controller through d_cosim and Verilator: power-up, each cell's current, calibration, each cell's current again, then 127 to 128. Prints INL and DNL before and after and the 16 trims, and draws the waveform and INL to `build/cal/`. CORNER is tt, ss or ff (the conditions of tt, ss_cold and ff_hot); the defaults are tt and seed 1. Its seed N is not signoff's sample N: the two decks list the devices in another order, so the mismatch draws differ. |
-| `make test` | The tests (pytest), then `signoff run signoff/nepdac.toml`. CI (`.ci/run`) installs what it uses and calls this. |
+| `make cal CORNER=ss SEED=7` | The whole macro in ngspice with the controller through d_cosim and Verilator: power-up, each cell's current, calibration, each cell's current again, then 127 to 128. Prints INL and DNL before and after and the 16 trims, and draws the waveform and INL to `build/cal/`. CORNER is tt, ss or ff (the conditions of tt, ss_cold and ff_hot); the defaults are tt and seed 1. The array is the extracted one once `make pex` has run, else its schematic. Its seed N is not signoff's sample N: the two decks list the devices in another order, so the mismatch draws differ. |
+| `make test` | The tests (pytest), the layout, then `signoff run signoff/nepdac.toml` and `signoff run signoff/nepdac_array.toml`. CI (`.ci/run`) installs what it uses and calls this. |
 
-Other targets: `make tables` (gm/ID, ID/W, fT, intrinsic gain and switch-delay tables of
-nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the three conditions, into `build/tables/`),
-`make ctrl-bench` and `make reset-test` (the controller's Verilator and Icarus benches).
-`make drift CORNER=tt` (not in CI) runs the `cal` deck calibrating at -40 C, then the same
-deck and seed at 85 C with those codes written over the code port in place of the
-calibration, and the reverse, for seeds 1 to 5 (`SEEDS`), three runs at a time; its record is
-doc/notes/drift.md.
-`make layout pex` and `make model datasheet` are not built yet and fail.
+Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | Draws `nepdac_array` with `layout/nepdac_array.py` (gdstk) into `build/layout/`, and its plot |
+| `make pex` | Magic's extraction (capacitance) of the drawn array and netgen's match against its schematic, through `signoff extract`; writes `build/extracted/nepdac_array.spice` |
+| `make headroom CORNER=ss` | The array's saturation margins on its schematic, by group of devices (the row `headroom` reads them from the extracted array) |
+| `make drift CORNER=tt` | Not in CI: the `cal` deck calibrating at -40 C, then the same deck and seed at 85 C with those codes written over the code port in place of the calibration, and the reverse, for seeds 1 to 5 (`SEEDS`), three runs at a time (`JOBS`); its record is doc/notes/drift.md |
+| `make tables` | gm/ID, ID/W, fT, intrinsic gain and switch-delay tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the three conditions, into `build/tables/` |
+| `make ctrl-bench`, `make reset-test` | The controller's Verilator and Icarus benches |
+
+`make model datasheet` is not built yet and fails (listed in `signoff/pending`).
 
 The project needs these tools on PATH: ngspice 45 with its XSPICE code models and
-`vlnggen`, Verilator, Icarus Verilog, Python 3.11 with the packages of `requirements.txt`,
-the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. signoff's
-last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-every item that failed is listed in `signoff/pending`, which CI prints.
+`vlnggen`, Verilator, Icarus Verilog, Magic, netgen, KLayout, Python 3.11 with the packages of
+`requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every item that failed is listed in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `spice/` | One subcircuit a block: `nepdac_bias`, `nepdac_src` (current sources), `nepdac_cell` (cascode and switches), `nepdac_caldac`, `nepdac_latch`, `nepdac_clkbuf`, `nepdac_cmp`; the levels `nepdac_array` and `nepdac_core` |
+| `spice/` | One subcircuit a block: `nepdac_bias`, `nepdac_src` (four unit sources in parallel: every source of the array), `nepdac_cell` (cascode and switches, with `nepdac_switch` and `nepdac_split`, the master's 16 split devices), `nepdac_caldac`, `nepdac_latch`, `nepdac_clkbuf`, `nepdac_cmp`; the levels `nepdac_array` (the drawn cell, whose instances the layout draws) and `nepdac_core` |
+| `layout/` | `nepdac_array.py`, the gdstk script that draws the array |
 | `rtl/` | The controller `nepdac_ctrl` and its d_cosim wrapper |
-| `benches/` | ngspice decks of every row, their timelines (`plan.py`) and post scripts; the controller's Verilator and Icarus benches |
+| `benches/` | ngspice decks of every row, the `headroom` command, their timelines (`plan.py`) and post scripts; the controller's Verilator and Icarus benches |
 | `model/` | Static linearity from cell currents |
-| `scripts/` | Tables, the d_cosim link generator, the `make cal` runner and plot |
-| `signoff/` | The locked limits, the project's configuration and the pending list |
-| `doc/notes/` | One note per design failure, with its cause and fix |
+| `scripts/` | Tables, the d_cosim link generator, the `make cal` and `make drift` runners, plots |
+| `signoff/` | The locked limits, the project's configurations (`nepdac.toml`, the macro; `nepdac_array.toml`, the drawn array) and the pending list |
+| `tests/` | pytest of the scripts, benches and layout; `tests/cases/` inputs written here; `tests/faults/` the planted faults' patches |
+| `doc/notes/` | One note per design failure, with its cause and fix, and the records of runs outside CI (crossings, drift, the wake fault) |
 | `doc/design_review.rst` | The design review: each finding, its fix and the test or run that covers it |
+| `doc/plots/` | The plots in this README, each with its generator in `scripts/` |

@@ -1,4 +1,4 @@
-# Crossed corners (issue 5)
+# Crossed corners
 
 Each block's shortest bench was run once, outside CI, at five conditions that the
 specification's ranges allow beyond the three locked corners, with `signoff sim` on a scratch

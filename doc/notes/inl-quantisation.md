@@ -35,7 +35,7 @@ draws (numpy default_rng(1), model/linearity.py) has a mean of 0.294 LSB, exceed
 The drawn CALDAC's steps (0.73 to 1.43 uA, doc/notes/caldac-mismatch.md), the binary cells'
 mismatch and the comparator's noise widen this. So one miss in 15 runs is within what the
 design gives; it is not a fault of the sample. The row `inl` stays unmet and listed in
-signoff/pending. The model of issue 8 is to state the yield over thousands of seeds.
+signoff/pending. The model, not built yet, is to state the yield over thousands of seeds.
 
 ## What could move it
 
@@ -43,4 +43,4 @@ A finer CALDAC step (0.5 uA with one more bit) halves the residual; it is outsid
 of work's CALDAC and changes the controller's code width. An end-point INL that weighs the
 order of the cells (calibrating the unary cells into a sequence that alternates high and low
 residuals) would need the residuals known, which the comparator's one-bit answers do not give.
-Neither was tried in this issue: no design attempt is recorded yet.
+Neither has been tried: no design attempt is recorded yet.

@@ -3,10 +3,10 @@
 The fault `pd_clears_codes` (tests/faults/pd_clears_codes.patch, design review DR6) makes
 power-down clear the calibration registers as rst_n does. Its [[fault]] entry names
 `spec:ctrl_bench`, the shortest row that fails under it (70 failed checks in the controller's
-Verilator bench). The `wake` bench was run once on a copy with the patch applied, as the issue
-asks for a fault whose row is not `wake`:
+Verilator bench). Since that row is not `wake`, the `wake` bench was run once on a copy with the
+patch applied:
 
-    git clone /work/main copy && cd copy && git apply tests/faults/pd_clears_codes.patch
+    git clone nepdac copy && cd copy && git apply tests/faults/pd_clears_codes.patch
     make all build/layout/nepdac_array.gds
     signoff sim signoff/nepdac.toml wake --corner tt
 
