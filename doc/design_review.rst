@@ -169,8 +169,8 @@ pending list records it. The README's results table is CI's run of b6f784f (2026
      - The levers of doc/notes/cal-run-time.md: fewer latch transistors, the latch clock
        only when data moves, CLK a logic input of the controller, the comparator clock to
        the slot's end, shorter timelines (``supply`` 0.9 us), KLU, reltol 1e-3 in ``cal``.
-     - The README's run record (CI's run of b6f784f: 1885 s on 8 cores, against the
-       architecture's 40 minutes; ``wake`` 122 s and ``step`` 96 s alone at ss_cold). Unmet:
+     - The README's run record (CI's runs of b6f784f and 6994ad8: 1885 and 2340 s on
+       8 cores, against the architecture's 40 minutes; ``wake`` 122 s and ``step`` 96 s alone at ss_cold). Unmet:
        ``cal_run_time`` (469 s alone) and ``ci_time`` (the 30-minute aim) in
        ``signoff/pending``.
    * - R3-6 Block rows ignore mismatch
@@ -212,7 +212,7 @@ pending list records it. The README's results table is CI's run of b6f784f (2026
      - high
      - Budgets of the architecture's "Cost of proof"; the levers as R3-5.
      - The README's run record: ``wake`` 122 s and ``step`` 96 s alone at ss_cold (met), CI
-       1885 s on 8 cores (within 40 minutes). Unmet: ``cal_run_time`` (469 s alone against
+       1885 and 2340 s on 8 cores (within 40 minutes). Unmet: ``cal_run_time`` (469 s alone against
        360) and ``ci_time`` in ``signoff/pending``; doc/notes/cal-run-time.md.
    * - R3-13 A full-range drift row cannot pass
      - medium
