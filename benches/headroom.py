@@ -78,6 +78,11 @@ def main():
     margins = {}
     for name, state, value in re.findall(r"^margin (\S+) state (\d) (\S+)$", text, re.M):
         margins[(name, int(state))] = float(value)
+    # every device on VBN and VBC carries current in some state; one that never does is
+    # a broken stack or a misread netlist, not a margin
+    idle = sorted({name for name, *_ in chosen} - {name for name, _ in margins})
+    if idle:
+        raise SystemExit(f"headroom: devices on VBN or VBC with no current in any state: {idle}")
     seen = {state for _, state in margins}
     if seen != set(range(1, STATES + 1)):
         raise SystemExit(f"headroom: margins read for states {sorted(seen)}, not 1 to {STATES}")
