@@ -143,6 +143,7 @@ bench shows the lines coming back from their power-down clamps.
 | In CI's run of b6f784f, eight runs sharing the machine (ngspice's own elapsed time) | `cal` 15 runs, at most 588 s each (8074 s in all); `wake` 9, at most 121 s; `step` 9, at most 87 s; `pd` 138 s; `supply` 221 s |
 | `make test` in CI's run of b6f784f (pytest, layout, both `signoff run`s), 8 cores | 1885 s (31.4 minutes), against the architecture's 40 and the specification's aim of 30 |
 | The same on 6994ad8 (this README and the pending list's wording changed), the same machine | 2340 s (39.0 minutes), the same table to the last digit; its `cal` runs took up to 713 s each (10,080 s in all), so the machine ran about a quarter slower |
+| The same on aad30e9 (latch comments, the headroom command's check and tests), the same machine | 2372 s (39.5 minutes), the same table |
 
 ## Use
 
