@@ -45,7 +45,7 @@ xdut vdd 0 iref ioutp ioutn clk pd rst_n cal_start din0 din1 din2 din3 din4 din5
 set num_threads=1
 save i(vmp) v(cal_done) v(range_any)
 * the step limit, not the print step, sets the time points between events
-tran 1n 9.54u 0 5n
+tran 1n 7.94u 0 5n
 set wr_singlescale
 set wr_vecnames
 wrdata cal_wave.txt i(vmp) v(cal_done) v(range_any)

@@ -381,7 +381,7 @@ module ctrl_tb;
     end
 
     // one wrong decision near balance moves a code by one at most
-    for (int k = 0; k < 80; k++) begin
+    for (int k = 0; k < 64; k++) begin
       set_cells(2.5, 1.0);
       for (int i = 0; i < 15; i++) i_unary[i] += 0.1;
       offset_ua = 0.0;

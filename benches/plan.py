@@ -20,9 +20,9 @@ PINS = (["rst_n", "cal_start"] + [f"din{i}" for i in range(8)] + ["we"]
 
 # the cal run, kept short (DR9): reads start as soon as the reset has cleared and the latch
 # clock runs; calibration starts after the last pre-read window; the post-reads start two
-# periods after cal_done, which comes a fixed 8.452 us after cal_start whatever the
-# decisions (16 trims of five 100 ns compares, the flush and the settling)
-CAL_TIME = 8.46e-6
+# periods after cal_done, which comes a fixed 6.852 us after cal_start whatever the
+# decisions (16 trims of four 100 ns compares, the flush and the settling)
+CAL_TIME = 6.86e-6
 CAL = {"reset_off": 60e-9, "pre_reads": 100e-9}
 CAL["cal_start"] = CAL["pre_reads"] + (len(READ_CODES) + 2) * PERIOD
 CAL["post_reads"] = CAL["cal_start"] + CAL_TIME + 2 * PERIOD

@@ -170,36 +170,37 @@ module nepdac_ctrl (
                   scratch[trim] <= signed_code(cell_low, 3'b100);
                   step <= 3'd1;
                 end
-                3'd1, 3'd2, 3'd3: begin
+                default: begin
                   // keep the trial bit while the cell stays on its starting side
                   logic [2:0] kept;
                   logic [2:0] next;
-                  kept = (cell_low == dir_up) ? mag : (mag & ~(3'b100 >> (step - 3'd1)));
-                  next = (step == 3'd3) ? kept : (kept | (3'b100 >> step));
-                  mag <= next;
-                  scratch[trim] <= signed_code(dir_up, next);
-                  step <= step + 3'd1;
-                end
-                default: begin
-                  // final step: up in phase a, down in phase b, saturating at +-7
                   logic [3:0] c;
-                  logic       pinned;
-                  c = signed_code(dir_up, mag);
-                  pinned = (mag == 3'd7) && (cell_low == dir_up);
-                  range_scratch[trim] <= pinned;
-                  if (phase_a && cell_low && c != 4'd7)
-                    scratch[trim] <= c + 4'd1;
-                  else if (!phase_a && !cell_low && c != 4'b1001)
-                    scratch[trim] <= c - 4'd1;
-                  else
-                    scratch[trim] <= c;
-                  step <= '0;
-                  mag <= '0;
-                  dir_up <= 1'b0;
-                  if (trim == 4'd14) begin
-                    state <= COMMIT;
+                  kept = (cell_low == dir_up) ? mag : (mag & ~(3'b100 >> (step - 3'd1)));
+                  if (step != 3'd3) begin
+                    next = kept | (3'b100 >> step);
+                    mag <= next;
+                    scratch[trim] <= signed_code(dir_up, next);
+                    step <= step + 3'd1;
                   end else begin
-                    trim <= phase_a ? 4'd0 : trim + 4'd1;
+                    // final step: every kept magnitude left the cell on its starting side, so
+                    // the sign is known without another compare; up in phase a, down in
+                    // phase b, saturating at +-7
+                    c = signed_code(dir_up, kept);
+                    range_scratch[trim] <= (kept == 3'd7);
+                    if (phase_a && dir_up && kept != 3'd7)
+                      scratch[trim] <= c + 4'd1;
+                    else if (!phase_a && !dir_up && kept != 3'd7)
+                      scratch[trim] <= c - 4'd1;
+                    else
+                      scratch[trim] <= c;
+                    step <= '0;
+                    mag <= '0;
+                    dir_up <= 1'b0;
+                    if (trim == 4'd14) begin
+                      state <= COMMIT;
+                    end else begin
+                      trim <= phase_a ? 4'd0 : trim + 4'd1;
+                    end
                   end
                 end
               endcase

@@ -33,5 +33,5 @@ def test_cal_events_fall_on_falling_clock_edges():
 
 
 def test_post_reads_wait_for_cal_done():
-    # cal_done comes 8.452 us after cal_start (the cal bench's cal_time_us)
-    assert plan.CAL["post_reads"] - plan.CAL["cal_start"] > 8.452e-6 + 2 * plan.PERIOD
+    # cal_done comes 6.852 us after cal_start (the cal bench's cal_time_us)
+    assert plan.CAL["post_reads"] - plan.CAL["cal_start"] > 6.852e-6 + 2 * plan.PERIOD
