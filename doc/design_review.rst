@@ -86,10 +86,10 @@ pending list records it. The README's results table is CI's run of b6f784f (2026
        ``ctrl_reset`` (Icarus, rst_n once mid-calibration). Not every state for rst_n.
    * - DR9 The ``cal`` run overruns CI
      - medium
-     - Latch clock stopped in calibration (controller's gated ``latch_clk``), five compares
+     - Latch clock stopped in calibration (controller's gated ``latch_clk``), four compares
        a trim, one code a 20 ns read (``benches/plan.py``), three nodes saved
        (``benches/cal.sp``); the levers of doc/notes/cal-run-time.md.
-     - Unmet: ``cal_run_time`` in ``signoff/pending``, four attempts in
+     - Unmet: ``cal_run_time`` in ``signoff/pending``, five attempts in
        doc/notes/cal-run-time.md. The ``ctrl`` bench fails a latch clock edge in
        calibration.
    * - DR10 ``settle`` window

@@ -3,8 +3,9 @@
 DR9 gave a `cal` run at most 4 minutes on one core at ss_cold, and the review of the first cut
 (R3-12) 6 minutes. After three recorded attempts the first cut took about 11 minutes there
 (637 s, seed 1, alone on the machine). A fourth attempt, with design levers, brought the run to
-about 7.5 minutes of CPU with the drawn array: 72,000 Newton iterations against 100,000. The
-budget stays missed; this note says why, and what was tried.
+about 7.5 minutes of CPU with the drawn array: 72,000 Newton iterations against 100,000. A
+fifth, four compares a trim, took 10 % more off, to about 7 minutes. The budget stays missed;
+this note says why, and what was tried.
 
 ## Attempt 1 (2026-12-19): step limit and clock
 
@@ -127,17 +128,48 @@ A shorter compare slot would only save the steps between events (about 12 points
 and DR3 wants 50 ns of open buses before the decision and the equaliser long enough to undo a
 railed bus at ss_cold; not tried.
 
+## Attempt 5 (2026-12-20): four compares a trim
+
+Each trim took five compares: the sign at code 0, three magnitude bits, and a last compare at
+the result that decided the final step. Every magnitude that the search keeps has left the cell
+on its starting side, so that last compare repeats one already made and the final step follows
+from the search (up one in phase A when the temp source started low, down one in phase B when
+the unary cell started high, saturating at +-7 with the range flag). The controller now takes
+four compares a trim: calibration ends 6.851 us after cal_start (8.451 before) and the `cal` run
+at 7.94 us (9.54). The `ctrl` bench passes, with its wrong-decision case over the 64 compares,
+and both controller faults still fail it.
+
+| Run (ss, seed 1, run_deck.py, extracted array) | Iterations | Accepted | Rejected | CPU s | INL | DNL | INL before | Codes |
+|---|---|---|---|---|---|---|---|---|
+| five compares (13436ce) | 72,143 | 14,442 | 3,942 | 442 | 0.3447 | 0.1866 | 0.9403 | -2 1 2 1 1 1 1 1 0 0 2 2 1 0 1, 2 |
+| four compares | 64,719 | 12,820 | 3,603 | 464 | 0.3447 | 0.1867 | 0.9403 | the same |
+
+Both runs shared the machine with other runs (load average about 5), so their CPU seconds are
+not comparable; the iterations fell by 10.3 %. From the accepted points of the four-compare
+run: a 20 ns read takes about 100 (65 at the latch clock's rise, 30 at its fall with the next
+code), so the 42 read periods are 4,200 points, a third of the run; a compare takes about 120
+in four clusters (the decision about 40, the code change with the comparator's reset about 30,
+the equaliser opening about 13, and about 12 some 20 ns after the code change), 7,700 in all.
+The pre-calibration reads stay: the architecture's `cal` bench prints the INL before
+calibration and the model takes those reads.
+
 ## Where it stands
 
-ss_cold, seed 1, `python3 scripts/run_deck.py benches/cal.sp --corner ss --seed 1 --out
-build/cal/ss_seed1 --post benches/cal_post.py`, with the drawn array's extracted netlist: 71,840
-Newton iterations, 14,461 accepted and 3,943 rejected points, 536 s of CPU with other runs on the
-machine. At 5.9 ms an iteration (a run of this netlist at a load average of 1.8: 63,114
-iterations in 375 s of analysis) and 22 s of reading and expansion, that is about 450 s alone,
-against 360 s. The rest of the run is the comparator's events, the reads and the mismatch
-expansion (31 s for about 1,000 instances). The levers left are outside the switch latches:
-the comparator's decision (about 40 % of a compare's points) and the 50 dummy devices that the
-extracted array keeps (about 5 % of every iteration).
+Signoff's deck of ss_cold sample 1 took 469 s alone before attempt 5 (2026-12-20); with 10.3 %
+fewer iterations it comes to about 420 s, against 360 s. A compare's events and the reads are
+what is left: the 64 compares and 42 reads are fixed by the search and by what the bench must
+measure, and each costs its points whatever the slot's length (a slot shortened from 100 to
+80 ns would save about 4 points a compare at the 5 ns step limit). The levers left are the
+solver's tolerance on the comparator's decision (TRTOL, which turned a marginal code at ff_hot
+seed 3 above) and the device evaluation of the 380 latch transistors that stand still through
+the calibration (`bypass`, which moved the figures above).
+
+The run of attempt 4, for the record: ss_cold, seed 1, `python3 scripts/run_deck.py
+benches/cal.sp --corner ss --seed 1 --out build/cal/ss_seed1 --post benches/cal_post.py`, with
+the drawn array's extracted netlist: 71,840 Newton iterations, 14,461 accepted and 3,943
+rejected points, 536 s of CPU with other runs on the machine. At 5.9 ms an iteration (a run of
+this netlist at a load average of 1.8: 63,114 iterations in 375 s of analysis) and 22 s of
+reading and expansion, that is about 450 s alone.
 
 ## Figures against the reference
 
@@ -193,3 +225,5 @@ runs sharing the machine unless stated; `run_deck.py DECK --corner C --seed S`.
 | the same | | reltol 3e-4, xtrtol 7 | ss 1, tt 2, ff 3 | 452, 452, 472 | 59,223 (ss) |
 | the same | | reltol 5e-4, xtrtol 7 | ss 1, tt 2, ff 3 | 357, 405, 381 | 52,256 (ss) |
 | the same | | reltol 3e-4, xtrtol 7, step limit 10 ns | ss 1 | 393 | 58,539 |
+| the design of 13436ce, five compares | | reltol 1e-3 | ss 1 | 442 (load 5) | 72,143 |
+| four compares a trim | | reltol 1e-3 | ss 1 | 464 (load 5) | 64,719 |
