@@ -6,7 +6,7 @@ from benches import cal_post, plan
 LSB = 4e-6
 
 
-def synthetic_wave(unary_error=None, done_at=8e-6, vdd=1.8):
+def synthetic_wave(unary_error=None, done_at=6.5e-6, vdd=1.8):
     """IOUTP current that follows the bench's read schedule, with known cell currents."""
     binary = LSB * np.array([1.0, 2.0, 4.0, 8.0])
     unary = LSB * 16 * np.ones(15)
@@ -28,7 +28,7 @@ def test_ideal_cells_read_back():
     result = cal_post.figures(synthetic_wave(), 1.8)
     assert result["post"]["inl"] < 1e-6
     assert result["post"]["binary"][3] == pytest.approx(8 * LSB, rel=1e-6)
-    assert result["cal_time_us"] == pytest.approx(8.0, abs=0.01)
+    assert result["cal_time_us"] == pytest.approx(6.5, abs=0.01)
 
 
 def test_a_high_unary_cell_shows_in_inl_and_dnl():
