@@ -24,8 +24,6 @@ BIAS = [
     ("xipd", "p", "pdb", "pd", "vdd", 0.84, 0.15, 1),
     ("xcp1", "p", "pg", "pdb", "vdd", 0.84, 0.15, 1),
     ("xcp2", "p", "vbnc", "pdb", "vdd", 0.84, 0.15, 1),
-    ("xmp0", "plvt", "pg", "pg", "vdd", 4.0, 1.0, 1),
-    ("xmp1", "plvt", "vbc", "pg", "vdd", 4.0, 1.0, 8),
     ("xmpc", "plvt", "dpc", "vbpc", "vdd", 0.5, 2.0, 16),
     ("xmpn", "plvt", "vbnc", "vbpc", "vdd", 0.5, 2.0, 16),
     ("xmpt", "plvt", "vbnc", "vbpc", "vdd", 0.5, 5.0, 1),
@@ -33,9 +31,10 @@ BIAS = [
     ("xind", "n", "pdb", "pd", "vss", 0.42, 0.15, 1),
     ("xca", "nlvt", "iref", "iref", "ia", 4.0, 0.5, 1),
     ("xmi", "n", "ia", "iref", "vss", 1.4, 2.8, 1),
-    ("xcb", "nlvt", "pg", "iref", "ib", 4.0, 0.5, 1),
-    ("xmi2", "n", "ib", "iref", "vss", 1.4, 2.8, 1),
+    ("xcb", "nlvt", "pc", "iref", "ib", 4.0, 0.5, 4),
+    ("xmi2", "n", "ib", "iref", "vss", 1.4, 2.8, 4),
     ("xmrc", "n", "vbn", "vbc", "nref", 8.0, 0.5, 1),
+    ("xmk", "n", "vk", "vk", "vss", 2.33, 0.7, 2),
     ("xmi3", "n", "fc", "iref", "vss", 1.435, 2.8, 2),
     ("xmc3", "nlvt", "dpc", "iref", "fc", 4.0, 0.5, 2),
     ("xspc", "n", "dpc", "pdb", "vbpc", 1.0, 0.15, 1),
@@ -46,7 +45,16 @@ BIAS = [
     ("xcn3", "n", "vbpc", "pd", "vss", 0.42, 0.15, 1),
     ("xcn4", "n", "iref", "pd", "vss", 0.42, 0.15, 1),
 ]
-RESISTOR = ("vbc", "vbn", 1.0, 16.0)
+# the cascoded pmos mirror and the vbc feed: a well of their own over the n group
+MIRROR = [
+    ("xmp0", "plvt", "a0", "pg", "vdd", 4.0, 1.0, 4),
+    ("xmq0", "plvt", "pg", "pc", "a0", 4.0, 2.0, 8),
+    ("xmp1", "plvt", "a1", "pg", "vdd", 4.0, 1.0, 8),
+    ("xmq1", "plvt", "vbn", "pc", "a1", 4.0, 2.0, 16),
+    ("xmp2", "plvt", "vbc", "pg", "vdd", 4.0, 1.0, 4),
+]
+# resistors: ends, width, length; one row each, beside the p group
+RESISTORS = [("vbc", "vk", 1.0, 20.0), ("pg", "pc", 1.0, 20.0)]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -351,21 +359,28 @@ def main(path):
     nref_x = vbn_x + 900
     n_x0 = nref_x + 1000
     n_nets = ["vss", "nref", "vbn", "vbc", "ia", "ib", "fc", "dnc", "dpc", "iref", "pd", "pdb", "pg",
-              "vbpc", "vbnc"]
+              "vbpc", "vbnc", "pc", "vk"]
     n_channel = Tracks(n_nets, channel.top + 1000)
     y_n = n_channel.top + 1000
     y_n_tap = y_n + max(f.w for f in n_fets) + 400
+    mirror = [Fet(*spec) for spec in MIRROR]
+    m_nets = ["vdd", "pg", "pc", "a0", "a1", "vbn", "vbc"]
+    m_channel = Tracks(m_nets, y_n_tap + 1400)
+    y_m = m_channel.top + 1000
+    y_m_tap = y_m + max(f.w for f in mirror) + 400
     shared = ["iref", "vbc", "pd", "pdb", "pg", "dpc", "vbpc", "vbnc"]
     top_nets = shared + ["vdd"]
-    p_channel = Tracks(top_nets, max(grid_top, y_n_tap + 420) + 1600)
+    p_channel = Tracks(top_nets, max(grid_top, y_m_tap + 1020) + 1600)
     y_p = p_channel.top + 1000
     y_p_tap = y_p + max(f.w for f in p_fets) + 400
     height = y_p_tap + 1200
     n_end = n_x0 + 475 + sum(f.width + GAP for f in n_fets) - GAP
+    m_end = n_x0 + 475 + sum(f.width + GAP for f in mirror) - GAP
     p_end = x0 + 475 + sum(f.width + GAP for f in p_fets) - GAP
+    # resistor rows 2.4 um apart, each shifted right so that no row's links meet another's heads
     r_x0 = p_end + 2500
-    r_end = r_x0 + nm(RESISTOR[3]) + 4560
-    right = max(x0 + width_slices, n_end, r_end) + 1000
+    r_end = max(r_x0 + k * 2500 + nm(r[3]) + 4560 for k, r in enumerate(RESISTORS))
+    right = max(x0 + width_slices, n_end, m_end, r_end) + 1000
     vss_x = right + 700
     edge = right + 1500
 
@@ -516,35 +531,63 @@ def main(path):
     rect("m1", vdd_x, rail - 150, p_end, rail + 150)
     via(vdd_x, rail, "m1", "m4")
 
-    # vbc resistor (high-resistance poly) beside the p group, lying along x
-    r_w, r_l = nm(RESISTOR[2]), nm(RESISTOR[3])
-    ry = y_p_tap - 800
-    body = r_x0 + 2280
-    rect("poly", body - 2080, ry - r_w // 2, body + r_l + 2080, ry + r_w // 2)
-    rect("polyres", body, ry - r_w // 2, body + r_l, ry + r_w // 2)
-    rect("rpm", body - 2280, ry - r_w // 2 - 200, body + r_l + 2280, ry + r_w // 2 + 200)
-    rect("psdm", body - 2190, ry - r_w // 2 - 110, body + r_l + 2190, ry + r_w // 2 + 110)
-    rect("npc", body - 2175, ry - r_w // 2 - 95, body + r_l + 2175, ry + r_w // 2 + 95)
+    # resistors (high-resistance poly) beside the p group, lying along x
     heads = []
-    for inner, outer in ((body, body - 2000), (body + r_l, body + r_l + 2000)):
-        sign = 1 if outer > inner else -1
-        rect("licon", inner, ry - 95, outer, ry + 95)
-        rect("li", inner - sign * 80, ry - r_w // 2, outer + sign * 80, ry + r_w // 2)
-        cuts("mcon", min(inner, outer) + 10, ry - r_w // 2 + 80, max(inner, outer) - 10, ry + r_w // 2 - 80, 170, 190)
-        rect("m1", inner - sign * 55, ry - r_w // 2 + 50, outer + sign * 50, ry + r_w // 2 - 50)
-        heads.append((inner + outer) // 2)
-    via(heads[0], ry, "m1", "m4")
-    link(heads[0], ry, p_channel.reach(RESISTOR[0], heads[0]), first=False)
-    via(heads[1], ry, "m1", "m4")
-    link(heads[1], ry, n_channel.reach(RESISTOR[1], heads[1]), first=False)
+    for k, (r0, r1, width, length) in enumerate(RESISTORS):
+        r_w, r_l = nm(width), nm(length)
+        ry = y_p_tap - 800 - 2400 * k
+        body = r_x0 + 2500 * k + 2280
+        rect("poly", body - 2080, ry - r_w // 2, body + r_l + 2080, ry + r_w // 2)
+        rect("polyres", body, ry - r_w // 2, body + r_l, ry + r_w // 2)
+        rpm_half = max(r_w // 2 + 200, 635)
+        rect("rpm", body - 2280, ry - rpm_half, body + r_l + 2280, ry + rpm_half)
+        rect("psdm", body - 2190, ry - r_w // 2 - 110, body + r_l + 2190, ry + r_w // 2 + 110)
+        rect("npc", body - 2175, ry - r_w // 2 - 95, body + r_l + 2175, ry + r_w // 2 + 95)
+        ends = []
+        for inner, outer in ((body, body - 2000), (body + r_l, body + r_l + 2000)):
+            sign = 1 if outer > inner else -1
+            rect("licon", inner, ry - 95, outer, ry + 95)
+            rect("li", inner - sign * 80, ry - r_w // 2, outer + sign * 80, ry + r_w // 2)
+            cuts("mcon", min(inner, outer) + 10, ry - r_w // 2 + 80, max(inner, outer) - 10, ry + r_w // 2 - 80, 170, 190)
+            rect("m1", inner - sign * 55, ry - r_w // 2 + 50, outer + sign * 50, ry + r_w // 2 - 50)
+            ends.append((inner + outer) // 2)
+        via(ends[0], ry, "m1", "m4")
+        link(ends[0], ry, p_channel.reach(r0, ends[0]), first=False)
+        via(ends[1], ry, "m1", "m4")
+        link(ends[1], ry, n_channel.reach(r1, ends[1]), first=False)
+        heads += ends
 
     # nets of both bias groups: one metal-4 link each from the n channel up to the top channel
     x = n_x0 + 300
     for net in shared:
-        while abs(x - heads[1]) < 800:
+        while any(abs(x - head) < 800 for head in heads):
             x += TRACK_PITCH
         link(x, n_channel.reach(net, x), p_channel.reach(net, x))
         x += TRACK_PITCH
+
+    # the mirror row: its nets from the n channel, its supply from the top channel
+    for net in ("pg", "pc", "vbn", "vbc", "vdd"):
+        while any(abs(x - head) < 800 for head in heads):
+            x += TRACK_PITCH
+        if net == "vdd":
+            link(x, m_channel.reach(net, x), p_channel.reach(net, x))
+        else:
+            link(x, n_channel.reach(net, x), m_channel.reach(net, x))
+        x += TRACK_PITCH
+    xm = n_x0 + 475
+    for fet in mirror:
+        fet.draw(xm, y_m)
+        connect(fet, m_channel)
+        xm += fet.width + GAP
+    rail = tap_strip("n", n_x0 + 475, m_end, y_m_tap)
+    rect("nwell", n_x0 - 225, y_m - 700, m_end + 305, y_m_tap + 600)
+    # one track left free: the via's metal-4 pad is wider than a link
+    x += TRACK_PITCH
+    while any(abs(x - head) < 800 for head in heads):
+        x += TRACK_PITCH
+    via(x, rail, "m1", "m4")
+    link(x, rail, p_channel.reach("vdd", x), first=False)
+    m_channel.draw()
     n_channel.draw()
     for net in ("iref", "pd", "vbnc", "vbpc"):
         p_channel.reach(net, 200)

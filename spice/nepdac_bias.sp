@@ -8,23 +8,38 @@ xind pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4
 * (1.9 % sigma against 4.3 % at w=2 l=1); lvt cascodes on iref give each the diode's drain voltage
 xca iref iref ia vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmi ia iref vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2.8 ad=0.41 as=0.41 pd=3.38 ps=3.38
-xcb pg iref ib vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmi2 ib iref vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2.8 ad=0.41 as=0.41 pd=3.38 ps=3.38
+* four copies into the pmos mirror; with two, pg and pc slewed on 16 ua and the wake took
+* 130 ns (wake, ss_cold, 85 c, 2026-12-20)
+xcb pc iref ib vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmi2 ib iref vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2.8 m=4 ad=0.41 as=0.41 pd=3.38 ps=3.38
 
 * pmos mirror in 8 ua units of w=4 l=1, lvt for headroom at 1.62 v
-* 1.7 ua/um at vsg 0.7, gm/id 7.9 (gm/id sweep, pfet_01v8_lvt tt l=1)
-xmp0 pg pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmp1 vbc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* a low-voltage cascode lands the vbn branch on vbn, so that its mirror device sees the diode's
+* vsd at any vbn: xrb's 32 ua drop holds both at about 0.2 v. drawn with vbc on the branch and no
+* cascode, it gave 59.4 ua at ss_cold, -40 c and 66.6 ua at ff_hot, 85 c; now 63.6 and 65.0
+* (bias op, 2026-12-20)
+xmp0 a0 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq0 pg pc a0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb pg pc vss sky130_fd_pr__res_high_po w=1 l=20
+* cascodes at l=2: their drain pull on vsg is the copy's error at ff_hot, 85 c; the mirror devices
+* sit near the edge of saturation there
+xmp1 a1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmq1 vbn pc a1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vbn: 64 ua unary replica under a replica cascode (gm ~0.55 ms for the vbn load)
-* vbc = vbn + 64 ua * r puts the cascode sources (icas) near 0.3 v
-xr vbc vbn vss sky130_fd_pr__res_high_po w=1 l=16
 xmrc vbn vbc nref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * replica source: four unit sources as in nepdac_src
 xmref1 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24
 xmref2 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24
 xmref3 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24
 xmref4 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24
+
+* vbc = vk + i(xmp2) * r, vk a unit diode at vbn's density: the cascode sources (icas) sit near
+* 0.3 v. its own branch, uncascoded (vdd - vbc is 0.49 v at ss_cold): its 37 to 48 ua (bias op,
+* 2026-12-20) moves only the icas level, and charges the cascode and split gates at wake
+xmp2 vbc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr vbc vk vss sky130_fd_pr__res_high_po w=1 l=20
+xmk vk vk vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 m=2 ad=0.68 as=0.68 pd=5.24 ps=5.24
 
 * caldac unit biases: diodes of unit fingers, 1 ua each
 * vbpc: two iref copies into 16 sourcing units; 16 rather than 8 for the wake (caldac wake bench)

@@ -120,10 +120,12 @@ the INL before and after.
 
 ![cal at tt, sample 1](doc/plots/cal_tt_sample1.png)
 
-The drawn array (`scripts/plot_layout.py` from `make layout`, commit b6f784f): the source grid
-with its ring of dummy units, the switch and cascode rows, the split devices' interdigitated
-row with a dummy at each end, and the bias (its n group beside the grid, its p group in one
-well over the top channel, the VBC resistor beside it); supply and bias trunks on the left.
+The drawn array (`scripts/plot_layout.py` from `make layout`, with the cascoded bias mirror of
+doc/notes/full-scale-bias.md, 142.06 x 93.97 um): the source grid with its ring of dummy units,
+the switch and cascode rows, the split devices' interdigitated row with a dummy at each end, and
+the bias (its n group beside the grid, the cascoded PMOS mirror in a well of its own over the n
+group, the CALDAC bias devices in one well over the top channel, the two resistors beside them);
+supply and bias trunks on the left.
 
 ![nepdac_array](doc/plots/nepdac_array.png)
 
