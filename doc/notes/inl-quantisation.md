@@ -43,4 +43,11 @@ A finer CALDAC step (0.5 uA with one more bit) halves the residual; it is outsid
 of work's CALDAC and changes the controller's code width. An end-point INL that weighs the
 order of the cells (calibrating the unary cells into a sequence that alternates high and low
 residuals) would need the residuals known, which the comparator's one-bit answers do not give.
-Neither has been tried: no design attempt is recorded yet.
+
+What the design can move is the LSB that the 1 uA residual is measured in. The sample above had
+an LSB of 3.635 uA against the specification's 4 uA, because the bias's PMOS mirror copied its
+64 uA at another drain voltage than its diode's (59.4 uA at ss_cold). Design attempt 1
+(doc/notes/full-scale-bias.md) cascodes that mirror: the LSB at ss_cold now spreads 3.80 to
+4.02 uA over samples 1 to 5, where the quantisation alone misses 0.5 LSB on 0.81 % of dies at
+the lowest (1.33 % before), and the five `cal` runs at ss_cold gave INL of 0.18 to 0.34 LSB.
+Those are new dies, since the added devices change every later mismatch draw.
