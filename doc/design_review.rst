@@ -152,11 +152,12 @@ pending list records it. The README's results table is CI's run of b6f784f (2026
        ``signoff/pending``).
    * - R3-3 Switch-gate lines carry no wire
      - medium (read)
-     - 36 fF on every gate line in ``nepdac_core``; the ``latch`` bench carries the same
+     - 39 fF on every gate line in ``nepdac_core``; the ``latch`` bench carries the same
        wire and a unary switch on each output (doc/notes/switch-gate-wires.md).
      - Rows ``settle``, ``supply`` and the ``latch`` rows run with that load. The estimate
-       takes an array side of at most 130 um (the drawn array is 128.19 um wide; it was
-       34 fF on 120 um before the array was drawn).
+       takes an array side of at most 145 um (the drawn array is 142.06 um wide; it was
+       34 fF on 120 um before the array was drawn and 36 fF on 130 um before the cascoded
+       bias mirror).
    * - R3-4 The latches are the cost
      - high (measured)
      - Switch latch of 20 transistors on a pulsed latch clock gated in the controller

@@ -25,5 +25,5 @@ xc1p ck x vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps
 xc1n ck x vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * wire estimate, the run along the latch row
-cwck ck vss 25f
+cwck ck vss 28f
 .ends

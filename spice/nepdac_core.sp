@@ -43,13 +43,13 @@ xlb2 vdd vss d_b2 ck park_r gpb2 gnb2 nepdac_latch
 xlb3 vdd vss d_b3 ck park_r gpb3 gnb3 nepdac_latch
 
 * switch-gate wires: the latch row lies beside the array, so every gate line
-* crosses it. The longest run is 200 um: the array's width of at most 130 um, a jog of
+* crosses it. The longest run is 215 um: the array's width of at most 145 um, a jog of
 * up to 60 um along it and 10 um into the latch row. On metal2 of 0.14 um at 0.28 um
 * spacing, with a still neighbour or shield on each side, Magic's extraction with the
 * kit's sky130A.tech gives 0.180 fF/um (0.0073 to substrate, 0.086 to each neighbour),
-* so 36 fF on every line; its 180 ohm adds about 3 ps and is left out. The switch gate
+* so 39 fF on every line; its 190 ohm adds about 4 ps and is left out. The switch gate
 * itself is in the array. SWC's gate is the park line, driven by the controller.
-.param cwire=36f
+.param cwire=39f
 cwpu0 gpu0 vss {cwire}
 cwnu0 gnu0 vss {cwire}
 cwcu0 park_u0 vss {cwire}

@@ -17,6 +17,9 @@ its charge comes from VDD. Each line carries the wire of the floorplan estimate,
 | tt | 1.80 V | 63 uA |
 | ff | 1.98 V | 69 uA |
 
+With the wire at 39 fF for the drawn array of the cascoded bias mirror, the same sum gives 64,
+71 and 79 uA.
+
 The latch's own output junctions and the gates of the other output add about 5 fF a line
 (another 9 uA at tt), and the clock line (25 fF of wire and 19 tails) about 8 uA. So 60 uA can't
 be met at tt or ff by any full-swing latch on this load; only a reduced gate swing (gp and gn
@@ -41,4 +44,6 @@ figure does not show that.
 With the wire estimate at 36 fF for the drawn array's width (doc/notes/switch-gate-wires.md),
 the latch bench gave 120 uA at tt, 106 uA at ss_cold and 134 uA at ff_hot (2026-12-20), and
 the specification's supply row 0.336 mA at tt (`supply` bench, the same day, with the exact
-mean of doc/notes/supply-average-aliasing.md).
+mean of doc/notes/supply-average-aliasing.md). With 39 fF for the wider array of the cascoded
+bias mirror, the latch bench gave 125 uA at tt, 110 uA at ss_cold and 140 uA at ff_hot
+(2026-12-20).
