@@ -8,7 +8,7 @@ row would be missed, medium where a margin or a measurement would be wrong); the
 itself marks only DR13 as lower. Rows, faults and benches are those of
 ``signoff/nepdac.toml`` and ``signoff/nepdac_array.toml``; a row listed in
 ``signoff/pending`` is unmet or not built. A state is given only where a run, a note or the
-pending list records it. The README's results table is CI's run of b6f784f (2026-12-20).
+pending list records it. The README's results table is CI's run of f9ae12b (2026-12-20).
 
 .. list-table::
    :header-rows: 1
@@ -118,8 +118,9 @@ pending list records it. The README's results table is CI's run of b6f784f (2026
    * - DR13 Wake-up margin
      - low
      - Recorded in the plan: 0.1 % of current on each bias line in 100 ns.
-     - Row ``wake``: 77.5 to 89.8 ns against 150 on the extracted array (``wake`` bench,
-       tt, ss_cold, ff_hot at -40, 27, 85 C, main, 2026-12-20).
+     - Row ``wake``: 97.6 to 115.1 ns against 150 on the extracted array (``wake`` bench,
+       tt, ss_cold, ff_hot at -40, 27, 85 C, CI run of f9ae12b, 2026-12-20); 77.5 to 89.8 ns
+       before the cascoded bias mirror (doc/notes/full-scale-bias.md).
    * - R2-1 One length makes sizing impossible
      - high
      - First series strings for the binary, dummy and temp sources; since 98ea28e the unary
@@ -170,9 +171,9 @@ pending list records it. The README's results table is CI's run of b6f784f (2026
      - The levers of doc/notes/cal-run-time.md: fewer latch transistors, the latch clock
        only when data moves, CLK a logic input of the controller, the comparator clock to
        the slot's end, shorter timelines (``supply`` 0.9 us), KLU, reltol 1e-3 in ``cal``.
-     - The README's run record (CI's runs of b6f784f and 6994ad8: 1885 and 2340 s on
-       8 cores, against the architecture's 40 minutes; ``wake`` 122 s and ``step`` 96 s alone at ss_cold). Unmet:
-       ``cal_run_time`` (469 s alone) and ``ci_time`` (the 30-minute aim) in
+     - The README's run record (CI's run of f9ae12b: 2186 s on 8 cores, against the
+       architecture's 40 minutes; ``wake`` 114 s and ``step`` 86 s alone at ss_cold). Unmet:
+       ``cal_run_time`` (414 s alone) and ``ci_time`` (the 30-minute aim) in
        ``signoff/pending``.
    * - R3-6 Block rows ignore mismatch
      - medium (read)
@@ -212,8 +213,8 @@ pending list records it. The README's results table is CI's run of b6f784f (2026
    * - R3-12 The cost budgets do not close
      - high
      - Budgets of the architecture's "Cost of proof"; the levers as R3-5.
-     - The README's run record: ``wake`` 122 s and ``step`` 96 s alone at ss_cold (met), CI
-       1885 and 2340 s on 8 cores (within 40 minutes). Unmet: ``cal_run_time`` (469 s alone against
+     - The README's run record: ``wake`` 114 s and ``step`` 86 s alone at ss_cold (met), CI
+       2186 s on 8 cores (within 40 minutes). Unmet: ``cal_run_time`` (414 s alone against
        360) and ``ci_time`` in ``signoff/pending``; doc/notes/cal-run-time.md.
    * - R3-13 A full-range drift row cannot pass
      - medium

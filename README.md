@@ -35,7 +35,7 @@ under 150 ns.
 ## Results
 
 The table is signoff's `spec/table.md` from CI's `signoff run signoff/nepdac.toml` (`.ci/run`,
-an empty HOME) in a clean clone of commit b6f784f on 2026-12-20: 8 cores, 1885 s for
+an empty HOME) in a clean clone of commit f9ae12b on 2026-12-20: 8 cores, 2186 s for
 `make test`, SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array. The array
 (bias, sources, split master, cascodes and switches) is the extracted layout, with Magic's
 capacitance, in every bench that holds it: `cal`, `step`, `wake`, `pd`, `supply`, `cells`,
@@ -46,76 +46,87 @@ holds them "on the schematic". The controller acts through d_cosim in `cal`, `st
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| INL after calibration: end-point, from each cell's DC current with the codes that the calibration leaves | at most 0.5 | 0.5645 | LSB | ss_cold sample 5 | 0.1294 | 0.5645 | missed on the schematic |
-| DNL after calibration, the binary-to-unary carries included | at most 0.4 | 0.2155 | LSB | ss_cold sample 2 | 0.1292 | 0.2155 | met on the schematic |
-| Wake-up: power-down release to within 0.5 LSB of full scale, calibration codes retained | at most 150 | 89.82 | ns | ss_cold temp=85 | 77.53 | 89.82 | met on the schematic |
-| Power-down current of the analog blocks, reference gated off | at most 2 | 0.3456 | uA | ff_hot | 0.3456 | 0.3456 | met on the schematic |
-| Settling to 0.5 LSB after the 127-to-128 step, from the update clock edge | at most 10 | 3.697 | ns | ss_cold temp=85 | 2.322 | 3.697 | met on the schematic |
-| Supply current at 50 MS/s, the output current excluded | at most 0.6 | 0.336 | mA | tt | 0.336 | 0.336 | met on the schematic |
+| INL after calibration: end-point, from each cell's DC current with the codes that the calibration leaves | at most 0.5 | 0.3462 | LSB | tt sample 3 | 0.1707 | 0.3462 | met on the schematic |
+| DNL after calibration, the binary-to-unary carries included | at most 0.4 | 0.222 | LSB | ff_hot sample 1 | 0.088 | 0.222 | met on the schematic |
+| Wake-up: power-down release to within 0.5 LSB of full scale, calibration codes retained | at most 150 | 115.1 | ns | ss_cold temp=85 | 97.64 | 115.1 | met on the schematic |
+| Power-down current of the analog blocks, reference gated off | at most 2 | 0.3299 | uA | ff_hot | 0.3299 | 0.3299 | met on the schematic |
+| Settling to 0.5 LSB after the 127-to-128 step, from the update clock edge | at most 10 | 3.729 | ns | ss_cold temp=85 | 2.35 | 3.729 | met on the schematic |
+| Supply current at 50 MS/s, the output current excluded | at most 0.6 | 0.4085 | mA | tt | 0.4085 | 0.4085 | met on the schematic |
 | The model's post-calibration INL against the transistors' on the same seed | at most 0.15 |  | LSB |  |  |  | not measured |
 | Controller: failures of its self-checking Verilator bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: failures of its Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller on sky130_fd_sc_hd: worst setup slack of the OpenROAD run, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
 | Controller on sky130_fd_sc_hd: worst hold slack of the OpenROAD run | at least 0 |  | ns |  |  |  | not measured |
 | Controller on sky130_fd_sc_hd: routing DRC and antenna violations of the OpenROAD run | at most 0 |  |  |  |  |  | not measured |
-| Stretch: INL after calibration on the transistors | at most 0.3 | 0.5645 | LSB | ss_cold sample 5 | 0.1294 | 0.5645 | missed on the schematic (stretch) |
+| Stretch: INL after calibration on the transistors | at most 0.3 | 0.3462 | LSB | tt sample 3 | 0.1707 | 0.3462 | missed on the schematic (stretch) |
 | Stretch: the model's SFDR for a tone near fs/10, with the seed's calibrated cells | at least 60 |  | dBc |  |  |  | not measured (stretch) |
 | Reported: leakage of the calibration-code retention registers, from the cell library | no limit |  | nW |  |  |  | not measured (stretch) |
-| INL after calibration at the typical corner, on the mismatch samples | at most 0.5 | 0.3294 | LSB | tt sample 3 | 0.1656 | 0.3294 | met on the schematic |
-| Systematic error of a unary cell against the reference (binary cells plus dummy), the largest at -40, 27 and 85 C | at most 0.3 | 0.060953 | uA | ff_hot | 0.036186 | 0.060953 | met |
-| Unary-to-reference error common to the 15 unary cells of a die (the mean of their errors), on the mismatch samples | at most 0.3 | 1.7404 | uA | tt sample 5 | 0.076408 | 1.7404 | missed |
-| Largest trim that a unary or the temp code must make, its own and the master's mismatch and one step of q_A | at most 6.3 | 4.7206 | uA | tt sample 5 | 2.5082 | 4.7206 | met |
-| Change of the systematic unary-to-reference error from -40 to 85 C | at most 0.25 | 0.017187 | uA | ff_hot | 0.004988 | 0.017187 | met |
-| Unary cell mismatch, sigma over mean of the 15 cells of a sample, averaged over the samples | at most 1.6 | 1.4422 | % | tt, mean of 5 samples | 1.4422 | 1.4422 | met |
-| A unary cell's current on CALB at the comparator's balance level against its current into the load | at most 0.1 | 0.00874 | uA | tt sample 4 | 0.00359 | 0.00874 | met on the schematic |
-| The reference (binary cells and dummy) on CALB at the comparator's balance level against 0.3 V higher | at most 0.1 | 0.01002 | uA | tt sample 1 | 0.00573 | 0.01002 | met on the schematic |
-| Least saturation margin (VDS - VDSAT) of every source, cascode and split device, at full scale and on the buses at balance | at least 0.05 | 0.07644 | V | ss_cold | 0.07644 | 0.1306 | met |
+| INL after calibration at the typical corner, on the mismatch samples | at most 0.5 | 0.3462 | LSB | tt sample 3 | 0.2376 | 0.3462 | met on the schematic |
+| Error of the VBN branch current that sets the LSB (64 uA for 4 uA) at -40, 27 and 85 C, the bias alone on an ideal 8 uA IREF | at least -2, at most 2 | 1.4967 | % | ff_hot temp=85 | -0.58832 | 1.4967 | met |
+| Systematic error of a unary cell against the reference (binary cells plus dummy), the largest at -40, 27 and 85 C | at most 0.3 | 0.078285 | uA | ff_hot | 0.040285 | 0.078285 | met |
+| Unary-to-reference error common to the 15 unary cells of a die (the mean of their errors), on the mismatch samples | at most 0.3 | 0.8579 | uA | tt sample 2 | 0.10746 | 0.8579 | missed |
+| Largest trim that a unary or the temp code must make, its own and the master's mismatch and one step of q_A | at most 6.3 | 3.3745 | uA | tt sample 5 | 2.7866 | 3.3745 | met |
+| Change of the systematic unary-to-reference error from -40 to 85 C | at most 0.25 | 0.025906 | uA | ff_hot | 0.015966 | 0.025906 | met |
+| Unary cell mismatch, sigma over mean of the 15 cells of a sample, averaged over the samples | at most 1.6 | 1.4057 | % | tt, mean of 5 samples | 1.4057 | 1.4057 | met |
+| A unary cell's current on CALB at the comparator's balance level against its current into the load | at most 0.1 | 0.01046 | uA | tt sample 3 | 0.00578 | 0.01046 | met on the schematic |
+| The reference (binary cells and dummy) on CALB at the comparator's balance level against 0.3 V higher | at most 0.1 | 0.00177 | uA | tt sample 2 | 0.00054 | 0.00177 | met on the schematic |
+| Least saturation margin (VDS - VDSAT) of every source, cascode and split device, at full scale and on the buses at balance | at least 0.05 | 0.08568 | V | ff_hot | 0.08568 | 0.106 | met |
 | Comparator input-referred noise current, an estimate from .noise | at most 0.05 | 0.02993 | uA | ss_cold | 0.028262 | 0.02993 | met on the schematic |
 | Comparator trip point, three sigma over 30 mismatch samples | at most 1 | 0.59617 | uA | tt, 3sigma of 30 samples | -0.52905 | 0.59617 | met on the schematic |
 | Wrong comparator decisions at +-0.25 uA after +-7 uA | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| CALDAC step, the smallest of the 14 steps from -7 to +7 on a unary cell | at least 0.9 | 0.82947 | uA | tt sample 3 | 0.82947 | 0.97627 | missed on the schematic |
-| CALDAC step, the largest of the 14 steps from -7 to +7 on a unary cell | at most 1.1 | 1.1321 | uA | tt sample 2 | 1.0171 | 1.1321 | missed on the schematic |
-| CALDAC reach from code 0 to +7 and to -7, the smaller, against the trim range that trim_range allows | at least 6.3 | 6.7837 | uA | tt sample 1 | 6.7837 | 7.1263 | met on the schematic |
-| Update clock edge to the switch-gate crossing, 19 latches and the clock buffer | at most 1 | 0.7403 | ns | ss_cold temp=-40 | 0.3401 | 0.7403 | met on the schematic |
-| Lowest switch-gate crossing level (the switch turns on near 1.3 V at 1.62 V) | at least 1.3 | 1.378 | V | ss_cold temp=-40 | 1.378 | 1.6389 | met on the schematic |
-| Average supply current of 19 latches and the clock buffer at 50 MS/s, every latch toggling | at most 60 | 134.29 | uA | ff_hot | 105.61 | 134.29 | missed on the schematic |
+| CALDAC step, the smallest of the 14 steps from -7 to +7 on a unary cell | at least 0.9 | 0.77405 | uA | tt sample 1 | 0.77405 | 0.95871 | missed on the schematic |
+| CALDAC step, the largest of the 14 steps from -7 to +7 on a unary cell | at most 1.1 | 1.154 | uA | tt sample 4 | 1.0178 | 1.154 | missed on the schematic |
+| CALDAC reach from code 0 to +7 and to -7, the smaller, against the trim range that trim_range allows | at least 6.3 | 6.6891 | uA | tt sample 2 | 6.6891 | 7.1665 | met on the schematic |
+| Update clock edge to the switch-gate crossing, 19 latches and the clock buffer | at most 1 | 0.7669 | ns | ss_cold temp=-40 | 0.35135 | 0.7669 | met on the schematic |
+| Lowest switch-gate crossing level (the switch turns on near 1.3 V at 1.62 V) | at least 1.3 | 1.3767 | V | ss_cold temp=-40 | 1.3767 | 1.638 | met on the schematic |
+| Average supply current of 19 latches and the clock buffer at 50 MS/s, every latch toggling | at most 60 | 140.23 | uA | ff_hot | 110.44 | 140.23 | missed on the schematic |
 
 `signoff run signoff/nepdac_array.toml` in the same run: KLayout's and Magic's DRC clean, netgen's
-LVS match, extraction, the array's own row `array_ratio_err` (0.061 uA at ff_hot, at most 0.3)
-and the layout fault `split_branch_group` caught by LVS. The array is 128.19 x 85.35 um
-(10,941 um2 as signoff measures it).
+LVS match, extraction, the array's own row `array_ratio_err` and the layout fault
+`split_branch_group` caught by LVS. The array is 142.06 x 93.97 um (13,350 um2 as signoff
+measures it). The `fullscale` row is the bias alone: the cascoded PMOS mirror of
+doc/notes/full-scale-bias.md holds the 64 uA that sets the LSB within -0.6 to +1.5 % at every
+corner and temperature, where the uncascoded mirror gave -7.2 to +4.1 %.
 
 Before and after calibration, from the same `cal` runs (end-point, LSB, samples 1 to 5):
 
-| Corner | INL before | INL after | DNL before | DNL after |
-|---|---|---|---|---|
-| tt | 0.48 to 0.77 | 0.17 to 0.33 | 0.39 to 0.92 | 0.16 to 0.19 |
-| ss_cold | 0.58 to 0.96 | 0.20 to 0.56 | 0.49 to 1.12 | 0.14 to 0.22 |
-| ff_hot | 0.41 to 0.65 | 0.13 to 0.30 | 0.35 to 0.77 | 0.13 to 0.19 |
+| Corner | INL before | INL after | DNL before | DNL after | LSB (uA) |
+|---|---|---|---|---|---|
+| tt | 0.50 to 0.71 | 0.24 to 0.35 | 0.41 to 0.60 | 0.10 to 0.21 | 3.87 to 4.08 |
+| ss_cold | 0.60 to 0.85 | 0.18 to 0.34 | 0.49 to 0.70 | 0.12 to 0.21 | 3.80 to 4.02 |
+| ff_hot | 0.46 to 0.65 | 0.17 to 0.29 | 0.38 to 0.54 | 0.09 to 0.22 | 3.94 to 4.12 |
 
-No trim hit its range (range flag 0), and calibration took 8.45 us in each run.
+No trim hit its range (range flag 0), and calibration took 6.85 us in each run (four compares
+a trim). The cascoded bias mirror added devices ahead of the array's, so every mismatch draw
+after them changed: samples 1 to 5 are other dies than in the runs before it. The 1 uA CALDAC
+step alone leaves about one die in 120 over 0.5 LSB of INL at the lowest of these LSBs
+(doc/notes/inl-quantisation.md); the model, not built yet, is to state the yield.
 
 Not met, each listed in `signoff/pending` with its reason and best figure:
 
-- INL after calibration at ss_cold sample 5 (0.5645 LSB). Each unary cell is left within one
-  CALDAC step of the reference, and with the 1 uA step alone about 1.3 % of dies exceed
-  0.5 LSB (doc/notes/inl-quantisation.md).
-- The CALDAC step rows (0.83 to 1.13 uA at tt), after three attempts
-  (doc/notes/caldac-mismatch.md). Every step is positive and the reach is 6.78 uA or more.
-- The error common to a die's unary cells on the mismatch samples (up to 1.74 uA against
-  0.3), which is the master's own mismatch and which the calibration trims (`trim_range` met).
-- The latches' block budget (`latch_supply`, 106 to 134 uA against 60), after three attempts;
+- The CALDAC step rows (0.77 to 1.15 uA at tt), after three attempts
+  (doc/notes/caldac-mismatch.md). Every step is positive and the reach is 6.69 uA or more.
+- The error common to a die's unary cells on the mismatch samples (up to 0.86 uA against
+  0.3), which is the master's own mismatch and which the calibration trims (`trim_range` met),
+  after three attempts (doc/notes/ratio-err-samples.md).
+- The latches' block budget (`latch_supply`, 110 to 140 uA against 60), after three attempts;
   the macro's supply row is met.
-- The run time of one `cal` run (469 s alone against 360) and CI's 30-minute aim.
+- The run time of one `cal` run (414 s alone against 360) and CI's 30-minute aim.
 - The model, the controller's OpenROAD run and the datasheet are not built yet.
+
+The bias draws 166 to 179 uA from VDD (`bias` bench), over the architecture's block budget of
+100 uA: the cascoded mirror's four IREF copies and VBC's own branch buy the full scale and its
+wake (doc/notes/full-scale-bias.md). The macro's supply row has the room (0.41 mA of 0.6).
 
 Records made outside CI: the crossed corners (doc/notes/crossings.md), the drift of a
 calibration from -40 to 85 C and back (`make drift`, doc/notes/drift.md: at tt and ss on
 samples 1 to 5 the worst INL after the move is 0.40 LSB and the worst DNL 0.36 LSB), and the
-`wake` bench under the power-down fault (doc/notes/wake-fault.md).
+`wake` bench under the power-down fault (doc/notes/wake-fault.md). The crossings and the drift
+record were made on the design before the cascoded bias mirror and four compares a trim; they
+have not been run again since.
 
 The plot below is `scripts/plot_cal.py` drawn from the run folder of tt sample 1 of CI's run of
-b6f784f: the IOUTP load current through the reads, the calibration and the reads again, and
+f9ae12b: the IOUTP load current through the reads, the calibration and the reads again, and
 the INL before and after.
 
 ![cal at tt, sample 1](doc/plots/cal_tt_sample1.png)
@@ -138,12 +149,13 @@ bench shows the lines coming back from their power-down clamps.
 
 | Run | Time |
 |---|---|
-| One `cal` run, signoff's deck of ss_cold sample 1, alone on one core (2026-12-20) | 469 s CPU (470 s wall); budget 360 s (`cal_run_time` in `signoff/pending`, doc/notes/cal-run-time.md); 637 s for the first cut |
-| One `wake` run, ss_cold at 85 C, alone | 122 s CPU; budget 240 s |
-| One `step` run, ss_cold at 85 C, alone | 96 s CPU; budget 120 s |
-| One `supply` run at tt, alone | 190 s CPU with the 0.9 us timeline (387 s with the 1.5 us one, the same figure; doc/notes/supply-average-aliasing.md) |
-| In CI's run of b6f784f, eight runs sharing the machine (ngspice's own elapsed time) | `cal` 15 runs, at most 588 s each (8074 s in all); `wake` 9, at most 121 s; `step` 9, at most 87 s; `pd` 138 s; `supply` 221 s |
-| `make test` in CI's run of b6f784f (pytest, layout, both `signoff run`s), 8 cores | 1885 s (31.4 minutes), against the architecture's 40 and the specification's aim of 30 |
+| One `cal` run, signoff's deck of ss_cold sample 1 from CI's run of f9ae12b, alone on one core (2026-12-20) | 414 s CPU (416 s wall, 65,075 iterations); budget 360 s (`cal_run_time` in `signoff/pending`, doc/notes/cal-run-time.md); 469 s with five compares a trim, 637 s for the first cut |
+| One `wake` run, ss_cold at 85 C, the same run's deck, alone | 114 s CPU; budget 240 s |
+| One `step` run, ss_cold at 85 C, the same run's deck, alone | 86 s CPU; budget 120 s |
+| One `supply` run at tt, alone (b6f784f) | 190 s CPU with the 0.9 us timeline (387 s with the 1.5 us one, the same figure; doc/notes/supply-average-aliasing.md) |
+| In CI's run of f9ae12b, eight runs sharing the machine (ngspice's own elapsed time) | `cal` 15 runs, at most 630 s each (8722 s in all); `wake` 9, at most 153 s; `step` 9, at most 113 s; `pd` 181 s; `supply` 258 s |
+| `make test` in CI's run of f9ae12b (pytest, layout, both `signoff run`s), 8 cores | 2186 s (36.4 minutes), against the architecture's 40 and the specification's aim of 30 |
+| The same on b6f784f (five compares a trim, the uncascoded bias), the same machine | 1885 s (31.4 minutes); its `cal` runs took at most 588 s each (8074 s in all) |
 | The same on 6994ad8 (this README and the pending list's wording changed), the same machine | 2340 s (39.0 minutes), the same table to the last digit; its `cal` runs took up to 713 s each (10,080 s in all), so the machine ran about a quarter slower |
 | The same on aad30e9 (latch comments, the headroom command's check and tests), the same machine | 2372 s (39.5 minutes), the same table |
 

@@ -4,7 +4,7 @@ DR9 gave a `cal` run at most 4 minutes on one core at ss_cold, and the review of
 (R3-12) 6 minutes. After three recorded attempts the first cut took about 11 minutes there
 (637 s, seed 1, alone on the machine). A fourth attempt, with design levers, brought the run to
 about 7.5 minutes of CPU with the drawn array: 72,000 Newton iterations against 100,000. A
-fifth, four compares a trim, took 10 % more off, to about 7 minutes. The budget stays missed;
+fifth, four compares a trim, took 10 % more off: 414 s alone (6.9 minutes). The budget stays missed;
 this note says why, and what was tried.
 
 ## Attempt 1 (2026-12-19): step limit and clock
@@ -155,8 +155,10 @@ calibration and the model takes those reads.
 
 ## Where it stands
 
-Signoff's deck of ss_cold sample 1 took 469 s alone before attempt 5 (2026-12-20); with 10.3 %
-fewer iterations it comes to about 420 s, against 360 s. A compare's events and the reads are
+Signoff's deck of ss_cold sample 1 took 469 s alone before attempt 5 (2026-12-20), and the same
+deck from CI's run of f9ae12b (four compares a trim, and the cascoded bias of
+doc/notes/full-scale-bias.md) 414 s of CPU alone (416 s wall, 65,075 iterations), against
+360 s. A compare's events and the reads are
 what is left: the 64 compares and 42 reads are fixed by the search and by what the bench must
 measure, and each costs its points whatever the slot's length (a slot shortened from 100 to
 80 ns would save about 4 points a compare at the 5 ns step limit). The levers left are the
@@ -227,3 +229,4 @@ runs sharing the machine unless stated; `run_deck.py DECK --corner C --seed S`.
 | the same | | reltol 3e-4, xtrtol 7, step limit 10 ns | ss 1 | 393 | 58,539 |
 | the design of 13436ce, five compares | | reltol 1e-3 | ss 1 | 442 (load 5) | 72,143 |
 | four compares a trim | | reltol 1e-3 | ss 1 | 464 (load 5) | 64,719 |
+| signoff's deck of ss_cold sample 1, CI run of f9ae12b | cascoded bias | reltol 1e-3 | ss 1 | 414 (alone) | 65,075 |

@@ -106,6 +106,11 @@ near 0.33 uA at the present gm/ID and near 0.28 uA at attempt 3's, and five samp
 replica, and the bias block already draws about 105 uA from VDD at tt (`cells` bench), against
 its budget of 100 uA.
 
+The cascoded bias mirror that came after these attempts (doc/notes/full-scale-bias.md) took
+the worst wake to 115.1 ns (CI run of f9ae12b, ss_cold, 85 C), which leaves about 2.6 pF for
+VBN, about 5 times the present unit's area, and a common-error sigma near 0.42 uA. On that
+run's samples (new dies) the row's worst was 0.858 uA at tt sample 2.
+
 ## Conclusion
 
 The row stays missed. The best figure of the three attempts is attempt 3, 0.854 uA at tt
