@@ -254,6 +254,15 @@ def connect(fet, tracks, up=()):
             stub(x, low, tracks.reach(net, x))
 
 
+def fet_row(fets, x, y, tracks):
+    """Fets side by side from x, each joined to its tracks; returns the x after the last gap."""
+    for fet in fets:
+        fet.draw(x, y)
+        connect(fet, tracks)
+        x += fet.width + GAP
+    return x
+
+
 def sequence(errors, bound_step=0.05):
     """Switching order that keeps the running sum of errors within a bound (INL-bounded search)."""
     names = list(errors)
@@ -509,11 +518,7 @@ def main(path):
     channel.draw()
 
     # n group of the bias beside the grid
-    x = n_x0 + 475
-    for fet in n_fets:
-        fet.draw(x, y_n)
-        connect(fet, n_channel)
-        x += fet.width + GAP
+    x = fet_row(n_fets, n_x0 + 475, y_n, n_channel)
     rail = tap_strip("p", n_x0, x - GAP, y_n_tap)
     rect("m1", n_x0, rail - 150, vss_x, rail + 150)
     via(vss_x, rail, "m1", "m4")
@@ -521,11 +526,7 @@ def main(path):
     centred("via3", vss_x, n_channel.y["vss"], 200, 200)
 
     # p group of the bias in one well, over the top channel
-    x = x0 + 475
-    for fet in p_fets:
-        fet.draw(x, y_p)
-        connect(fet, p_channel)
-        x += fet.width + GAP
+    x = fet_row(p_fets, x0 + 475, y_p, p_channel)
     rail = tap_strip("n", x0 + 475, p_end, y_p_tap)
     rect("nwell", x0 - 225, y_p - 700, p_end + 305, y_p_tap + 600)
     rect("m1", vdd_x, rail - 150, p_end, rail + 150)
@@ -574,11 +575,7 @@ def main(path):
         else:
             link(x, n_channel.reach(net, x), m_channel.reach(net, x))
         x += TRACK_PITCH
-    xm = n_x0 + 475
-    for fet in mirror:
-        fet.draw(xm, y_m)
-        connect(fet, m_channel)
-        xm += fet.width + GAP
+    fet_row(mirror, n_x0 + 475, y_m, m_channel)
     rail = tap_strip("n", n_x0 + 475, m_end, y_m_tap)
     rect("nwell", n_x0 - 225, y_m - 700, m_end + 305, y_m_tap + 600)
     # one track left free: the via's metal-4 pad is wider than a link
