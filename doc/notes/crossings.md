@@ -58,3 +58,33 @@ of 34 fF; it is 36 fF since (doc/notes/switch-gate-wires.md), which moved the lo
 - Design review R3-7's near-misses (`calpath` 0.0996 uA at ff_hot_low, the smallest CALDAC step
   0.920 uA at ss_cold_rlow) came from the first cut: `calpath` now holds by a wide margin at
   every crossing, and the CALDAC steps miss on mismatch samples at every condition.
+
+## Again, after the cascoded bias mirror
+
+The cascoded bias mirror (doc/notes/full-scale-bias.md) moved VBN, VBC and the ICAS levels, and
+the array it widened took the gate-wire estimate to 39 fF, so the benches that see them were run
+again at the five crossings on the design of CI's run of f9ae12b (2026-12-20, `signoff sim
+build/crossings.toml bias wake cells headroom latch` and `calpath --samples 5`, the same
+corners). `cmp` and `cmp_trip` were not run again: the comparator is unchanged.
+
+| Bench | Rows | Worst at the crossings | Where | Outcome (before) |
+|---|---|---|---|---|
+| `bias` | fullscale (within 2 %) | +1.54 % | ff_hot_rhigh, 85 C | met (a new row) |
+| `wake` | wake (150 ns) | 115.1 ns | ss_hot_low, 85 C | met |
+| `cells` | ratio_err (0.3 uA), ratio_drift (0.25 uA) | 0.145 uA; 0.026 uA | ff_hot_low; ff_cold | met (0.144; 0.020) |
+| `cells`, samples 1 to 5 | trim_range (6.3 uA) | 3.86 uA | ff_cold sample 5 | met (5.48) |
+| `cells`, samples 1 to 5 | ratio_err_samples (0.3 uA) | 1.01 uA | ff_cold sample 2 | missed, as at the locked corners (2.07) |
+| `cells`, samples 1 to 5 | unary_sigma (1.6 %, a typical-corner row) | 1.70 % mean | ff_cold | above the typical corner's budget, as before (1.70) |
+| `headroom` | headroom (0.05 V) | 0.0697 V | ff_hot_low | met, with margin now (0.0500 at ss_hot_low) |
+| `latch` | latch_cross (1 ns), latch_level (1.3 V) | 0.767 ns; 1.348 V | ss_hot_low -40 C; ff_hot_low -40 C | met (0.728; 1.339) |
+| `latch` | latch_supply (60 uA) | 140.2 uA | ff_hot_rhigh | missed, as at the locked corners (130.6) |
+| `calpath`, samples 1 to 5 | calpath, calpath_ref (0.1 uA) | 0.0257 uA; 0.0098 uA | ss_cold_rlow sample 3; ss_hot_low sample 2 | met (0.0164; 0.0325) |
+| `calpath`, samples 1 to 5 | caldac_step_low (0.9 uA), caldac_step_high (1.1 uA) | 0.681 uA; 1.187 uA | ss_cold_rlow sample 1; ff_cold sample 4 | missed, as at the locked corners (0.751; 1.154) |
+| `calpath`, samples 1 to 5 | caldac_reach (6.3 uA) | 6.453 uA | ss_cold_rlow sample 2 | met (6.547) |
+
+The samples of `cells` and `calpath` are new dies since the bias change (its devices come
+before the array's in the netlist, so every later mismatch draw moved), so the sample rows
+compare other draws than before. Nothing that is met at the locked corners failed at a
+crossing. The least headroom at any crossing is now 0.0697 V (ff_hot_low), where it was 0.0500 V
+at ss_hot_low: VBC sits lower there, set by its own branch.
+
