@@ -85,6 +85,7 @@ corners). `cmp` and `cmp_trip` were not run again: the comparator is unchanged.
 The samples of `cells` and `calpath` are new dies since the bias change (its devices come
 before the array's in the netlist, so every later mismatch draw moved), so the sample rows
 compare other draws than before. Nothing that is met at the locked corners failed at a
-crossing. The least headroom at any crossing is now 0.0697 V (ff_hot_low), where it was 0.0500 V
-at ss_hot_low: VBC sits lower there, set by its own branch.
+crossing. The least headroom at any crossing is now 0.0697 V (ff_hot_low), and ss_hot_low, which
+had 0.0500 V, has 0.077 V: VBC is set by its own branch now and sits lower at the slow corner
+(1.13 against 1.20 V at ss_cold, -40 C, doc/notes/full-scale-bias.md).
 
