@@ -197,11 +197,14 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
    * - R3-9 A replica per kind of source puts mirror mismatch on every unary cell
      - high
      - One VBN for every source (``nepdac_bias``); the reference the split master of unary
-       units (``nepdac_array``).
+       units (``nepdac_array``). The 64 uA replica branch fed by a cascoded PMOS mirror, so
+       the LSB holds at 4 uA over corners (doc/notes/full-scale-bias.md).
      - Row ``trim_range`` (samples 1 to 5); ``cal`` prints ``range_flag``, no row gates it.
        ``ratio_err`` is judged on the nominal netlist; over samples the row
        ``ratio_err_samples`` judges the error common to a die's 15 unary cells against
-       0.3 uA and misses (in ``signoff/pending``: the master's mismatch, R3-14).
+       0.3 uA and misses (in ``signoff/pending``: the master's mismatch, R3-14; three
+       attempts in doc/notes/ratio-err-samples.md). Row ``fullscale`` (the bias schematic,
+       every corner at -40, 27, 85 C).
    * - R3-10 A second bias line misses the wake budget
      - high
      - No second source line: VBN alone (``nepdac_bias``).

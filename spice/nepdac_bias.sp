@@ -21,8 +21,9 @@ xmi2 ib iref vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=2.8 m=4 ad=0.41 as=0.41 pd=
 xmp0 a0 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmq0 pg pc a0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrb pg pc vss sky130_fd_pr__res_high_po w=1 l=20
-* cascodes at l=2: their drain pull on vsg is the copy's error at ff_hot, 85 c; the mirror devices
-* sit near the edge of saturation there
+* cascodes at l=2 with twice the fingers, the mirror's w/l: their drain pull on vsg is the copy's
+* error at ff_hot, 85 c, where the mirror devices sit near the edge of saturation. in power-down
+* a0 and a1 float between off devices; they are back within the wake (wake bench)
 xmp1 a1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmq1 vbn pc a1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

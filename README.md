@@ -116,7 +116,7 @@ Not met, each listed in `signoff/pending` with its reason and best figure:
 
 The bias draws 166 to 179 uA from VDD (`bias` bench), over the architecture's block budget of
 100 uA: the cascoded mirror's four IREF copies and VBC's own branch buy the full scale and its
-wake (doc/notes/full-scale-bias.md). The macro's supply row has the room (0.41 mA of 0.6).
+wake (doc/notes/full-scale-bias.md). The macro's supply row has the room (0.4085 mA of 0.6 at tt in the same run).
 
 Records made outside CI: the crossed corners (doc/notes/crossings.md), the drift of a
 calibration from -40 to 85 C and back (`make drift`, doc/notes/drift.md: at tt and ss on

@@ -37,7 +37,8 @@ The branch now lands on VBN, and VBC has a branch of its own (`spice/nepdac_bias
 - IREF reaches the PMOS side through four copies (32 uA) in place of one. With one copy the
   cascode gates (about 1.2 pF) slewed on 8 uA and a model of the wake (the bias with lumped gate
   loads) took 180 to 200 ns; with two copies the `wake` bench took 107.7 to 129.7 ns at ss_cold.
-  The four copies also average `xmi2`'s draw.
+  In the drawn array the four copies are four devices with their own draws, which average;
+  the schematic's `m=4` takes one draw for all four.
 - VBC = VK + I R, with `xmp2` (four units of the mirror, 37 to 48 uA) into `xr` (w=1 l=20) and
   `xmk`, two unit sources as a diode at VBN's density. The branch is uncascoded (VDD - VBC is
   0.49 V at ss_cold), so its current follows its drain voltage, which moves only the ICAS level.
@@ -105,7 +106,8 @@ above):
 | 4 | 0.3388 | 0.2076 | 3.9227 | 0.8509 |
 | 5 | 0.2004 | 0.1378 | 3.8888 | 0.6417 |
 
-Every trim stayed in range (range_flag 0) and calibration took 8.45 us. The LSB now spreads
+Every trim stayed in range (range_flag 0) and calibration took 8.45 us (these runs had the
+controller of five compares a trim; CI's run of f9ae12b, with four, gave the same five figures). The LSB now spreads
 3.80 to 4.02 uA against 3.45 to 3.68 uA in CI's run of b6f784f; what is left is the master's
 and the replica's own mismatch, which the bias cannot remove. The quantisation figure above
 says that about one die in 120 still misses 0.5 LSB at the lowest of these LSBs, against one in
