@@ -62,7 +62,7 @@ holds them "on the schematic". The controller acts through d_cosim in `cal`, `st
 | Stretch: the model's SFDR for a tone near fs/10, with the seed's calibrated cells | at least 60 |  | dBc |  |  |  | not measured (stretch) |
 | Reported: leakage of the calibration-code retention registers, from the cell library | no limit |  | nW |  |  |  | not measured (stretch) |
 | INL after calibration at the typical corner, on the mismatch samples | at most 0.5 | 0.3462 | LSB | tt sample 3 | 0.2376 | 0.3462 | met on the schematic |
-| Error of the VBN branch current that sets the LSB (64 uA for 4 uA) at -40, 27 and 85 C, the bias alone on an ideal 8 uA IREF | at least -2, at most 2 | 1.4967 | % | ff_hot temp=85 | -0.58832 | 1.4967 | met |
+| Error of the VBN branch current that sets the LSB (64 uA for 4 uA) at -40, 27 and 85 C, the bias schematic alone on an ideal 8 uA IREF | at least -2, at most 2 | 1.4967 | % | ff_hot temp=85 | -0.58832 | 1.4967 | met |
 | Systematic error of a unary cell against the reference (binary cells plus dummy), the largest at -40, 27 and 85 C | at most 0.3 | 0.078285 | uA | ff_hot | 0.040285 | 0.078285 | met |
 | Unary-to-reference error common to the 15 unary cells of a die (the mean of their errors), on the mismatch samples | at most 0.3 | 0.8579 | uA | tt sample 2 | 0.10746 | 0.8579 | missed |
 | Largest trim that a unary or the temp code must make, its own and the master's mismatch and one step of q_A | at most 6.3 | 3.3745 | uA | tt sample 5 | 2.7866 | 3.3745 | met |
@@ -156,6 +156,7 @@ bench shows the lines coming back from their power-down clamps.
 | In CI's run of f9ae12b, eight runs sharing the machine (ngspice's own elapsed time) | `cal` 15 runs, at most 630 s each (8722 s in all); `wake` 9, at most 153 s; `step` 9, at most 113 s; `pd` 181 s; `supply` 258 s |
 | `make test` in CI's run of f9ae12b (pytest, layout, both `signoff run`s), 8 cores | 2186 s (36.4 minutes), against the architecture's 40 and the specification's aim of 30 |
 | The same on a0a83da (the layout script's rows drawn by one helper with the same extraction, notes and this README), the same machine | 2050 s (34.2 minutes), the same table to the last digit |
+| The same on 0d6ba78 (review: a row's wording, comments, notes and pending figures), the same machine | 2330 s (38.8 minutes), the same figures; only the fullscale row's wording changed |
 | The same on b6f784f (five compares a trim, the uncascoded bias), the same machine | 1885 s (31.4 minutes); its `cal` runs took at most 588 s each (8074 s in all) |
 | The same on 6994ad8 (this README and the pending list's wording changed), the same machine | 2340 s (39.0 minutes), the same table to the last digit; its `cal` runs took up to 713 s each (10,080 s in all), so the machine ran about a quarter slower |
 | The same on aad30e9 (latch comments, the headroom command's check and tests), the same machine | 2372 s (39.5 minutes), the same table |
