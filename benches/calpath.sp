@@ -211,6 +211,8 @@ echo "caldac_step_ua = $&caldac_step_ua"
 echo "caldac_step_min_ua = $&caldac_step_min_ua"
 echo "caldac_step_max_ua = $&caldac_step_max_ua"
 echo "caldac_reach_ua = $&caldac_reach_ua"
+* the levels at codes -7 to +7, for the model's trim residual (benches/calpath_post.py)
+echo "caldac_levels_ua: $&ic"
 print steps
 .endc
 .end
