@@ -4,6 +4,7 @@ SEED ?= 1
 SEEDS ?= 1 2 3 4 5
 JOBS ?= 3
 BUILD := build
+NUM_CORES ?= $(shell nproc)
 
 RTL := rtl/nepdac_ctrl.sv
 COSIM := $(BUILD)/cosim/nepdac_ctrl_cosim.so
@@ -14,7 +15,7 @@ RESET_TB := $(BUILD)/reset/reset_tb
 GDS := $(BUILD)/layout/nepdac_array.gds
 EXTRACTED := $(BUILD)/extracted/nepdac_array.spice
 
-.PHONY: all cosim stim tables cal drift headroom ctrl-bench reset-test test pytest signoff layout pex model datasheet clean
+.PHONY: all cosim stim tables cal drift headroom ctrl-bench reset-test flow test pytest signoff layout pex model datasheet clean
 
 all: cosim stim $(CTRL_TB) $(RESET_TB)
 
@@ -56,6 +57,11 @@ $(RESET_TB): $(RTL) benches/reset_tb.sv
 
 reset-test: $(RESET_TB)
 	vvp -n $(RESET_TB)
+
+# the controller through the stock flow, afresh each time, then timed at the slow and fast
+# corners; prints the flow bench's figures
+flow:
+	$(PYTHON) flow/run.py --out $(BUILD)/flow --cores $(NUM_CORES)
 
 cal: cosim stim
 	$(PYTHON) scripts/run_deck.py benches/cal.sp --corner $(CORNER) --seed $(SEED) \

@@ -112,7 +112,7 @@ Not met, each listed in `signoff/pending` with its reason and best figure:
 - The latches' block budget (`latch_supply`, 110 to 140 uA against 60), after three attempts;
   the macro's supply row is met.
 - The run time of one `cal` run (414 s alone against 360) and CI's 30-minute aim.
-- The model, the controller's OpenROAD run and the datasheet are not built yet.
+- The model and the datasheet are not built yet.
 
 The bias draws 166 to 179 uA from VDD (`bias` bench), over the architecture's block budget of
 100 uA: the cascoded mirror's four IREF copies and VBC's own branch buy the full scale and its
@@ -180,12 +180,24 @@ Other targets:
 | `make drift CORNER=tt` | Not in CI: the `cal` deck calibrating at -40 C, then the same deck and seed at 85 C with those codes written over the code port in place of the calibration, and the reverse, for seeds 1 to 5 (`SEEDS`), three runs at a time (`JOBS`); its record is doc/notes/drift.md |
 | `make tables` | gm/ID, ID/W, fT, intrinsic gain and switch-delay tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the three conditions, into `build/tables/` |
 | `make ctrl-bench`, `make reset-test` | The controller's Verilator and Icarus benches |
+| `make flow` | The controller through the stock OpenROAD flow into `build/flow/`, then timed at the slow and fast corners; `NUM_CORES` (default: `nproc`) |
 
 `make model datasheet` is not built yet and fails (listed in `signoff/pending`).
 
+`make flow` runs the controller through OpenROAD-flow-scripts on sky130_fd_sc_hd at a 20 ns
+clock (`flow/config.mk`, constraints in `flow/nepdac_ctrl.sdc`), afresh each time, and leaves
+the final odb, GDS, netlist and reports in `build/flow/`. The routed layout is then timed in
+OpenSTA one corner at a time, ss_100C_1v60 with the kit's largest RC and ff_n40C_1v95 with its
+smallest, with a 5 % derate (`flow/sta.tcl`). It prints the figures of the `flow` bench: the
+worst setup and hold slacks, the routing and antenna violations, and the leakage of the 80
+retention flip-flops (the 64 code bits and 16 range bits) from the tt_025C_1v80 library. The
+`flow` bench on 2026-12-21 gave 3.27 ns of setup slack, 0.149 ns of hold slack, no violation
+and 0.932 nW, in 11 minutes of wall time on three cores of a shared machine.
+
 The project needs these tools on PATH: ngspice 45 with its XSPICE code models and
 `vlnggen`, Verilator, Icarus Verilog, Magic, netgen, KLayout, Python 3.11 with the packages of
-`requirements.txt`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off
+`requirements.txt`, the SKY130 kit under `$PDK_ROOT`, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and `signoff`, the project's sign-off
 command. signoff's last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that every item that failed is listed in `signoff/pending`, which CI prints.
 
@@ -196,6 +208,7 @@ means that every item that failed is listed in `signoff/pending`, which CI print
 | `spice/` | One subcircuit a block: `nepdac_bias`, `nepdac_src` (four unit sources in parallel: every source of the array), `nepdac_cell` (cascode and switches, with `nepdac_switch` and `nepdac_split`, the master's 16 split devices), `nepdac_caldac`, `nepdac_latch`, `nepdac_clkbuf`, `nepdac_cmp`; the levels `nepdac_array` (the drawn cell, whose instances the layout draws) and `nepdac_core` |
 | `layout/` | `nepdac_array.py`, the gdstk script that draws the array |
 | `rtl/` | The controller `nepdac_ctrl` and its d_cosim wrapper |
+| `flow/` | The controller's flow configuration, its constraints, the hook after the clock tree, the one-corner timing script and `run.py`, which runs them and prints the `flow` figures |
 | `benches/` | ngspice decks of every row, the `headroom` command, their timelines (`plan.py`) and post scripts; the controller's Verilator and Icarus benches |
 | `model/` | Static linearity from cell currents |
 | `scripts/` | Tables, the d_cosim link generator, the `make cal` and `make drift` runners, plots |
