@@ -192,7 +192,8 @@ smallest, with a 5 % derate (`flow/sta.tcl`). It prints the figures of the `flow
 worst setup and hold slacks, the routing and antenna violations, and the leakage of the 80
 retention flip-flops (the 64 code bits and 16 range bits) from the tt_025C_1v80 library. The
 `flow` bench on 2026-12-21 gave 3.27 ns of setup slack, 0.149 ns of hold slack, no violation
-and 0.932 nW, in 11 minutes of wall time on three cores of a shared machine.
+and 0.932 nW, in 9.8 and 11.1 minutes of wall time (two runs, the same figures) on three
+cores of a shared machine.
 
 The project needs these tools on PATH: ngspice 45 with its XSPICE code models and
 `vlnggen`, Verilator, Icarus Verilog, Magic, netgen, KLayout, Python 3.11 with the packages of
