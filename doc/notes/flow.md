@@ -20,7 +20,7 @@ to the end of a long clock branch could lose the first margin without a failing 
 
 # Run time
 
-Two `flow` bench runs took 9.8 and 11.1 minutes of wall time on three cores of a machine that other runs kept
-busy (2026-12-21); detailed routing was 4 to 7 minutes of it. The first routing pass leaves
-about 700 violations (711 at 40 % core utilization, 691 at 25 %) that four more passes clear,
-so a lower utilization bought little and the flow keeps 40 %.
+Two `flow` bench runs took 9.8 and 11.1 minutes of wall time on three cores of a machine that
+other runs kept busy (2026-12-21); detailed routing was 4 to 7 minutes of each. The first
+routing pass leaves about 700 violations (711 at 40 % core utilization, 691 at 25 %) that four
+more passes clear, so a lower utilization bought little and the flow keeps 40 %.
