@@ -14,7 +14,7 @@ RESET_TB := $(BUILD)/reset/reset_tb
 GDS := $(BUILD)/layout/nepdac_array.gds
 EXTRACTED := $(BUILD)/extracted/nepdac_array.spice
 
-.PHONY: all cosim stim tables cal drift headroom ctrl-bench reset-test test pytest signoff layout pex model datasheet clean
+.PHONY: all cosim stim tables cal drift headroom ctrl-bench reset-test test pytest signoff layout pex model model-gmid vectors datasheet clean
 
 all: cosim stim $(CTRL_TB) $(RESET_TB)
 
@@ -45,8 +45,10 @@ $(CTRL_TB): $(RTL) benches/ctrl_tb.sv
 		--top-module ctrl_tb $(RTL) benches/ctrl_tb.sv -Mdir $(BUILD)/ctrl/obj > $(BUILD)/ctrl/build.log 2>&1 \
 		|| (tail -20 $(BUILD)/ctrl/build.log; exit 1)
 
+VECTORS := tests/cases/search_vectors.txt
+
 ctrl-bench: $(CTRL_TB)
-	$(CTRL_TB) +seed=1
+	$(CTRL_TB) +seed=1 +vectors=$(VECTORS)
 
 # icarus is four-state: every register starts unknown until rst_n
 $(RESET_TB): $(RTL) benches/reset_tb.sv
@@ -95,7 +97,25 @@ layout: $(GDS)
 pex: $(GDS)
 	signoff extract signoff/nepdac_array.toml nepdac_array
 
-model datasheet:
+# the model's parameters come from signoff's run folder of the specification (RUNS); DIES a corner
+RUNS ?= $(BUILD)/signoff/nepdac
+DIES ?= 10000
+
+model:
+	$(PYTHON) -m model.run --runs $(RUNS) --dies $(DIES) --seed 1 --out $(BUILD)/model
+
+# the shared vectors of the search (tests/cases), from the model's draws at the three corners
+vectors:
+	$(PYTHON) -m model.vectors $(VECTORS) --runs $(RUNS) --seed 1
+
+# gm/id of the array's devices at -40, 27 and 85 C, typed into model/params.py; the schematic,
+# since gm/id needs the device names
+model-gmid:
+	mkdir -p $(BUILD)
+	printf 'include = "signoff/nepdac.toml"\n\n[[bench]]\nname = "unit_gmid"\ndeck = "benches/unit_gmid.sp"\n' > $(BUILD)/model_gmid.toml
+	signoff sim $(BUILD)/model_gmid.toml unit_gmid --corner tt,ss_cold,ff_hot --schematic --out $(BUILD)/signoff/model_gmid
+
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 clean:

@@ -23,12 +23,15 @@ module ctrl_tb;
 
   always #10 clk = ~clk;
 
-  // analog stand-in: currents in uA, OUT = 1 when the CALB current is the larger
+  // analog stand-in: currents in uA, OUT = 1 when CALB - CALA exceeds the trip. Each caldac
+  // (unary 0 to 14, then the temp source's) has its own bit weights, summed in model/search.py's
+  // order so that the shared vectors decide every compare as the model does.
   real i_unary [15];
   real i_temp;
   real i_ref;
-  real step_ua = 1.0;
-  real offset_ua = 0.0;
+  real sink_ua [16][3];
+  real source_ua [16][3];
+  real trip_ua = 0.0;
   int  stuck = 0;
   int  flip_at = -1;
   int  compare_count = 0;
@@ -38,11 +41,28 @@ module ctrl_tb;
   function automatic real caldac_ua(input int i);
     real s = 0.0;
     for (int k = 0; k < 3; k++) begin
-      if (sk[3*i + k]) s += step_ua * (1 << k);
-      if (!srb[3*i + k]) s -= step_ua * (1 << k);
+      if (sk[3*i + k]) s += sink_ua[i][k];
+      if (!srb[3*i + k]) s -= source_ua[i][k];
     end
     return s;
   endfunction
+
+  // the same current for a signed code, as the controller shows it in sign and magnitude
+  function automatic real caldac_code_ua(input int i, input int c);
+    real s = 0.0;
+    int m = (c < 0) ? -c : c;
+    for (int k = 0; k < 3; k++)
+      if ((m >> k) & 1) s += (c > 0) ? sink_ua[i][k] : -source_ua[i][k];
+    return s;
+  endfunction
+
+  task automatic set_steps(input real step);
+    for (int i = 0; i < 16; i++)
+      for (int k = 0; k < 3; k++) begin
+        sink_ua[i][k] = step * (1 << k);
+        source_ua[i][k] = step * (1 << k);
+      end
+  endtask
 
   function automatic real cala_ua();
     return temp_en ? i_temp + caldac_ua(15) : 0.0;
@@ -66,11 +86,11 @@ module ctrl_tb;
   always @(posedge cmp_clk) begin
     logic decision;
     if (eq || $realtime - eq_opened < 50.0) fail("decision less than 50 ns after the buses opened");
-    decision = (calb_ua() > cala_ua() + offset_ua);
+    decision = (calb_ua() - cala_ua() > trip_ua);
     if (stuck == 1) decision = 1'b1;
     if (stuck == 2) decision = 1'b0;
-    if (compare_count == flip_at && calb_ua() - cala_ua() - offset_ua < 0.3
-        && calb_ua() - cala_ua() - offset_ua > -0.3)
+    if (compare_count == flip_at && calb_ua() - cala_ua() - trip_ua < 0.3
+        && calb_ua() - cala_ua() - trip_ua > -0.3)
       decision = ~decision;
     compare_count++;
     cmp_out <= decision;
@@ -141,14 +161,14 @@ module ctrl_tb;
   function automatic int expect_temp();
     int c;
     for (c = -7; c <= 7; c++)
-      if (!(i_ref > i_temp + c * step_ua + offset_ua)) return c;
+      if (!(i_ref - (i_temp + caldac_code_ua(15, c)) > trip_ua)) return c;
     return 7;
   endfunction
 
   function automatic int expect_unary(input int i, input real temp_eff);
     int c;
     for (c = 7; c >= -7; c--)
-      if (!(i_unary[i] + c * step_ua > temp_eff + offset_ua)) return c;
+      if (!((i_unary[i] + caldac_code_ua(i, c)) - temp_eff > trip_ua)) return c;
     return -7;
   endfunction
 
@@ -160,7 +180,7 @@ module ctrl_tb;
     want = expect_temp();
     if (c < want - slack || c > want + slack)
       fail($sformatf("%s: temp code %0d, expected %0d", name, c, want));
-    temp_eff = i_temp + c * step_ua;
+    temp_eff = i_temp + caldac_code_ua(15, c);
     for (int i = 0; i < 15; i++) begin
       read_code(i, c, r);
       want = expect_unary(i, temp_eff);
@@ -191,17 +211,15 @@ module ctrl_tb;
     logic r;
     real temp_eff;
     set_cells(0.0, 0.0);
-    offset_ua = 0.0;
+    trip_ua = 0.0;
     compare_count = 0;
     start_cal();
     wait_done(2000);
     read_code(15, c, r);
-    temp_eff = i_temp + c * step_ua;
+    temp_eff = i_temp + caldac_code_ua(15, c);
     i_unary[3] = temp_eff + high_by;
     start_cal();
     wait_done(2000);
-    read_code(15, c, r);
-    temp_eff = i_temp + c * step_ua;
     read_code(3, c, r);
     if (c < lo || c > hi)
       fail($sformatf("unary %0.2f uA off: code %0d, expected %0d..%0d", high_by, c, lo, hi));
@@ -213,7 +231,7 @@ module ctrl_tb;
     int c;
     logic r;
     set_cells(0.0, -low_by);
-    offset_ua = 0.0;
+    trip_ua = 0.0;
     start_cal();
     wait_done(2000);
     read_code(15, c, r);
@@ -221,6 +239,74 @@ module ctrl_tb;
       fail($sformatf("temp %0.2f uA low: code %0d, expected %0d", low_by, c, want));
     if (r !== flag)
       fail($sformatf("temp %0.2f uA low: range flag %0b, expected %0b", low_by, r, flag));
+  endtask
+
+  // one vector: the reference, temp and unary currents, six bit weights a caldac, the trip,
+  // then the expected 16 codes and 16 range flags; a missing or short file fails
+  task automatic vector_cases();
+    string path;
+    int fd, got, ch, count, c;
+    int want_code [16];
+    int want_flag [16];
+    logic r;
+    string line;
+    count = 0;
+    if (!$value$plusargs("vectors=%s", path)) begin
+      fail("no vectors file given (+vectors=PATH)");
+      return;
+    end
+    fd = $fopen(path, "r");
+    if (fd == 0) begin
+      fail({"cannot open the vectors file ", path});
+      return;
+    end
+    forever begin
+      ch = $fgetc(fd);
+      if (ch == "#") begin
+        void'($fgets(line, fd));
+        continue;
+      end
+      if (ch < 0) break;
+      void'($ungetc(ch, fd));
+      got = $fscanf(fd, "%f", i_ref);
+      if (got != 1) break;
+      got += $fscanf(fd, "%f", i_temp);
+      for (int i = 0; i < 15; i++) got += $fscanf(fd, "%f", i_unary[i]);
+      for (int i = 0; i < 16; i++) begin
+        for (int k = 0; k < 3; k++) got += $fscanf(fd, "%f", sink_ua[i][k]);
+        for (int k = 0; k < 3; k++) got += $fscanf(fd, "%f", source_ua[i][k]);
+      end
+      got += $fscanf(fd, "%f", trip_ua);
+      for (int i = 0; i < 16; i++) got += $fscanf(fd, "%d", want_code[i]);
+      for (int i = 0; i < 16; i++) got += $fscanf(fd, "%d", want_flag[i]);
+      if (got != 146) begin
+        fail($sformatf("vector %0d: %0d fields read, expected 146", count, got));
+        break;
+      end
+      run_cal_only($sformatf("vector %0d", count));
+      for (int i = 0; i < 16; i++) begin
+        read_code(i, c, r);
+        if (c != want_code[i])
+          fail($sformatf("vector %0d: code %0d is %0d, the model's %0d", count, i, c, want_code[i]));
+        if (r !== 1'(want_flag[i]))
+          fail($sformatf("vector %0d: range flag %0d is %0b, the model's %0d", count, i, r,
+                         want_flag[i]));
+      end
+      count++;
+      // the newline after the flags
+      void'($fgetc(fd));
+    end
+    $fclose(fd);
+    if (count == 0) fail({"no vectors in ", path});
+    $display("%0d shared vectors run", count);
+  endtask
+
+  task automatic run_cal_only(input string name);
+    compare_count = 0;
+    start_cal();
+    wait_done(2000);
+    if (!cal_done) fail({name, ": cal_done low after the run"});
+    if (cal_incomplete) fail({name, ": incomplete flag after a whole run"});
   endtask
 
   // the lines that must hold still in power-down
@@ -339,6 +425,7 @@ module ctrl_tb;
     int seed;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     void'($urandom(seed));
+    set_steps(1.0);
     power_up();
 
     datapath_case();
@@ -384,7 +471,7 @@ module ctrl_tb;
     for (int k = 0; k < 64; k++) begin
       set_cells(2.5, 1.0);
       for (int i = 0; i < 15; i++) i_unary[i] += 0.1;
-      offset_ua = 0.0;
+      trip_ua = 0.0;
       flip_at = k;
       run_cal($sformatf("wrong decision at compare %0d", k), 1);
       flip_at = -1;
@@ -393,12 +480,17 @@ module ctrl_tb;
     // random cells and offsets
     for (int n = 0; n < 40; n++) begin
       set_cells(3.0, ($urandom_range(400) - 200) / 100.0);
-      offset_ua = ($urandom_range(200) - 100) / 100.0;
-      step_ua = 0.9 + $urandom_range(20) / 100.0;
+      trip_ua = ($urandom_range(200) - 100) / 100.0;
+      set_steps(0.9 + $urandom_range(20) / 100.0);
       run_cal($sformatf("random %0d", n), 0);
     end
-    step_ua = 1.0;
-    offset_ua = 0.0;
+    set_steps(1.0);
+    trip_ua = 0.0;
+
+    // the model's shared vectors: every code and flag as model/search.py gives them
+    vector_cases();
+    set_steps(1.0);
+    trip_ua = 0.0;
 
     // dr8: aborts in every state, over the length of a whole run
     set_cells(3.0, 2.0);

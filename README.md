@@ -179,9 +179,24 @@ Other targets:
 | `make headroom CORNER=ss` | The array's saturation margins on its schematic, by group of devices (the row `headroom` reads them from the extracted array) |
 | `make drift CORNER=tt` | Not in CI: the `cal` deck calibrating at -40 C, then the same deck and seed at 85 C with those codes written over the code port in place of the calibration, and the reverse, for seeds 1 to 5 (`SEEDS`), three runs at a time (`JOBS`); its record is doc/notes/drift.md |
 | `make tables` | gm/ID, ID/W, fT, intrinsic gain and switch-delay tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the three conditions, into `build/tables/` |
-| `make ctrl-bench`, `make reset-test` | The controller's Verilator and Icarus benches |
+| `make model` | The model's yield over 10,000 dies a corner (`DIES`), from the block benches' runs in `RUNS` (default `build/signoff/nepdac`, CI's run of the specification); writes `build/model/model.txt` and `model.npz` |
+| `make vectors` | Writes `tests/cases/search_vectors.txt`, the search's shared vectors, from the model's draws |
+| `make model-gmid` | The gm/ID of the unit source, a split device and the CALDAC units at -40, 27 and 85 C (the `unit_gmid` deck on the schematic), which `model/params.py` holds as typed figures |
+| `make ctrl-bench`, `make reset-test` | The controller's Verilator and Icarus benches; `ctrl-bench` also runs every shared vector |
 
-`make model datasheet` is not built yet and fails (listed in `signoff/pending`).
+`make datasheet` is not built yet and fails (listed in `signoff/pending`).
+
+`make model` draws each corner's dies from what the block benches printed in a run of the
+specification: the unary cells' spread and the binary cells' ratios from `cells`, the CALDAC
+bit weights from `calpath`'s sweep, the comparator's trip from `cmp` and `cmp_trip` and its
+noise from `.noise` (an estimate), and the LSB from `cal`. A spread that a bench printed at tt
+alone is carried to the other corners by Pelgrom's law at each corner's gm/ID. Each die is
+calibrated by the controller's own search, with the comparator's noise on every compare, and
+its end-point INL and DNL are judged before and after, then again after a change from one end
+of -40 to 85 C to the other with the codes kept (each source's mismatch error scaled by its
+gm/ID, design review R3-13). The equations, the parameters' runs and the results are in
+doc/notes/model.md. The same search, on dies from the model, makes the shared vectors that
+the controller's Verilator bench must reproduce code for code.
 
 The project needs these tools on PATH: ngspice 45 with its XSPICE code models and
 `vlnggen`, Verilator, Icarus Verilog, Magic, netgen, KLayout, Python 3.11 with the packages of
@@ -197,7 +212,7 @@ means that every item that failed is listed in `signoff/pending`, which CI print
 | `layout/` | `nepdac_array.py`, the gdstk script that draws the array |
 | `rtl/` | The controller `nepdac_ctrl` and its d_cosim wrapper |
 | `benches/` | ngspice decks of every row, the `headroom` command, their timelines (`plan.py`) and post scripts; the controller's Verilator and Icarus benches |
-| `model/` | Static linearity from cell currents |
+| `model/` | The model of errors and noise: parameters from the benches' runs (`params.py`), dies (`die.py`), the search one die at a time (`search.py`) and many at once (`batch.py`), INL and DNL (`linearity.py`), SFDR (`spectrum.py`), `make model` (`run.py`) and the shared vectors (`vectors.py`) |
 | `scripts/` | Tables, the d_cosim link generator, the `make cal` and `make drift` runners, plots |
 | `signoff/` | The locked limits, the project's configurations (`nepdac.toml`, the macro; `nepdac_array.toml`, the drawn array) and the pending list |
 | `tests/` | pytest of the scripts, benches and layout; `tests/cases/` inputs written here; `tests/faults/` the planted faults' patches |
