@@ -280,16 +280,52 @@ def caldac_steps(run, corner, sample=None):
     return printed_vector(run.text(corner, sample), "steps", 14, where)
 
 
-def unit_sigma(side):
-    """sigma of one caldac unit: a bit of u units errs by sigma/sqrt(u), pooled over bits."""
+def caldac_samples(run, corner, samples):
+    """Bit weights of each sample's caldac: (samples, 2, 3), sinking then sourcing."""
+    return np.array([caldac_weights(caldac_steps(run, corner, n)) for n in samples])
+
+
+def caldac_mean(side):
+    """A bit's weight at the corner: calpath runs its samples alone, so their mean."""
     def measure(run, corner, samples):
-        nominal = caldac_weights(caldac_steps(run, corner))[side]
-        terms = []
-        for n in samples:
-            weights = caldac_weights(caldac_steps(run, corner, n))[side]
-            terms.append((weights / nominal - 1) ** 2 * UNITS)
-        return float(np.sqrt(np.mean(terms)))
+        return caldac_samples(run, corner, samples)[:, side].mean(axis=0)
     return measure
+
+
+def unit_sigma(side):
+    """sigma of one caldac unit: a bit of u units errs by sigma/sqrt(u), pooled over the bits
+    of the samples about their mean."""
+    def measure(run, corner, samples):
+        weights = caldac_samples(run, corner, samples)[:, side]
+        error = weights / weights.mean(axis=0) - 1
+        return float(np.sqrt(np.sum(error ** 2 * UNITS) / ((len(samples) - 1) * UNITS.size)))
+    return measure
+
+
+# the caldac's step moves with the corner through its bias, which no gm/id ratio gives; the
+# ratio of each side's mean bit weight at the corner to tt's over samples 1 to 5 is typed here
+# from the model_blocks run (signoff sim ... calpath --corner tt,ss_cold,ff_hot --samples 5,
+# 2026-12-21), for a run folder whose calpath samples are at tt alone
+CALDAC_SCALE = {"tt": (1.0, 1.0), "ss_cold": (0.9885, 0.9812), "ff_hot": (1.0178, 1.007)}
+CALDAC_SCALE_RUN = "calpath on samples 1 to 5 at each corner, 2026-12-21"
+
+
+def caldac_nominal(run, corner):
+    """Mean bit weights (sink, source) at corner and the words that say where they came from."""
+    samples = run.samples(corner)
+    if len(samples) >= 2:
+        weights = caldac_samples(run, corner, samples).mean(axis=0)
+        return weights[0], weights[1], (f"mean of calpath {corner} samples {span(samples)} "
+                                        f"({run.folder})")
+    reference = run.samples(REFERENCE_CORNER)
+    scale = CALDAC_SCALE[corner]
+    if len(reference) < 2 or scale is None:
+        raise ParameterError(f"calpath: fewer than two samples at {corner} and no scale from "
+                             f"{REFERENCE_CORNER}")
+    weights = caldac_samples(run, REFERENCE_CORNER, reference).mean(axis=0)
+    return (weights[0] * scale[0], weights[1] * scale[1],
+            f"mean of calpath {REFERENCE_CORNER} samples {span(reference)} ({run.folder}) times "
+            f"{scale[0]:.4f} sinking and {scale[1]:.4f} sourcing ({CALDAC_SCALE_RUN})")
 
 
 def trip_sigma(run, corner, samples):
@@ -333,8 +369,7 @@ def load(folders, corner):
     fractions = binary_ratios(nominal) * BRANCHES / 16
     sources["systematic"] = f"cells {corner}, nominal ({cells.folder})"
 
-    sink, source = caldac_weights(caldac_steps(calpath, corner))
-    sources["caldac"] = f"calpath {corner}, nominal ({calpath.folder})"
+    sink, source, sources["caldac"] = caldac_nominal(calpath, corner)
 
     found = cmp.figures(corner, names=["noise_ua", "trip_ua"])
     sources["cmp"] = f"cmp {corner}, nominal, noise_ua an estimate from .noise ({cmp.folder})"
@@ -371,7 +406,7 @@ def load(folders, corner):
 # carries it between corners; the ratio of the spreads that cmp_trip gave on samples 1 to 5
 # of each corner is typed here from the model_blocks run (signoff sim ... cmp_trip --corner
 # tt,ss_cold,ff_hot --samples 5, 2026-12-21)
-TRIP_SCALE = {"tt": 1.0, "ss_cold": None, "ff_hot": None}
+TRIP_SCALE = {"tt": 1.0, "ss_cold": 0.995, "ff_hot": 1.11}
 TRIP_SCALE_RUN = "cmp_trip on samples 1 to 5 at each corner, 2026-12-21"
 
 
@@ -401,7 +436,6 @@ def checks(cells, calpath, corner):
     out["ratio_common_err_ua"] = (at, np.array(common))
     out["temp_err_ua"] = (at, np.array(temp))
     at = corner if calpath.samples(corner) else REFERENCE_CORNER
-    worst = max([superposition_error(caldac_steps(calpath, corner))]
-                + [superposition_error(caldac_steps(calpath, at, n)) for n in calpath.samples(at)])
+    worst = max(superposition_error(caldac_steps(calpath, at, n)) for n in calpath.samples(at))
     out["caldac_superposition_ua"] = (at, worst)
     return out

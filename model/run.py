@@ -21,6 +21,7 @@ DEFAULT_RUNS = "build/signoff/nepdac"
 INL_LIMIT = 0.5
 INL_STRETCH = 0.3
 DNL_LIMIT = 0.4
+SFDR_STRETCH = 60
 LEAST_DIES = 2000
 
 # make drift's record on samples 1 to 5 (doc/notes/drift.md, 2026-12-20, the design before the
@@ -153,6 +154,8 @@ def report(parameters, out, count):
     lines.append(f"SFDR, tone 409/4096 (dBc)        median    worst")
     lines.append(f"  {'before calibration':<28} {np.median(out['sfdr_pre']):8.2f} {out['sfdr_pre'].min():8.2f}")
     lines.append(f"  {'after calibration':<28} {np.median(out['sfdr_post']):8.2f} {out['sfdr_post'].min():8.2f}")
+    lines.append(f"  share of dies at {SFDR_STRETCH} dBc or more after calibration: "
+                 f"{np.mean(out['sfdr_post'] >= SFDR_STRETCH):.4f}")
     lines.append("")
     lines.append("After a temperature change with the codes kept (LSB): model median, p99, yield; "
                  + DRIFT_RECORD_RUN + ", worst")

@@ -35,7 +35,6 @@ def write(root, samples_at=("tt",), corners=("tt", "ss_cold", "ff_hot")):
 
     for corner in corners:
         log("cells", corner, cells_log())
-        log("calpath", corner, calpath_log())
         log("cmp", corner, "noise_ua = 0.03\ntrip_ua = 0.1\n")
         for n in range(1, 6):
             log("cal", f"{corner}_sample_{n}", f"inl_lsb = 0.3\ndnl_lsb = 0.2\ninl_pre_lsb = 0.6\n"

@@ -92,6 +92,8 @@ def test_load_reads_every_parameter(tmp_path):
     assert p.sink_ua == pytest.approx([0.96, 0.96 + 0.97, 0.96 + 0.97 + 0.96 + 1.07])
     assert p.source_ua == pytest.approx([1.04, 1.04 + 1.0, 1.04 + 1.0 + 1.05 + 0.8])
     assert p.trip_sigma.value == pytest.approx(np.std([-0.2, -0.1, 0, 0.1, 0.2], ddof=1))
+    # every bit of sample n is 2 (n - 3) % off the mean: sigma^2 = sum(error^2 u) / (4 * 3)
+    assert p.sink_unit_sigma.value == pytest.approx(np.sqrt(0.02 ** 2 * 10 * 7 / 12))
     assert p.lsb_ua == pytest.approx(4.05)
     assert p.fractions.sum() == pytest.approx(1.0)
     assert p.unary_systematic == pytest.approx(0.001)
@@ -126,7 +128,8 @@ def test_missing_or_garbled_parameters_fail(tmp_path, damage):
         path = spec / "cells" / "tt_sample_2" / "run.log"
         path.write_text(path.read_text().replace("unary_sigma_pct = 1.4", "unary_sigma_pct = 1.4.2"))
     elif damage == "steps":
-        (spec / "calpath" / "tt" / "run.log").write_text(model_runs.calpath_log(model_runs.STEPS[:12]))
+        (spec / "calpath" / "tt_sample_2" / "run.log").write_text(
+            model_runs.calpath_log(model_runs.STEPS[:12]))
     elif damage == "cal":
         (spec / "cal" / "tt_sample_3" / "post.log").write_text("inl_lsb = 0.3\n")
     elif damage == "bench":
