@@ -23,7 +23,7 @@ module ctrl_tb;
 
   always #10 clk = ~clk;
 
-  // analog stand-in: currents in uA, OUT = 1 when CALB - CALA exceeds the trip. Each caldac
+  // analog stand-in: currents in uA, OUT = 1 when CALB - CALA exceeds the trip. each caldac
   // (unary 0 to 14, then the temp source's) has its own bit weights, summed in model/search.py's
   // order so that the shared vectors decide every compare as the model does.
   real i_unary [15];

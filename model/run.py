@@ -41,7 +41,7 @@ def linearity(die_, unary):
 
 
 def noise(parameters, rng, count):
-    return parameters.noise_ua * rng.standard_normal((count, batch.TRIMS * 4))
+    return parameters.noise_ua * rng.standard_normal((count, batch.TRIMS * batch.COMPARES))
 
 
 def sfdr(levels):
@@ -66,8 +66,7 @@ def drift(parameters, mismatch, caldac, trip, rng, to_hot):
 
 
 def corner_run(parameters, count, seed):
-    index = params.CORNERS.index(parameters.corner) if parameters.corner in params.CORNERS else 9
-    rng = np.random.default_rng([seed, index])
+    rng = np.random.default_rng([seed, params.CORNERS.index(parameters.corner)])
     mismatch = die.draw_mismatch(parameters, rng, count)
     caldac = die.draw_caldacs(parameters, rng, count)
     trip = die.draw_trip(parameters, rng, count)

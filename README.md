@@ -100,7 +100,8 @@ No trim hit its range (range flag 0), and calibration took 6.85 us in each run (
 a trim). The cascoded bias mirror added devices ahead of the array's, so every mismatch draw
 after them changed: samples 1 to 5 are other dies than in the runs before it. The 1 uA CALDAC
 step alone leaves about one die in 120 over 0.5 LSB of INL at the lowest of these LSBs
-(doc/notes/inl-quantisation.md); the model, not built yet, is to state the yield.
+(doc/notes/inl-quantisation.md). The model (`make model`, doc/notes/model.md) puts 0.3 to 0.5 %
+of dies over 0.5 LSB after calibration at tt, ss_cold and ff_hot, and none over 0.4 LSB of DNL.
 
 Not met, each listed in `signoff/pending` with its reason and best figure:
 
@@ -112,7 +113,8 @@ Not met, each listed in `signoff/pending` with its reason and best figure:
 - The latches' block budget (`latch_supply`, 110 to 140 uA against 60), after three attempts;
   the macro's supply row is met.
 - The run time of one `cal` run (414 s alone against 360) and CI's 30-minute aim.
-- The model, the controller's OpenROAD run and the datasheet are not built yet.
+- The `model` bench (rows `model_inl` and `model_sfdr`), the controller's OpenROAD run and the
+  datasheet are not built yet; `make model` is.
 
 The bias draws 166 to 179 uA from VDD (`bias` bench), over the architecture's block budget of
 100 uA: the cascoded mirror's four IREF copies and VBC's own branch buy the full scale and its

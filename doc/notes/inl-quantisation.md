@@ -35,7 +35,9 @@ draws (numpy default_rng(1), model/linearity.py) has a mean of 0.294 LSB, exceed
 The drawn CALDAC's steps (0.73 to 1.43 uA, doc/notes/caldac-mismatch.md), the binary cells'
 mismatch and the comparator's noise widen this. So one miss in 15 runs is within what the
 design gives; it is not a fault of the sample. The row `inl` stays unmet and listed in
-signoff/pending. The model, not built yet, is to state the yield over thousands of seeds.
+signoff/pending. The model states the yield over 10,000 dies a corner (doc/notes/model.md,
+`make model` on samples 1 to 5 at each corner, 2026-12-21): 99.50, 99.57 and 99.73 % of dies
+within 0.5 LSB after calibration at tt, ss_cold and ff_hot.
 
 ## What could move it
 
