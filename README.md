@@ -100,7 +100,8 @@ No trim hit its range (range flag 0), and calibration took 6.85 us in each run (
 a trim). The cascoded bias mirror added devices ahead of the array's, so every mismatch draw
 after them changed: samples 1 to 5 are other dies than in the runs before it. The 1 uA CALDAC
 step alone leaves about one die in 120 over 0.5 LSB of INL at the lowest of these LSBs
-(doc/notes/inl-quantisation.md); the model, not built yet, is to state the yield.
+(doc/notes/inl-quantisation.md). The model (`make model`, doc/notes/model.md) puts 0.3 to 0.5 %
+of dies over 0.5 LSB after calibration at tt, ss_cold and ff_hot, and none over 0.4 LSB of DNL.
 
 Not met, each listed in `signoff/pending` with its reason and best figure:
 
@@ -112,7 +113,8 @@ Not met, each listed in `signoff/pending` with its reason and best figure:
 - The latches' block budget (`latch_supply`, 110 to 140 uA against 60), after three attempts;
   the macro's supply row is met.
 - The run time of one `cal` run (414 s alone against 360) and CI's 30-minute aim.
-- The model and the datasheet are not built yet.
+- The `model` bench (rows `model_inl` and `model_sfdr`) and the datasheet are not built yet;
+  `make model` is.
 
 The bias draws 166 to 179 uA from VDD (`bias` bench), over the architecture's block budget of
 100 uA: the cascoded mirror's four IREF copies and VBC's own branch buy the full scale and its
@@ -179,10 +181,25 @@ Other targets:
 | `make headroom CORNER=ss` | The array's saturation margins on its schematic, by group of devices (the row `headroom` reads them from the extracted array) |
 | `make drift CORNER=tt` | Not in CI: the `cal` deck calibrating at -40 C, then the same deck and seed at 85 C with those codes written over the code port in place of the calibration, and the reverse, for seeds 1 to 5 (`SEEDS`), three runs at a time (`JOBS`); its record is doc/notes/drift.md |
 | `make tables` | gm/ID, ID/W, fT, intrinsic gain and switch-delay tables of nfet_01v8, pfet_01v8 and pfet_01v8_lvt at the three conditions, into `build/tables/` |
-| `make ctrl-bench`, `make reset-test` | The controller's Verilator and Icarus benches |
+| `make model` | The model's yield over 10,000 dies a corner (`DIES`), from the block benches' runs in `RUNS` (default `build/signoff/nepdac`, CI's run of the specification); writes `build/model/model.txt` and `model.npz` |
+| `make vectors` | Writes `tests/cases/search_vectors.txt`, the search's shared vectors, from the model's draws |
+| `make model-gmid` | The gm/ID of the unit source, a split device and the CALDAC units at -40, 27 and 85 C (the `unit_gmid` deck on the schematic), which `model/params.py` holds as typed figures |
+| `make ctrl-bench`, `make reset-test` | The controller's Verilator and Icarus benches; `ctrl-bench` also runs every shared vector |
 | `make flow` | The controller through the stock OpenROAD flow into `build/flow/`, then timed at the slow and fast corners; `NUM_CORES` (default: `nproc`) |
 
-`make model datasheet` is not built yet and fails (listed in `signoff/pending`).
+`make datasheet` is not built yet and fails (listed in `signoff/pending`).
+
+`make model` draws each corner's dies from what the block benches printed in a run of the
+specification: the unary cells' spread and the binary cells' ratios from `cells`, the CALDAC
+bit weights from `calpath`'s sweep, the comparator's trip from `cmp` and `cmp_trip` and its
+noise from `.noise` (an estimate), and the LSB from `cal`. A spread that a bench printed at tt
+alone is carried to the other corners by Pelgrom's law at each corner's gm/ID. Each die is
+calibrated by the controller's own search, with the comparator's noise on every compare, and
+its end-point INL and DNL are judged before and after, then again after a change from one end
+of -40 to 85 C to the other with the codes kept (each source's mismatch error scaled by its
+gm/ID, design review R3-13). The equations, the parameters' runs and the results are in
+doc/notes/model.md. The same search, on dies from the model, makes the shared vectors that
+the controller's Verilator bench must reproduce code for code.
 
 `make flow` runs the controller through OpenROAD-flow-scripts on sky130_fd_sc_hd at a 20 ns
 clock (`flow/config.mk`, constraints in `flow/nepdac_ctrl.sdc`), afresh each time, and leaves
@@ -211,7 +228,7 @@ means that every item that failed is listed in `signoff/pending`, which CI print
 | `rtl/` | The controller `nepdac_ctrl` and its d_cosim wrapper |
 | `flow/` | The controller's flow configuration, its constraints, the hook after the clock tree, the one-corner timing script and `run.py`, which runs them and prints the `flow` figures |
 | `benches/` | ngspice decks of every row, the `headroom` command, their timelines (`plan.py`) and post scripts; the controller's Verilator and Icarus benches |
-| `model/` | Static linearity from cell currents |
+| `model/` | The model of errors and noise: parameters from the benches' runs (`params.py`), dies (`die.py`), the search one die at a time (`search.py`) and many at once (`batch.py`), INL and DNL (`linearity.py`), SFDR (`spectrum.py`), `make model` (`run.py`) and the shared vectors (`vectors.py`) |
 | `scripts/` | Tables, the d_cosim link generator, the `make cal` and `make drift` runners, plots |
 | `signoff/` | The locked limits, the project's configurations (`nepdac.toml`, the macro; `nepdac_array.toml`, the drawn array) and the pending list |
 | `tests/` | pytest of the scripts, benches and layout; `tests/cases/` inputs written here; `tests/faults/` the planted faults' patches |
