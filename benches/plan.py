@@ -93,9 +93,10 @@ def read_windows(start):
     return out
 
 
-def cal_timeline(codes=None):
+def cal_timeline(codes=None, step=True):
     """The cal bench's timeline; given 16 codes, it writes them over the code port where the
-    calibration would start and never starts it (make drift)."""
+    calibration would start and never starts it (make drift). Without the step, din stays at
+    the last read's code."""
     tl = Timeline()
     tl.set(CAL["reset_off"], rst_n=1)
     for k, code in enumerate(READ_CODES):
@@ -108,8 +109,52 @@ def cal_timeline(codes=None):
         tl.write_each(CAL["cal_start"], codes)
     for k, code in enumerate(READ_CODES):
         tl.din(CAL["post_reads"] + k * PERIOD, code)
-    tl.din(CAL["step"], 127)
-    tl.din(CAL["step"] + 2 * PERIOD, 128)
+    if step:
+        tl.din(CAL["step"], 127)
+        tl.din(CAL["step"] + 2 * PERIOD, 128)
+    return tl
+
+
+# model: the cal timeline up to its last read, then a tail that writes each unary CALDAC's
+# codes over the code port, one write every `periods` periods. din stays at 240, so every
+# unary cell stays on IOUTP and no latch clock runs. A write taken at the rising edge 10 ns
+# after the bench's change moves the CALDAC lines; its state is read in the last 7 ns before
+# the next write's edge. The first write waits until the last read's window has ended.
+# Four periods a write: a CALDAC settles for some 50 ns after a code change. Weights read after
+# one period missed those after two by up to 0.16 uA, while four and eight periods agreed
+# within 1.8 nA (model bench at tt, 2026-12-21; doc/notes/model-bench.md).
+TAIL_CODES = (0, 1, -1, 2, -2, 4, -4)
+TAIL_WINDOW = (2e-9, 9e-9)
+TAIL_PERIODS = 4
+MODEL = {"tail": CAL["step"] + 2 * PERIOD}
+
+
+def tail_writes(periods=TAIL_PERIODS):
+    """(cell, code, time) of each write of the model tail, unary cells 0 to 14 in turn."""
+    writes = []
+    for cell in range(15):
+        for code in TAIL_CODES:
+            writes.append((cell, code, MODEL["tail"] + len(writes) * periods * PERIOD))
+    return writes
+
+
+def tail_windows(periods=TAIL_PERIODS):
+    """(cell, code, from, to): the window over which each write's state is read."""
+    return [(cell, code, t + periods * PERIOD + TAIL_WINDOW[0],
+             t + periods * PERIOD + TAIL_WINDOW[1]) for cell, code, t in tail_writes(periods)]
+
+
+def model_stop(periods=TAIL_PERIODS):
+    return MODEL["tail"] + (len(TAIL_CODES) * 15 * periods + 1) * PERIOD
+
+
+def model_timeline(periods=TAIL_PERIODS):
+    tl = cal_timeline(step=False)
+    writes = tail_writes(periods)
+    for cell, code, t in writes:
+        tl.set(t, we=1, **{f"addr{i}": (cell >> i) & 1 for i in range(4)},
+               **{f"wdata{i}": (code & 0xF) >> i & 1 for i in range(4)})
+    tl.set(writes[-1][2] + periods * PERIOD, we=0)
     return tl
 
 

@@ -55,9 +55,16 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
        and the model's yield over seeds is not built (``model`` in ``signoff/pending``).
    * - DR5 The model row compares another chip
      - medium
-     - Open: the ``model`` bench is not built.
-     - Open: ``model`` and ``nepdac:spec:model_inl`` in ``signoff/pending``; ``make model``
-       fails.
+     - The ``model`` command bench (``benches/model_bench.py``) runs the ``cal`` deck's own
+       top-level netlist on the run's netlist, with only its timeline and ``.control``
+       changed, so its draws are the ``cal`` sample's: its pre-calibration reads and 16 codes
+       equalled the ``cal`` run's at tt samples 1 and 2 (doc/notes/model-bench.md). The
+       model's cells come from those reads, its trip point from the same deck's decisions;
+       its search is noise-free.
+     - Row ``model_inl`` (met at tt, ss_cold and ff_hot on samples 1 to 5, ``signoff sim``
+       of 2026-12-21, doc/notes/model-bench.md); ``draw_mismatch_ua`` printed beside it;
+       ``tests/test_model_bench.py``. Open: the model's yield over seeds (``model`` in
+       ``signoff/pending``).
    * - DR6 ``wake`` cannot fail when codes are lost
      - high
      - ``benches/wake.sp`` with the controller; ``benches/plan.py`` writes +7, then -7,
@@ -211,8 +218,15 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
      - Row ``wake`` (as DR13).
    * - R3-11 The model cannot rebuild phase A
      - high
-     - Open: the ``model`` deck is not built.
-     - Open: ``model`` and ``nepdac:spec:model_inl`` in ``signoff/pending``.
+     - The ``model`` deck saves the park switches' currents onto CALA and CALB and the
+       comparator's output at each of the 64 compares: the reference, the temp source at each
+       code of phase A and through phase B, and the trip point bracketed by the decisions
+       (each unary cell's from the other unary cells'). Phase A is taken in place. A tail
+       writes each unary CALDAC's six bit weights over the code port, four clock periods a
+       write.
+     - Row ``model_inl``; ``codes_differ``, ``trip_bracket_ua`` printed by ``model``;
+       ``tests/test_model_bench.py``. The run's cost is over R3-12's 7 minutes
+       (doc/notes/model-bench-time.md).
    * - R3-12 The cost budgets do not close
      - high
      - Budgets of the architecture's "Cost of proof"; the levers as R3-5.
