@@ -121,8 +121,11 @@ model-gmid:
 	printf 'include = "signoff/nepdac.toml"\n\n[[bench]]\nname = "unit_gmid"\ndeck = "benches/unit_gmid.sp"\n' > $(BUILD)/model_gmid.toml
 	signoff sim $(BUILD)/model_gmid.toml unit_gmid --corner tt,ss_cold,ff_hot --schematic --out $(BUILD)/signoff/model_gmid
 
-datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# doc/datasheet.md and its plots from CI's run (build/signoff/nepdac), make model's results
+# and the drawn array
+datasheet: $(GDS)
+	$(PYTHON) scripts/plot_layout.py $(GDS) doc/plots/nepdac_array.png
+	$(PYTHON) scripts/datasheet.py --run $(BUILD)/signoff/nepdac --model $(BUILD)/model --out doc
 
 clean:
 	rm -rf $(BUILD)

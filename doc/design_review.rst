@@ -51,8 +51,10 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
      - Comparator sized for noise at most 0.05 uA rms and trip point at most 1 uA at
        3 sigma: mirror and input pair at L=1 (doc/notes/cmp-offset-ff-hot.md).
      - Rows ``cmp_noise`` (an estimate from .noise) and ``cmp_offset`` (``cmp_trip``,
-       3 sigma over 30 samples). Partly covered: the residual offset of 0.05 uA has no row,
-       and the model's yield over seeds is not built (``model`` in ``signoff/pending``).
+       3 sigma over 30 samples). Partly covered: the residual offset of 0.05 uA has no row.
+       ``make model`` (doc/notes/model.md): with the comparator's noise on every compare, 99.5
+       to 99.7 % of 10,000 dies a corner within 0.5 LSB of INL and all within 0.4 LSB of DNL
+       after calibration (run folders named in the note).
    * - DR5 The model row compares another chip
      - medium
      - The ``model`` command bench (``benches/model_bench.py``) runs the ``cal`` deck's own
@@ -63,8 +65,10 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
        its search is noise-free.
      - Row ``model_inl`` (met at tt, ss_cold and ff_hot on samples 1 to 5, ``signoff sim``
        of 2026-12-21, doc/notes/model-bench.md); ``draw_mismatch_ua`` printed beside it;
-       ``tests/test_model_bench.py``. Open: the model's yield over seeds (``model`` in
-       ``signoff/pending``).
+       ``tests/test_model_bench.py``. ``inl_err_lsb`` sets the two end-point INL figures
+       against each other; the largest difference of the two INL curves over codes,
+       printed as ``inl_curve_err_lsb``, reached 0.265 LSB at ss_cold, and no row gates it.
+       The yield over seeds: ``make model`` (doc/notes/model.md).
    * - DR6 ``wake`` cannot fail when codes are lost
      - high
      - ``benches/wake.sp`` with the controller; ``benches/plan.py`` writes +7, then -7,
@@ -111,8 +115,9 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
        latches on a short clock pulse at the rising edge (``nepdac_latch``,
        ``nepdac_clkbuf``; doc/notes/latch-falling-edge-race.md).
      - ``step`` prints ``pre_edge_lsb`` and the ``latch`` bench ``hold_margin_ns``, no row
-       gates either; the ``ctrl`` bench checks the launch edge. The flow's timing is open:
-       ``flow_setup``, ``flow_hold`` in ``signoff/pending``.
+       gates either; the ``ctrl`` bench checks the launch edge. The ``flow`` bench times the
+       launch against ``latch_clk``'s rising edge (``flow/nepdac_ctrl.sdc``): rows
+       ``flow_setup`` and ``flow_hold`` at the slow and fast Liberty with a 5 % derate.
    * - DR12 CALDAC range margin
      - high
      - Every source the same unit device (``nepdac_src``), systematic error at most 0.3 uA
@@ -156,8 +161,9 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
        (``nepdac_split``), drawn as one interdigitated row.
      - ``cells`` prints each binary cell's ratio at the corner's own temperature and at
        -40 and 85 C; no row gates them. Fault ``split_branch_group`` fails ``lvs``;
-       ``tests/test_layout.py``. The model's yield is not built (``model`` in
-       ``signoff/pending``).
+       ``tests/test_layout.py``. ``make model`` draws the binary cells as branches of the
+       split master with the spread that ``cells`` shows, and gives the yield over 10,000 dies a
+       corner (doc/notes/model.md).
    * - R3-3 Switch-gate lines carry no wire
      - medium (read)
      - 39 fF on every gate line in ``nepdac_core``; the ``latch`` bench carries the same
@@ -231,19 +237,24 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
      - high
      - Budgets of the architecture's "Cost of proof"; the levers as R3-5.
      - The README's run record: ``wake`` 114 s and ``step`` 86 s alone at ss_cold (met), CI
-       2186 s on 8 cores (within 40 minutes). Unmet: ``cal_run_time`` (414 s alone against
-       360) and ``ci_time`` in ``signoff/pending``; doc/notes/cal-run-time.md.
+       2186 s on 8 cores (within 40 minutes, before the ``model`` bench). Unmet:
+       ``cal_run_time`` (414 s alone against 360), ``model_run_time`` (about 482 s against
+       420) and ``ci_time`` in ``signoff/pending``; doc/notes/cal-run-time.md,
+       doc/notes/model-bench-time.md. Faults aimed at short rows: ``latch_cross_low`` at
+       ``latch_level`` (the ``latch`` bench), ``caldac_polarity`` at ``caldac_reach``
+       (``calpath``).
    * - R3-13 A full-range drift row cannot pass
      - medium
      - The systematic part gated (``ratio_drift``, at most 0.25 uA); the full-range result
        recorded as a characterisation.
-     - Row ``ratio_drift``; ``make drift``, doc/notes/drift.md. Open: the datasheet's drift
-       record and the model's prediction (``datasheet``, ``model`` in ``signoff/pending``).
+     - Row ``ratio_drift``; ``make drift``, doc/notes/drift.md; ``make model`` predicts INL
+       and DNL after a full-range change with each source's error scaled by its gm/ID, set
+       beside ``make drift``'s record (doc/notes/model.md).
    * - R3-14 The master's mismatch is common to every unary trim
      - medium
      - Systematic error at most 0.3 uA; temp source a unary cell's twin (``xst`` in
        ``nepdac_array``); range budgeted at 3 sigma with q_A.
      - Rows ``ratio_err``, ``ratio_drift``, ``trim_range`` (its own and the master's
        mismatch and one step of q_A, samples 1 to 5; the comparator's offset is left to
-       ``cmp_offset``); ``cal`` prints ``range_flag``. The model's range yield is open
-       (``model`` in ``signoff/pending``).
+       ``cmp_offset``); ``cal`` prints ``range_flag``. ``make model`` prints the share of
+       dies with a code at its range end (none of 10,000 a corner, doc/notes/model.md).

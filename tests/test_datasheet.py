@@ -1,0 +1,40 @@
+import hashlib
+import json
+
+import numpy as np
+import pytest
+
+from model.search import Caldac, calibrate
+from scripts import datasheet
+
+
+def test_trim_codes_replay_the_search():
+    rng = np.random.default_rng(3)
+    dac = Caldac.ideal(1.0)
+    cells = list(64 + rng.uniform(-5, 5, 15))
+    result = calibrate(64.0, 61.5, dac, cells, [dac] * 15, 0.1)
+    decisions = [out for *_, out in result.decisions]
+    codes, finals = datasheet.trim_codes(decisions)
+    assert finals == [result.codes[15]] + result.codes[:15]
+    assert codes == [code for _, code, _, _ in result.decisions]
+
+
+def test_trim_codes_need_64_compares():
+    with pytest.raises(SystemExit):
+        datasheet.trim_codes([True] * 63)
+
+
+def test_garbled_table_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "table.md").write_text("| Row | Limit |\n|---|---|\n| a | b |\n")
+    with pytest.raises(SystemExit):
+        datasheet.read_statuses(tmp_path)
+
+
+def test_run_of_other_files_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n")
+    wrong = hashlib.sha256(b"another deck").hexdigest()
+    (tmp_path / "report.json").write_text(json.dumps({"inputs": {"benches/cal.sp": wrong}}))
+    with pytest.raises(SystemExit, match="not of these files"):
+        datasheet.read_run(tmp_path)
