@@ -237,8 +237,9 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
      - high
      - Budgets of the architecture's "Cost of proof"; the levers as R3-5.
      - The README's run record: ``wake`` 114 s and ``step`` 86 s alone at ss_cold (met), CI
-       2186 s on 8 cores (within 40 minutes, before the ``model`` bench). Unmet:
-       ``cal_run_time`` (414 s alone against 360), ``model_run_time`` (about 482 s against
+       2186 s on 8 cores (within 40 minutes, before the ``model`` bench), 4146 s with the
+       ``model`` and ``flow`` benches and five faults (CI run of 5265c15). Unmet:
+       ``cal_run_time`` (414 s alone against 360), ``model_run_time`` (427 s alone against
        420) and ``ci_time`` in ``signoff/pending``; doc/notes/cal-run-time.md,
        doc/notes/model-bench-time.md. Faults aimed at short rows: ``latch_cross_low`` at
        ``latch_level`` (the ``latch`` bench), ``caldac_polarity`` at ``caldac_reach``

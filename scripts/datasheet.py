@@ -36,9 +36,9 @@ DPI = 80
 
 PINS = [
     ("VDD, VSS", "supply", "1.62 to 1.98 V; VSS also taps the substrate"),
-    ("IREF", "input, analog", "8 uA sunk from the pin by an external reference; every current is a copy of it"),
+    ("IREF", "input, analog", "8 uA into the pin from an external reference; every current is a copy of it"),
     ("IOUTP, IOUTN", "output, analog", "complementary output currents, 0 to 1.02 mA, into 50 ohm and 1 pF to the load supply"),
-    ("CLK", "input", "50 MHz; din is taken on the rising edge and reaches the switches on the next rising edge but one"),
+    ("CLK", "input", "50 MHz; DIN is taken on a rising edge, launched on the falling edge after it and taken by the switch latches on the next rising edge"),
     ("DIN[7:0]", "input", "the code; 4 upper bits to 15 unary cells, 4 lower bits to the binary cells"),
     ("PD", "input", "power-down: the analog blocks off, the codes kept; wake in under 150 ns after it falls"),
     ("RST_N", "input", "asynchronous reset, active low: clears the codes"),

@@ -35,14 +35,16 @@ under 150 ns.
 ## Results
 
 The table is signoff's `spec/table.md` from CI's `signoff run signoff/nepdac.toml` (`.ci/run`,
-an empty HOME) in a clean clone of commit f9ae12b on 2026-12-20: 8 cores, 2186 s for
+an empty HOME) in a clean clone of commit 5265c15 on 2026-12-21: 8 cores, 4146 s for
 `make test`, SIGNOFF OPEN for the macro and SIGNOFF PASS for the drawn array. The array
 (bias, sources, split master, cascodes and switches) is the extracted layout, with Magic's
-capacitance, in every bench that holds it: `cal`, `step`, `wake`, `pd`, `supply`, `cells`,
-`calpath` and `headroom`. The latches, clock buffer, CALDACs and comparator are schematics with
-junction geometry and the floorplan's wire estimates, so signoff marks a row on a bench that
-holds them "on the schematic". The controller acts through d_cosim in `cal`, `step`, `wake`,
-`pd` and `supply`.
+capacitance, in every bench that holds it: `cal`, `model`, `step`, `wake`, `pd`, `supply`,
+`cells`, `calpath` and `headroom`. The latches, clock buffer, CALDACs and comparator are
+schematics with junction geometry and the floorplan's wire estimates, so signoff marks a row on
+a bench that holds them "on the schematic". The controller acts through d_cosim in `cal`,
+`model`, `step`, `wake`, `pd` and `supply`. The datasheet, doc/datasheet.md, is `make model
+datasheet` run on the same clone after CI: every row with its least, typical and greatest
+figure and what was simulated, the model's yield and the plots.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,15 +54,15 @@ holds them "on the schematic". The controller acts through d_cosim in `cal`, `st
 | Power-down current of the analog blocks, reference gated off | at most 2 | 0.3299 | uA | ff_hot | 0.3299 | 0.3299 | met on the schematic |
 | Settling to 0.5 LSB after the 127-to-128 step, from the update clock edge | at most 10 | 3.729 | ns | ss_cold temp=85 | 2.35 | 3.729 | met on the schematic |
 | Supply current at 50 MS/s, the output current excluded | at most 0.6 | 0.4085 | mA | tt | 0.4085 | 0.4085 | met on the schematic |
-| The model's post-calibration INL against the transistors' on the same seed | at most 0.15 |  | LSB |  |  |  | not measured |
+| The model's post-calibration INL against the transistors' on the same seed | at most 0.15 | 0.1161 | LSB | ss_cold sample 4 | 0 | 0.1161 | met on the schematic |
 | Controller: failures of its self-checking Verilator bench | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Controller: failures of its Icarus reset test | at most 0 | 0 |  | tt | 0 | 0 | met |
-| Controller on sky130_fd_sc_hd: worst setup slack of the OpenROAD run, slow and fast libraries | at least 0 |  | ns |  |  |  | not measured |
-| Controller on sky130_fd_sc_hd: worst hold slack of the OpenROAD run | at least 0 |  | ns |  |  |  | not measured |
-| Controller on sky130_fd_sc_hd: routing DRC and antenna violations of the OpenROAD run | at most 0 |  |  |  |  |  | not measured |
+| Controller on sky130_fd_sc_hd: worst setup slack of the OpenROAD run, slow and fast libraries | at least 0 | 3.2699 | ns | tt | 3.2699 | 3.2699 | met |
+| Controller on sky130_fd_sc_hd: worst hold slack of the OpenROAD run | at least 0 | 0.1486 | ns | tt | 0.1486 | 0.1486 | met |
+| Controller on sky130_fd_sc_hd: routing DRC and antenna violations of the OpenROAD run | at most 0 | 0 |  | tt | 0 | 0 | met |
 | Stretch: INL after calibration on the transistors | at most 0.3 | 0.3462 | LSB | tt sample 3 | 0.1707 | 0.3462 | missed on the schematic (stretch) |
-| Stretch: the model's SFDR for a tone near fs/10, with the seed's calibrated cells | at least 60 |  | dBc |  |  |  | not measured (stretch) |
-| Reported: leakage of the calibration-code retention registers, from the cell library | no limit |  | nW |  |  |  | not measured (stretch) |
+| Stretch: the model's SFDR for a tone near fs/10, with the seed's calibrated cells | at least 60 | 60.916 | dBc | ff_hot sample 3 | 60.916 | 67.424 | met on the schematic (stretch) |
+| Reported: leakage of the calibration-code retention registers, from the cell library | no limit | 0.9322 | nW | tt | 0.9322 | 0.9322 | measured (stretch) |
 | INL after calibration at the typical corner, on the mismatch samples | at most 0.5 | 0.3462 | LSB | tt sample 3 | 0.2376 | 0.3462 | met on the schematic |
 | Error of the VBN branch current that sets the LSB (64 uA for 4 uA) at -40, 27 and 85 C, the bias schematic alone on an ideal 8 uA IREF | at least -2, at most 2 | 1.4967 | % | ff_hot temp=85 | -0.58832 | 1.4967 | met |
 | Systematic error of a unary cell against the reference (binary cells plus dummy), the largest at -40, 27 and 85 C | at most 0.3 | 0.078285 | uA | ff_hot | 0.040285 | 0.078285 | met |
@@ -100,8 +102,45 @@ No trim hit its range (range flag 0), and calibration took 6.85 us in each run (
 a trim). The cascoded bias mirror added devices ahead of the array's, so every mismatch draw
 after them changed: samples 1 to 5 are other dies than in the runs before it. The 1 uA CALDAC
 step alone leaves about one die in 120 over 0.5 LSB of INL at the lowest of these LSBs
-(doc/notes/inl-quantisation.md). The model (`make model`, doc/notes/model.md) puts 0.3 to 0.5 %
-of dies over 0.5 LSB after calibration at tt, ss_cold and ff_hot, and none over 0.4 LSB of DNL.
+(doc/notes/inl-quantisation.md).
+
+The model (`make model` on the block benches of the same CI run, 10,000 dies a corner with the
+comparator's noise on every compare, an estimate from .noise; doc/notes/model.md):
+
+| Corner | INL within 0.5 LSB, before / after | within 0.3 LSB after | DNL within 0.4 LSB after | INL after, median / 99th percentile | SFDR after, median / worst |
+|---|---|---|---|---|---|
+| tt | 17.8 % / 99.6 % | 77.0 % | 100 % | 0.241 / 0.465 LSB | 66.0 / 53.1 dBc |
+| ss_cold | 8.2 % / 99.7 % | 76.2 % | 100 % | 0.243 / 0.462 LSB | 66.0 / 54.1 dBc |
+| ff_hot | 26.2 % / 99.7 % | 78.6 % | 100 % | 0.235 / 0.449 LSB | 66.2 / 54.1 dBc |
+
+After a full-range temperature change with the codes kept, with each source's mismatch error
+scaled by its gm/ID at the other end (design review R3-13), the model keeps 93 % of dies
+within 0.5 LSB of INL and 97 % within 0.4 LSB of DNL, both ways; `make drift`'s record of
+samples 1 to 5 (worst INL 0.34 to 0.40 LSB) lies inside the model's spread.
+
+The `model` bench (benches/model_bench.py, doc/notes/model-bench.md) runs each `cal` sample's
+own netlist, reads its 64 compares in place on the array's park switches and, after the
+calibration, each unary CALDAC's six bit weights over the code port; the model's search on
+those measurements agrees with the transistors' end-point INL within 0.0345 LSB at tt, 0.1161 at
+ss_cold and 0.0849 at ff_hot (`model_inl`, 0.15 allowed), with 0 to 2 of the 16 codes
+different from the controller's. The two INL curves differ by up to 0.139, 0.265 and 0.259 LSB
+at some code (`inl_curve_err_lsb`, printed, no row). The trip point is bracketed by the other
+cells' decisions (brackets 0.08 to 0.46 uA wide), and phase A is taken as measured. The model's
+SFDR on each sample's calibrated cells is 60.9 to 67.4 dBc (`model_sfdr`, stretch, met).
+
+The controller through the stock OpenROAD flow (`flow` bench, `make flow`): 3.27 ns of setup
+slack and 0.149 ns of hold slack at the slow and fast Liberty with a 5 % derate, no routing or
+antenna violation, and 0.93 nW of leakage in the 80 retention flip-flops (typical Liberty).
+
+Planted faults, each a patch in `tests/faults/` that signoff applies to a copy, all caught in
+the same run: `phase_b_sense` and `pd_clears_codes` in the controller's RTL (`ctrl_bench`: 3332
+and 66 failures), `split_branch_group` in the layout (`lvs`), `latch_cross_low` in a circuit
+(the switch latch's pull-downs as wide as its pull-ups; `latch_level` 1.14 to 1.29 V against
+1.3 at all nine points) and `caldac_polarity` in a circuit (a CALDAC's sourcing 4 uA switch on
+the sinking line; `caldac_reach` 2.93 to 3.13 uA against 6.3). The second moves a figure of the
+model: `calpath`'s post runs the model's search with the measured CALDAC on every cell, and the
+largest error it leaves on a trimmed cell went from 0.25 to 0.29 LSB to 0.86 to 0.95 LSB
+(`model_trim_residual_lsb`, tt samples 1 to 5).
 
 Not met, each listed in `signoff/pending` with its reason and best figure:
 
@@ -112,9 +151,11 @@ Not met, each listed in `signoff/pending` with its reason and best figure:
   after three attempts (doc/notes/ratio-err-samples.md).
 - The latches' block budget (`latch_supply`, 110 to 140 uA against 60), after three attempts;
   the macro's supply row is met.
-- The run time of one `cal` run (414 s alone against 360) and CI's 30-minute aim.
-- The `model` bench (rows `model_inl` and `model_sfdr`) and the datasheet are not built yet;
-  `make model` is.
+- The run time of one `cal` run (414 s alone against 360) and of one `model` run (427 s of
+  CPU alone at ss_cold against 420), each after its recorded attempts (doc/notes/cal-run-time.md,
+  doc/notes/model-bench-time.md).
+- CI's time: 4146 s (69 minutes) on 8 cores, against the architecture's 55 minutes with the
+  model and the specification's aim of 30; within CI's 120-minute limit.
 
 The bias draws 166 to 179 uA from VDD (`bias` bench), over the architecture's block budget of
 100 uA: the cascoded mirror's four IREF copies and VBC's own branch buy the full scale and its
@@ -155,6 +196,10 @@ bench shows the lines coming back from their power-down clamps.
 | One `wake` run, ss_cold at 85 C, the same run's deck, alone | 114 s CPU; budget 240 s |
 | One `step` run, ss_cold at 85 C, the same run's deck, alone | 86 s CPU; budget 120 s |
 | One `supply` run at tt, alone (b6f784f) | 190 s CPU with the 0.9 us timeline (387 s with the 1.5 us one, the same figure; doc/notes/supply-average-aliasing.md) |
+| `make test` in CI's run of 5265c15 (pytest, layout, both `signoff run`s, with the `model` and `flow` benches and five faults), 8 cores (2026-12-21) | 4146 s (69.1 minutes), against the architecture's 55 with the model (`ci_time` in `signoff/pending`); signoff's spec checks 3481 s and its faults 446 s |
+| In CI's run of 5265c15, eight runs sharing the machine (each run folder's first to last file) | `model` 15 runs, at most 789 s each (10,978 s in all; ngspice's own CPU time 653 to 783 s, 72,102 to 75,368 iterations); `cal` 15, at most 656 s (8843 s); `flow` one run, 1063 s; `latch` 12, at most 134 s; `wake` 9, at most 158 s; `step` 9, at most 105 s; `calpath` 5, at most 193 s; `supply` 264 s; `pd` 184 s |
+| One `model` run, signoff's deck of ss_cold sample 1 from CI's run of 5265c15, alone on one core (2026-12-21) | 427 s CPU (429 s wall, 75,685 iterations), and about 3 s for its comparator `.noise` deck; budget 420 s (`model_run_time` in `signoff/pending`, doc/notes/model-bench-time.md) |
+| `make model datasheet` after that run, in the same clone | 29 s |
 | In CI's run of f9ae12b, eight runs sharing the machine (ngspice's own elapsed time) | `cal` 15 runs, at most 630 s each (8722 s in all); `wake` 9, at most 153 s; `step` 9, at most 113 s; `pd` 181 s; `supply` 258 s |
 | `make test` in CI's run of f9ae12b (pytest, layout, both `signoff run`s), 8 cores | 2186 s (36.4 minutes), against the architecture's 40 and the specification's aim of 30 |
 | The same on a0a83da (the layout script's rows drawn by one helper with the same extraction, notes and this README), the same machine | 2050 s (34.2 minutes), the same table to the last digit |
@@ -171,6 +216,7 @@ Two commands do all the set-up and the work on a fresh machine:
 |---|---|
 | `make cal CORNER=ss SEED=7` | The whole macro in ngspice with the controller through d_cosim and Verilator: power-up, each cell's current, calibration, each cell's current again, then 127 to 128. Prints INL and DNL before and after and the 16 trims, and draws the waveform and INL to `build/cal/`. CORNER is tt, ss or ff (the conditions of tt, ss_cold and ff_hot); the defaults are tt and seed 1. The array is the extracted one once `make pex` has run, else its schematic. Its seed N is not signoff's sample N: the two decks list the devices in another order, so the mismatch draws differ. |
 | `make test` | The tests (pytest), the layout, then `signoff run signoff/nepdac.toml` and `signoff run signoff/nepdac_array.toml`. CI (`.ci/run`) installs what it uses and calls this. |
+| `make model datasheet` | After `make test`: the model's yield over 10,000 dies a corner from that run's block benches, then `doc/datasheet.md` and its plots from the same run, the model's results and the drawn array. |
 
 Other targets:
 
@@ -187,7 +233,15 @@ Other targets:
 | `make ctrl-bench`, `make reset-test` | The controller's Verilator and Icarus benches; `ctrl-bench` also runs every shared vector |
 | `make flow` | The controller through the stock OpenROAD flow into `build/flow/`, then timed at the slow and fast corners; `NUM_CORES` (default: `nproc`) |
 
-`make datasheet` is not built yet and fails (listed in `signoff/pending`).
+`make datasheet` writes `doc/datasheet.md` and the plots `doc/plots/ds_*.png` and
+`doc/plots/nepdac_array.png` with `scripts/datasheet.py` and `scripts/plot_layout.py`: pins,
+operating conditions, every row with its least, typical (the median at tt) and greatest figure
+and what was simulated (the extracted array, a schematic, the model, the logic or the flow),
+INL and DNL before and after calibration, the 16 trims of one calibration from the `model`
+bench's run, the model's yield and INL histogram, the 127-to-128 step, the wake and the layout.
+It reads `build/signoff/nepdac` (the run of `make test`) and `build/model`, stops when either
+is missing, and refuses a run whose input files differ from the clone's (signoff's
+`report.json` holds their hashes). The committed datasheet names the run that made it.
 
 `make model` draws each corner's dies from what the block benches printed in a run of the
 specification: the unary cells' spread and the binary cells' ratios from `cells`, the CALDAC
@@ -232,6 +286,7 @@ means that every item that failed is listed in `signoff/pending`, which CI print
 | `scripts/` | Tables, the d_cosim link generator, the `make cal` and `make drift` runners, plots |
 | `signoff/` | The locked limits, the project's configurations (`nepdac.toml`, the macro; `nepdac_array.toml`, the drawn array) and the pending list |
 | `tests/` | pytest of the scripts, benches and layout; `tests/cases/` inputs written here; `tests/faults/` the planted faults' patches |
+| `doc/datasheet.md` | The datasheet, generated by `make datasheet` |
 | `doc/notes/` | One note per design failure, with its cause and fix, and the records of runs outside CI (crossings, drift, the wake fault) |
 | `doc/design_review.rst` | The design review: each finding, its fix and the test or run that covers it |
-| `doc/plots/` | The plots in this README, each with its generator in `scripts/` |
+| `doc/plots/` | The plots in this README and the datasheet, each with its generator in `scripts/` |

@@ -57,3 +57,13 @@ of ngspice time, some 22 minutes on 8 cores if they share the machine as the `ca
 about 58 minutes in all against the architecture's 55, and the specification's aim of 30. This
 is an estimate; CI has not run with the `model` bench. The 15 `model` runs took 50.4 minutes
 here at three at a time.
+
+## Measured alone
+
+signoff's `model` deck of ss_cold sample 1 from CI's run of 5265c15, run again with
+`/usr/bin/time ngspice -b model.sp` alone on the machine (2026-12-21): 427 s of CPU, 405.8 s of
+analysis and 75,685 iterations; the comparator's `.noise` deck adds about 3 s. That is about
+10 s over the 420 s budget, less than the 482 s estimated above from iterations. In CI's run
+the 15 `model` runs took 653 to 783 s of ngspice CPU each with eight runs sharing the machine,
+and `make test` took 4146 s (69.1 minutes) on 8 cores, against the architecture's 55.
+
