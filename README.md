@@ -202,7 +202,7 @@ bench shows the lines coming back from their power-down clamps.
 | `make model datasheet` after that run, in the same clone | 29 s |
 | In CI's run of f9ae12b, eight runs sharing the machine (ngspice's own elapsed time) | `cal` 15 runs, at most 630 s each (8722 s in all); `wake` 9, at most 153 s; `step` 9, at most 113 s; `pd` 181 s; `supply` 258 s |
 | `make test` in CI's run of f9ae12b (pytest, layout, both `signoff run`s), 8 cores | 2186 s (36.4 minutes), against the architecture's 40 and the specification's aim of 30 |
-| The same on a0a83da (the layout script's rows drawn by one helper with the same extraction, notes and this README), the same machine | 2050 s (34.2 minutes), the same table to the last digit |
+| The same on a0a83da (the layout script's rows drawn by one function with the same extraction, notes and this README), the same machine | 2050 s (34.2 minutes), the same table to the last digit |
 | The same on 0d6ba78 (review: a row's wording, comments, notes and pending figures), the same machine | 2330 s (38.8 minutes), the same figures; only the fullscale row's wording changed |
 | The same on b6f784f (five compares a trim, the uncascoded bias), the same machine | 1885 s (31.4 minutes); its `cal` runs took at most 588 s each (8074 s in all) |
 | The same on 6994ad8 (this README and the pending list's wording changed), the same machine | 2340 s (39.0 minutes), the same table to the last digit; its `cal` runs took up to 713 s each (10,080 s in all), so the machine ran about a quarter slower |
