@@ -219,6 +219,17 @@ def plot_linearity(run, out):
     plt.close(fig)
 
 
+def finish(fig, axis, out, xlabel, ylabel, title=None):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    if title:
+        axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=6, ncol=2)
+    fig.tight_layout()
+    fig.savefig(out, dpi=DPI)
+    plt.close(fig)
+
+
 def wave_folder(run, bench, corner="tt", temp=27):
     folder = run / "spec" / bench / f"{corner}_temp_{temp}"
     if not (folder / f"{bench}_wave.txt").is_file():
@@ -234,13 +245,7 @@ def plot_step(run, out):
             t = (wave["time"] - plan.STEP["edge"]) * 1e9
             keep = (t > -5) & (t < 15)
             axis.plot(t[keep], wave["i_outp"][keep] * 1e6, lw=0.7, label=f"{corner}, {temp} C")
-    axis.set_xlabel("time from the update clock edge (ns)")
-    axis.set_ylabel("IOUTP (uA)")
-    axis.set_title("127 to 128", fontsize=9)
-    axis.legend(fontsize=6, ncol=2)
-    fig.tight_layout()
-    fig.savefig(out, dpi=DPI)
-    plt.close(fig)
+    finish(fig, axis, out, "time from the update clock edge (ns)", "IOUTP (uA)", "127 to 128")
 
 
 def plot_wake(run, out):
@@ -257,13 +262,8 @@ def plot_wake(run, out):
             keep = (t > -40) & (t < 200)
             axis.plot(t[keep], wave["i_outp"][keep] * 1e3, lw=0.7, label=f"{corner}, {temp} C")
     axis.axvline(0, color="k", lw=0.4)
-    axis.set_xlabel("time from PD falling (ns)")
-    axis.set_ylabel("IOUTP (mA)")
-    axis.set_title("wake at full scale, codes +7 kept through 1 us of power-down", fontsize=9)
-    axis.legend(fontsize=6, ncol=2)
-    fig.tight_layout()
-    fig.savefig(out, dpi=DPI)
-    plt.close(fig)
+    finish(fig, axis, out, "time from PD falling (ns)", "IOUTP (mA)",
+           "wake at full scale, codes +7 kept through 1 us of power-down")
 
 
 def read_model(model):
@@ -308,12 +308,7 @@ def plot_histogram(data, out):
         axis.hist(data[f"{corner}_inl_post"], bins=bins, histtype="step", color=colour, lw=1.0,
                   label=f"{corner}, after")
     axis.axvline(0.5, color="k", lw=0.5)
-    axis.set_xlabel("end-point INL, worst over codes (LSB)")
-    axis.set_ylabel("dies")
-    axis.legend(fontsize=6, ncol=2)
-    fig.tight_layout()
-    fig.savefig(out, dpi=DPI)
-    plt.close(fig)
+    finish(fig, axis, out, "end-point INL, worst over codes (LSB)", "dies")
 
 
 def trim_codes(decisions):

@@ -121,14 +121,14 @@ samples 1 to 5 (worst INL 0.34 to 0.40 LSB) lies inside the model's spread.
 The `model` bench (benches/model_bench.py, doc/notes/model-bench.md) runs each `cal` sample's
 own netlist, reads its 64 compares in place on the array's park switches and, after the
 calibration, each unary CALDAC's six bit weights over the code port; the model's search on
-those measurements agrees with the transistors' end-point INL within 0.0345 LSB at tt, 0.1161 at
+those measurements agrees, in the same run, with the transistors' end-point INL within 0.0345 LSB at tt, 0.1161 at
 ss_cold and 0.0849 at ff_hot (`model_inl`, 0.15 allowed), with 0 to 2 of the 16 codes
 different from the controller's. The two INL curves differ by up to 0.139, 0.265 and 0.259 LSB
 at some code (`inl_curve_err_lsb`, printed, no row). The trip point is bracketed by the other
 cells' decisions (brackets 0.08 to 0.46 uA wide), and phase A is taken as measured. The model's
 SFDR on each sample's calibrated cells is 60.9 to 67.4 dBc (`model_sfdr`, stretch, met).
 
-The controller through the stock OpenROAD flow (`flow` bench, `make flow`): 3.27 ns of setup
+In the same run, the controller through the stock OpenROAD flow (`flow` bench, `make flow`): 3.27 ns of setup
 slack and 0.149 ns of hold slack at the slow and fast Liberty with a 5 % derate, no routing or
 antenna violation, and 0.93 nW of leakage in the 80 retention flip-flops (typical Liberty).
 
