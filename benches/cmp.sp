@@ -2,6 +2,10 @@ cmp bench: mirror subtraction comparator with its bus loads
 * reltol 1e-4: the figures are fractions of a uA on a 64 uA bus
 .options reltol=1e-4
 
+* the array's own source and cell: signoff's netlist holds the array as one extracted
+* subckt with no cell inside it, so the schematic files that lvs matches are included
+.include $ROOT/spice/nepdac_src.sp
+.include $ROOT/spice/nepdac_cell.sp
 .include $ROOT/benches/cmp_fixture.sp
 
 .control
@@ -34,8 +38,9 @@ let d100 = 0
 let tdec = 0
 
 * balance at dc: ibal where v(calb) = v(cala), for the bus level and .noise
-let lo = -5u
-let hi = 5u
+* +-10 uA: the two cells differ by their mismatch, 2.3 uA at most over 30 samples
+let lo = -10u
+let hi = 10u
 alter ibal dc = $&lo
 op
 let flo = v(calb) - v(cala)

@@ -10,21 +10,14 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends
 
-* cascoded 64 uA sink with its calibration switch, a stand-in for the temp and unary cells
-* gm/id 8 at L=2, nfet_01v8 tt table: 3.8 uA/um, 64 uA -> W=17, taken 16; cascode and
-* switch at the source's width and half of it
-.subckt sink bus vbn vbc sw vss
-xsrc s vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xcas c vbc s vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xswc bus sw c vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6
-.ends
-
-* bench bias: 64 uA into a full-size replica of the sink stack
+* bench bias: the bias block's vbn and vbc branches, each on an ideal current; the
+* vbc branch carries 37 to 48 ua in the bias block
 ibn vdd vbn 64u
-xbc1 vbn vbc rs 0 sky130_fd_pr__nfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.6 ps=32.6
-xbn rs vbn 0 0 sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.6 ps=32.6
-ibc vdd vbc 16u
-xbc vbc vbc 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbc1 vbn vbc rs 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+xbn rs vbn 0 nepdac_src
+ibc vdd vbc 42u
+xbr vbc vk 0 sky130_fd_pr__res_high_po w=1 l=20
+xbk vk vk 0 0 sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 m=2 ad=0.68 as=0.68 pd=5.24 ps=5.24
 
 * control lines: dc values give the .noise state (en high, eq open, clock low);
 * slot k starts at k*100 ns: eq high to +30 ns, clk high +80 to +90 ns, ten slots
@@ -41,12 +34,14 @@ xd4 eqbi eqb vdd 0 drv
 xd5 clki clk vdd 0 drv
 xd6 swi sw vdd 0 drv
 
-* bus loads, with ammeters
+* bus loads, with ammeters: the temp cell on cala, a unary cell parked on calb
 vma cala ta 0
-xta ta vbn vbc sw 0 sink
+xsa ia vbn 0 nepdac_src
+xca 0 vdd vdd ta 0 0 sw ia vbc nepdac_cell
 vmb calb tb 0
-xtb tb vbn vbc sw 0 sink
-* estimate: drains of 20 SWC switches and the bus wire
+xsb ib vbn 0 nepdac_src
+xcb 0 vdd vdd tb 0 0 sw ib vbc nepdac_cell
+* estimate: drains of the other 19 SWC switches and the bus wire
 cbus calb 0 0.15p
 
 * imbalance: ibal is the trim found below, istep the slot sequence (slot 0 for the

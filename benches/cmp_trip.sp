@@ -2,6 +2,10 @@ cmp_trip bench: the comparator's trip point alone, for its spread over mismatch 
 * reltol 1e-4: the figure is a fraction of a uA on a 64 uA bus
 .options reltol=1e-4
 
+* the array's own source and cell: signoff's netlist holds the array as one extracted
+* subckt with no cell inside it, so the schematic files that lvs matches are included
+.include $ROOT/spice/nepdac_src.sp
+.include $ROOT/spice/nepdac_cell.sp
 .include $ROOT/benches/cmp_fixture.sp
 
 .control
@@ -23,8 +27,9 @@ let itrip = 0
 let trip = 0
 
 * balance at dc, the start of the search
-let lo = -5u
-let hi = 5u
+* +-10 uA: the two cells differ by their mismatch, 2.3 uA at most over 30 samples
+let lo = -10u
+let hi = 10u
 alter ibal dc = $&lo
 op
 let flo = v(calb) - v(cala)
