@@ -7,6 +7,10 @@ BUILD := build
 NUM_CORES ?= $(shell nproc)
 
 RTL := rtl/nepdac_ctrl.sv
+# the controller's clock gate is the kit's cell, simulated from the kit's own functional model
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+KIT_MODELS := $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v
+KIT_DEFINES := -DFUNCTIONAL -DUNIT_DELAY=
 COSIM := $(BUILD)/cosim/nepdac_ctrl_cosim.so
 LINK := $(BUILD)/cosim/nepdac_ctrl_link.sp
 STIM := $(BUILD)/stim/cal.txt
@@ -19,15 +23,16 @@ EXTRACTED := $(BUILD)/extracted/nepdac_array.spice
 
 all: cosim stim $(CTRL_TB) $(RESET_TB)
 
-# controller inside ngspice: vlnggen names the library after a .v source, so rename it
+# controller inside ngspice: vlnggen names the library after the first .v source, here the
+# kit's primitives, so rename it
 $(COSIM): $(RTL) rtl/nepdac_ctrl_cosim.sv
-	rm -rf $(BUILD)/cosim/_obj_dir $(BUILD)/cosim/.so
+	rm -rf $(BUILD)/cosim/primitives_obj_dir $(BUILD)/cosim/primitives.so
 	mkdir -p $(BUILD)/cosim
-	cd $(BUILD)/cosim && ngspice vlnggen -- -Wno-fatal ../../rtl/nepdac_ctrl.sv \
-		../../rtl/nepdac_ctrl_cosim.sv --top-module nepdac_ctrl_cosim > vlnggen.log 2>&1 \
-		|| (tail -20 vlnggen.log; exit 1)
-	test -f $(BUILD)/cosim/.so || (tail -20 $(BUILD)/cosim/vlnggen.log; exit 1)
-	mv $(BUILD)/cosim/.so $@
+	cd $(BUILD)/cosim && ngspice vlnggen -- -Wno-fatal $(KIT_DEFINES) ../../rtl/nepdac_ctrl.sv \
+		../../rtl/nepdac_ctrl_cosim.sv $(addprefix -v ,$(KIT_MODELS)) \
+		--top-module nepdac_ctrl_cosim > vlnggen.log 2>&1 || (tail -20 vlnggen.log; exit 1)
+	test -f $(BUILD)/cosim/primitives.so || (tail -20 $(BUILD)/cosim/vlnggen.log; exit 1)
+	mv $(BUILD)/cosim/primitives.so $@
 
 $(LINK): $(COSIM) scripts/cosim_link.py
 	$(PYTHON) scripts/cosim_link.py $@ $(COSIM)
@@ -42,9 +47,9 @@ tables:
 
 $(CTRL_TB): $(RTL) benches/ctrl_tb.sv
 	mkdir -p $(BUILD)/ctrl
-	verilator --binary --timing -Wall -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL \
-		--top-module ctrl_tb $(RTL) benches/ctrl_tb.sv -Mdir $(BUILD)/ctrl/obj > $(BUILD)/ctrl/build.log 2>&1 \
-		|| (tail -20 $(BUILD)/ctrl/build.log; exit 1)
+	verilator --binary --timing -Wall -Wno-fatal -Wno-DECLFILENAME -Wno-UNUSEDSIGNAL $(KIT_DEFINES) \
+		--top-module ctrl_tb $(RTL) benches/ctrl_tb.sv $(addprefix -v ,$(KIT_MODELS)) \
+		-Mdir $(BUILD)/ctrl/obj > $(BUILD)/ctrl/build.log 2>&1 || (tail -20 $(BUILD)/ctrl/build.log; exit 1)
 
 VECTORS := tests/cases/search_vectors.txt
 
@@ -54,8 +59,8 @@ ctrl-bench: $(CTRL_TB)
 # icarus is four-state: every register starts unknown until rst_n
 $(RESET_TB): $(RTL) benches/reset_tb.sv
 	mkdir -p $(BUILD)/reset
-	iverilog -g2012 -o $@ $(RTL) benches/reset_tb.sv 2> $(BUILD)/reset/build.log \
-		|| (cat $(BUILD)/reset/build.log; exit 1)
+	iverilog -g2012 $(KIT_DEFINES) -o $@ $(RTL) benches/reset_tb.sv $(addprefix -l ,$(KIT_MODELS)) \
+		2> $(BUILD)/reset/build.log || (cat $(BUILD)/reset/build.log; exit 1)
 
 reset-test: $(RESET_TB)
 	vvp -n $(RESET_TB)

@@ -7,11 +7,9 @@ set period 20.0
 create_clock -name clk -period $period [get_ports clk]
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [get_ports clk]
 
-# latch_clk = clk & clk_en leaves for the switch latches, so it is timed as a generated clock
-# on its port, combinational from clk so that no path through clk_en's register counts as its
-# latency. The timer infers no gating check at the and gate, because this clock reaches no
-# register inside the controller: clk_en is launched at the falling edge, while clk is low
-# at the gate, and its output delay below bounds it before the next rising edge.
+# latch_clk leaves the kit's clock gate for the switch latches, so it is timed as a generated
+# clock on its port, combinational from clk. The gate's own setup and hold arcs time clk_en,
+# launched at the falling edge, against clk's rising edge at its gate pin.
 create_generated_clock -name latch_clk -source [get_ports clk] -combinational [get_ports latch_clk]
 
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {

@@ -186,12 +186,13 @@ def main():
          f"NUM_CORES={args.cores}"], out / "flow.log", out, clean_environment())
 
     setup, hold = {}, {}
+    gate_setup, gate_hold = {}, {}
     antennas = None
     for corner, (liberty, rcx) in corners.items():
         env = clean_environment(NEPDAC_LIB=liberty, NEPDAC_RCX=rcx, NEPDAC_SDC=str(SDC),
                                 NEPDAC_ODB=str(out / RESULTS / "6_final.odb"),
                                 NEPDAC_SPEF=str(out / f"sta_{corner}.spef"))
-        names = ["setup_slack_ns", "hold_slack_ns"]
+        names = ["setup_slack_ns", "hold_slack_ns", "gate_setup_slack_ns", "gate_hold_slack_ns"]
         if antennas is None:
             env["NEPDAC_ANTENNA_REPORT"] = str(out / "final_antennas.rpt")
             names.append("antenna_violations")
@@ -199,6 +200,8 @@ def main():
                    out / f"sta_{corner}.log", out, env)
         found = figures(text, names)
         setup[corner], hold[corner] = found["setup_slack_ns"], found["hold_slack_ns"]
+        gate_setup[corner] = found["gate_setup_slack_ns"]
+        gate_hold[corner] = found["gate_hold_slack_ns"]
         antennas = found.get("antenna_violations", antennas)
 
     if not (antennas >= 0 and float(antennas).is_integer()):
@@ -210,6 +213,8 @@ def main():
 
     print(f"setup_slack_ns = {worst_slack(setup):.4f}")
     print(f"hold_slack_ns = {worst_slack(hold):.4f}")
+    print(f"gate_setup_slack_ns = {worst_slack(gate_setup):.4f}")
+    print(f"gate_hold_slack_ns = {worst_slack(gate_hold):.4f}")
     print(f"violations = {drc + int(antennas)}")
     print(f"retention_leak_nw = {leakage:.4f}")
 

@@ -281,7 +281,6 @@ module nepdac_ctrl (
 
   // eq: rises with the code change, opens 30 ns in. cmp_clk: from 80 ns into the slot to its
   // end, so the comparator resets at the next code change while eq shorts the buses.
-  // clk_en moves only while clk is low, so the latch clock's gate makes no runt pulse.
   always_ff @(negedge clk or negedge rst_n)
     if (!rst_n) begin
       eq_n <= 1'b0;
@@ -296,8 +295,10 @@ module nepdac_ctrl (
 
   assign eq = eq_p & eq_n;
 
-  // latch clock, held low in power-down, in calibration and while the data holds
-  assign latch_clk = clk & clk_en;
+  // latch clock, held low in power-down, in calibration and while the data holds. The kit's
+  // clock gate latches clk_en while clk is low, so the flow times clk_en against clk's rising
+  // edge at its gate pin; the latch has no reset and is known from clk's first low phase.
+  sky130_fd_sc_hd__dlclkp_1 latch_clock_gate (.GCLK(latch_clk), .GATE(clk_en), .CLK(clk));
   assign cmp_clk = ck_p;
   assign eqb = ~eq;
   assign cmp_enb = ~cmp_en;

@@ -1,4 +1,5 @@
 """make drift's parts: the code-write timeline, the trim log, the written post mode, run_deck."""
+import os
 import shutil
 import subprocess
 import sys
@@ -12,6 +13,8 @@ from test_cal_post import synthetic_wave
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests/cases"
+# the controller's clock gate is the kit's cell, from the kit's functional model as in the Makefile
+KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
 sys.path.insert(0, str(ROOT / "scripts"))
 import drift  # noqa: E402
 import run_deck  # noqa: E402
@@ -30,8 +33,10 @@ def controller_codes(tmp_path, timeline):
     """The codes that the controller holds after the timeline, from Icarus."""
     (tmp_path / "rows.txt").write_text(rows(timeline))
     binary = tmp_path / "tb"
-    subprocess.run(["iverilog", "-g2012", "-o", str(binary), str(ROOT / "rtl/nepdac_ctrl.sv"),
-                    str(CASES / "code_write_tb.sv")], check=True)
+    subprocess.run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-o", str(binary),
+                    str(ROOT / "rtl/nepdac_ctrl.sv"), str(CASES / "code_write_tb.sv"),
+                    "-l", str(KIT_VERILOG / "primitives.v"), "-l", str(KIT_VERILOG / "sky130_fd_sc_hd.v")],
+                   check=True)
     text = subprocess.run(["vvp", "-n", str(binary), f"+rows={tmp_path / 'rows.txt'}"],
                           check=True, capture_output=True, text=True).stdout
     found = dict(line.split(" = ") for line in text.splitlines() if " = " in line)
