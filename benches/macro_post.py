@@ -14,12 +14,41 @@ from benches import plan  # noqa: E402
 from benches.waves import crossing, last_outside, load, mean_over, span  # noqa: E402
 
 LSB = 4e-6
+LOAD_OHM = 50.0
 COLUMNS = {
     "step": ["time", "i_outp", "clk"],
     "wake": ["time", "i_outp", "pd", "rdata0", "rdata1", "rdata2", "rdata3"],
     "pd": ["time", "i_vdd", "i_outp", "i_outn"],
     "supply": ["time", "i_vdd"],
 }
+
+
+def area_above(time, value, level):
+    """Integral of max(value - level, 0) over the samples, exact for the piecewise-linear
+    waveform: a segment that crosses the level counts only its triangle above it."""
+    excess = value - level
+    dt = np.diff(time)
+    a, b = excess[:-1], excess[1:]
+    both = (a > 0) & (b > 0)
+    one = (a > 0) != (b > 0)
+    whole = np.sum(0.5 * (a + b)[both] * dt[both])
+    high = np.maximum(a, b)[one]
+    part = np.sum(0.5 * high ** 2 / np.abs(a - b)[one] * dt[one])
+    return float(whole + part)
+
+
+def glitch_impulse(time, current, initial, final, t_from, t_to):
+    """Glitch impulse into the load, V s.
+
+    The output current's area outside the band between its level before the step and its
+    final level, from t_from to t_to, times the load: an overshoot beyond the final level
+    and an undershoot beyond the level before both count, the ramp between them does not.
+    """
+    if t_from < time[0] or t_to > time[-1] or t_to <= t_from:
+        raise SystemExit(f"macro_post: glitch window {t_from:.4e}..{t_to:.4e} is outside the run")
+    t, i = span(time, current, t_from, t_to)
+    high, low = max(initial, final), min(initial, final)
+    return LOAD_OHM * (area_above(t, i, high) + area_above(t, -i, -low))
 
 
 def step_figures(wave, vdd):
@@ -34,9 +63,12 @@ def step_figures(wave, vdd):
     settled = last_outside(time, current, final, 0.5 * LSB, edge, edge + plan.PERIOD)
     _, fall = span(time, current, edge + 0.5 * plan.PERIOD, edge + plan.PERIOD)
     _, before = span(time, current, edge - 0.5 * plan.PERIOD, edge - 0.05e-9)
+    # the glitch over the cycle that settling is judged in
+    impulse = glitch_impulse(time, current, initial, final, edge, edge + plan.PERIOD)
     return {"t_settle_ns": (settled - edge) * 1e9,
             "glitch_fall_lsb": float(np.max(np.abs(fall - final))) / LSB,
             "pre_edge_lsb": float(np.max(np.abs(before - initial))) / LSB,
+            "glitch_pvs": impulse * 1e12,
             "step_lsb": (final - initial) / LSB}
 
 

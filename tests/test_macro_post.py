@@ -14,10 +14,11 @@ def clock(time):
     return np.where(phase < 10e-9, VDD, 0.0)
 
 
-def step_wave(tau=1e-9, glitch=0.0, early=0.0):
+def step_wave(tau=1e-9, glitch=0.0, early=0.0, start=127, end=128):
     time = np.arange(0, plan.STEP["stop"], 0.02e-9)
     edge = plan.STEP["edge"]
-    current = 127 * LSB + LSB * (1 - np.exp(-np.clip(time - edge, 0, None) / tau)) * (time > edge)
+    ramp = (1 - np.exp(-np.clip(time - edge, 0, None) / tau)) * (time > edge)
+    current = start * LSB + (end - start) * LSB * ramp
     current += glitch * LSB * ((time > edge + 12e-9) & (time < edge + 13e-9))
     current += early * LSB * ((time > edge - 6e-9) & (time < edge - 5e-9))
     return {"time": time, "i_outp": current, "clk": clock(time)}
@@ -39,6 +40,63 @@ def test_a_falling_edge_glitch_counts_as_settling():
 def test_movement_before_the_edge_is_printed():
     assert post.step_figures(step_wave(early=0.3), VDD)["pre_edge_lsb"] == pytest.approx(0.3, abs=0.01)
     assert post.step_figures(step_wave(early=-0.3), VDD)["pre_edge_lsb"] == pytest.approx(0.3, abs=0.01)
+
+
+def pulse(time, level_lsb, t_from, width):
+    edge = plan.STEP["edge"]
+    return level_lsb * LSB * ((time > edge + t_from) & (time < edge + t_from + width))
+
+
+def test_an_overshoot_of_known_area():
+    # 10 LSB above the final level for 0.5 ns: 40 uA x 0.5 ns x 50 ohm = 1 pV s
+    wave = step_wave(tau=0.1e-9)
+    wave["i_outp"] = wave["i_outp"] + pulse(wave["time"], 10, 2e-9, 0.5e-9)
+    assert post.step_figures(wave, VDD)["glitch_pvs"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_an_undershoot_counts_from_the_level_before_the_step():
+    # a dip to 5 LSB below the level before a rising step for 1 ns: 1 pV s, where the
+    # distance to the final level would give 1.2
+    wave = step_wave(tau=0.1e-9)
+    edge = plan.STEP["edge"]
+    dip = (wave["time"] > edge) & (wave["time"] < edge + 1e-9)
+    wave["i_outp"] = np.where(dip, 122 * LSB, wave["i_outp"])
+    assert post.step_figures(wave, VDD)["glitch_pvs"] == pytest.approx(1.0, rel=0.02)
+
+
+def test_a_step_with_no_excursion_has_no_glitch():
+    assert post.step_figures(step_wave(tau=2e-9), VDD)["glitch_pvs"] == pytest.approx(0.0, abs=1e-6)
+    falling = step_wave(tau=2e-9, start=128, end=127)
+    assert post.step_figures(falling, VDD)["glitch_pvs"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_a_falling_step_counts_both_lobes():
+    # 10 LSB below the final level for 0.5 ns (1 pV s), then 5 LSB above the level before the
+    # step for 0.5 ns (0.5 pV s)
+    wave = step_wave(tau=0.1e-9, start=128, end=127)
+    wave["i_outp"] = wave["i_outp"] - pulse(wave["time"], 10, 2e-9, 0.5e-9)
+    edge = plan.STEP["edge"]
+    bump = (wave["time"] > edge + 4e-9) & (wave["time"] < edge + 4.5e-9)
+    wave["i_outp"] = np.where(bump, 133 * LSB, wave["i_outp"])
+    figures = post.step_figures(wave, VDD)
+    assert figures["step_lsb"] == pytest.approx(-1.0, abs=0.01)
+    assert figures["glitch_pvs"] == pytest.approx(1.5, rel=0.02)
+
+
+def test_area_above_a_level_is_exact_between_samples():
+    # a triangle from 0 to 2 and back over 2 s, above 1: a triangle of height 1 and base 1
+    time = np.array([0.0, 1.0, 2.0])
+    assert post.area_above(time, np.array([0.0, 2.0, 0.0]), 1.0) == pytest.approx(0.5)
+    assert post.area_above(time, np.array([2.0, 2.0, 2.0]), 1.0) == pytest.approx(2.0)
+    assert post.area_above(time, np.array([0.0, 0.5, 0.0]), 1.0) == 0.0
+
+
+def test_a_run_that_stops_inside_the_glitch_window_fails():
+    wave = step_wave()
+    keep = wave["time"] < plan.STEP["edge"] + 15e-9
+    with pytest.raises(SystemExit):
+        post.glitch_impulse(wave["time"][keep], wave["i_outp"][keep], 127 * LSB, 128 * LSB,
+                            plan.STEP["edge"], plan.STEP["edge"] + plan.PERIOD)
 
 
 def test_no_step_fails():
@@ -121,6 +179,8 @@ def test_a_mean_counts_spikes_between_grid_points():
 def test_missing_short_and_garbled_waveforms_fail(tmp_path):
     with pytest.raises(SystemExit):
         post.load(tmp_path / "absent.txt", post.COLUMNS["pd"])
+    with pytest.raises(SystemExit):
+        post.load(tmp_path / "absent.txt", post.COLUMNS["step"])
     bad = tmp_path / "pd_wave.txt"
     bad.write_text("time i(vdd)\n" + "\n".join(f"{k} 1" for k in range(50)))
     with pytest.raises(SystemExit):
