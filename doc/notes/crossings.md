@@ -89,3 +89,18 @@ crossing. The least headroom at any crossing is now 0.0697 V (ff_hot_low), and s
 had 0.0500 V, has 0.077 V: VBC is set by its own branch now and sits lower at the slow corner
 (1.13 against 1.20 V at ss_cold, -40 C, doc/notes/full-scale-bias.md).
 
+
+## The comparator on the real cell
+
+Once the comparator's fixture held the array's own source and cell (doc/notes/cmp-real-cell.md),
+`cmp` and `cmp_trip` were run again at the five crossings (2026-12-21, `signoff sim
+build/crossings.toml cmp cmp_trip`, the same corners, on the comparator schematic of commit
+6678eba).
+
+| Bench | Rows | Worst at the crossings | Where | Outcome (stand-in cell) |
+|---|---|---|---|---|
+| `cmp` | cmp_noise (0.05 uA), cmp_decisions (0) | 0.0457 uA (0.0382 to 0.0457); 0 wrong decisions | ff_cold; all five | met (0.0321) |
+| `cmp_trip`, 30 samples | cmp_offset (3 sigma, 1 uA) | 0.644 uA (-0.494 to 0.644 over the five) | ss_cold_rlow | met (0.696) |
+
+The real cell's flicker noise takes the noise estimate to within 9 % of its limit at ff_cold, as
+at the locked ss_cold (0.0472 uA).
