@@ -109,6 +109,35 @@ cwcb park_r vss {5*cwire}
 cwnd park_rb vss {cwire}
 cwct temp_en vss {cwire}
 
+* caldac wires, until the caldac row is drawn: the row lies under the array, and each icas pin
+* leaves the array's bottom edge on metal2 (x from 7 to 96 um). A run is 20 um of metal2 down
+* past the bias lines into the row and up to 45 um of metal3 along it, where the row's pitch
+* (16 caldacs under 142 um) departs from the cells'. vbnc and vbpc leave the array's left edge
+* near its top (metal3 pins at y of about 88 um): 105 um of metal2 down that edge and 140 um of
+* metal3 along the row, each between vss shields. Magic's extraction of five parallel 100 um
+* lines with the kit's sky130A.tech (nominal), the middle one read: metal2 0.14 um wide at
+* 0.28 um spacing 0.180 fF/um, metal3 0.3 um at 0.3 um 0.219 fF/um. So 14 fF on each icas line
+* and 50 fF on vbnc and on vbpc, all to vss (the neighbours are still lines or shields)
+.param cicas=14f cline=50f
+cwi0 icas0 vss {cicas}
+cwi1 icas1 vss {cicas}
+cwi2 icas2 vss {cicas}
+cwi3 icas3 vss {cicas}
+cwi4 icas4 vss {cicas}
+cwi5 icas5 vss {cicas}
+cwi6 icas6 vss {cicas}
+cwi7 icas7 vss {cicas}
+cwi8 icas8 vss {cicas}
+cwi9 icas9 vss {cicas}
+cwi10 icas10 vss {cicas}
+cwi11 icas11 vss {cicas}
+cwi12 icas12 vss {cicas}
+cwi13 icas13 vss {cicas}
+cwi14 icas14 vss {cicas}
+cwit icast vss {cicas}
+cwbn vbnc vss {cline}
+cwbp vbpc vss {cline}
+
 * calibration dacs, one a unary cell and one on the temp source
 xcd0 vdd vss icas0 vbnc vbpc sk0 sk1 sk2 srb0 srb1 srb2 nepdac_caldac
 xcd1 vdd vss icas1 vbnc vbpc sk3 sk4 sk5 srb3 srb4 srb5 nepdac_caldac
