@@ -17,7 +17,7 @@ LSB = 4e-6
 COLUMNS = {
     "step": ["time", "i_outp", "clk"],
     "wake": ["time", "i_outp", "pd", "rdata0", "rdata1", "rdata2", "rdata3"],
-    "pd": ["time", "i_vdd", "i_outp", "i_outn"],
+    "pd": ["time", "i_vdd", "i_outp", "i_outn", "rdata0", "rdata1", "rdata2", "rdata3"],
     "supply": ["time", "i_vdd"],
 }
 
@@ -49,16 +49,25 @@ def periodic_reference(time, value, t_end, periods):
     return t_start, phase, folded
 
 
+def read_word(wave, t, vdd):
+    return sum(int(np.interp(t, wave["time"], wave[f"rdata{i}"]) > 0.5 * vdd) << i for i in range(4))
+
+
 def wake_figures(wave, vdd):
-    """Wake time against the output before power-down at the same clock phase.
+    """Wake time and overshoot against the output before power-down at the same clock phase.
 
     The clock keeps running at full scale, so its feedthrough repeats every period before
     and after power-down; folding the last periods before power-down onto one period takes
-    that repeating part out and leaves the wake transient.
+    that repeating part out and leaves the wake transient. The codes are kept, so the level
+    before power-down is the final level, and the overshoot is the largest excess over it
+    from the release to the read-back (zero for a wake from below).
     """
     time, current = wave["time"], wave["i_outp"]
+    if time[-1] < plan.WAKE["stop"] - 1e-9:
+        raise SystemExit("macro_post: the wake run stopped early")
     out = {"t_wake_ns": 0.0}
     levels = []
+    overshoot = {}
     for rise, back, code in zip(plan.WAKE["pd_rise"], plan.WAKE["read_back"], plan.WAKE_CODES):
         fall = rise + plan.WAKE["pd_length"]
         # the reference periods end on a clock period boundary before power-down
@@ -75,8 +84,9 @@ def wake_figures(wave, vdd):
         error = v - np.interp(np.mod(t - t_start, plan.PERIOD), phase, folded)
         woken = last_outside(t, error, 0.0, 0.5 * LSB, release, back - 10e-9)
         out["t_wake_ns"] = max(out["t_wake_ns"], (woken - release) * 1e9)
+        overshoot[code] = max(0.0, float(np.max(error))) * 1e6
         read_at = back + 2 * plan.PERIOD
-        word = sum(int(np.interp(read_at, time, wave[f"rdata{i}"]) > 0.5 * vdd) << i for i in range(4))
+        word = read_word(wave, read_at, vdd)
         if word != code & 0xF:
             raise SystemExit(f"macro_post: code read back after wake is {word:04b}, not {code & 0xF:04b}")
         levels.append(before)
@@ -84,16 +94,27 @@ def wake_figures(wave, vdd):
     out["code_swing_ua"] = (levels[0] - levels[1]) * 1e6
     if out["code_swing_ua"] < 0.5 * 15 * 14:
         raise SystemExit("macro_post: the written codes did not move full scale")
+    out["overshoot_pos_ua"] = overshoot[7]
+    out["overshoot_neg_ua"] = overshoot[-7]
+    out["overshoot_ua"] = max(overshoot.values())
     return out
 
 
 def pd_figures(wave, vdd):
+    """The VDD pin and both outputs, averaged over each code case's window in power-down."""
     time = wave["time"]
     total = -wave["i_vdd"] + wave["i_outp"] + wave["i_outn"]
-    stop = time[-1]
-    if stop < plan.PD["stop"] - 1e-9:
+    if time[-1] < plan.PD["stop"] - 1e-9:
         raise SystemExit("macro_post: the pd run stopped early")
-    return {"i_pd_ua": mean_over(time, total, stop - plan.PD["average"], stop) * 1e6}
+    means = []
+    for (start, stop), code in zip(plan.PD["windows"], plan.PD_CODES):
+        # the port's address rests at cell 0 after each write, so rdata shows that cell's code
+        word = read_word(wave, 0.5 * (start + stop), vdd)
+        if word != code & 0xF:
+            raise SystemExit(f"macro_post: code in power-down is {word:04b}, not {code & 0xF:04b}")
+        means.append(mean_over(time, total, start, stop) * 1e6)
+    cases = dict(zip(plan.PD_CODES, means))
+    return {"i_pd_pos_ua": cases[7], "i_pd_neg_ua": cases[-7], "i_pd_ua": max(means)}
 
 
 def supply_figures(wave, vdd):

@@ -1,4 +1,4 @@
-nepdac pd: power-down current with the clock running and din alternating 0 and 255
+nepdac pd: power-down current with the clock running, din alternating 0 and 255, codes +7 then -7
 * reltol 1e-4: the figures are fractions of an LSB of the full-scale current;
 * KLU: 15 % faster than Sparse 1.3 in the cal bench, with the same figures there; here the
 * figure moved with it (pd 0.3422 to 0.3525 uA, supply 0.2975 to 0.2943 mA; README)
@@ -16,10 +16,11 @@ vload vload 0 {vdd}
 * the bench gives it as a logic signal with exact edges (falling at k 20 ns)
 aclock [clk] clock
 .model clock d_source(input_file="$ROOT/build/stim/clock.txt")
-* power-down at the controller's pin; the reference is gated off with it
-vpd pd_src 0 pwl(0 0 300n 0 300.2n {vdd})
+* power-down at the controller's pin, twice, with a wake between for the second codes; the
+* reference is gated off with it (times from benches/plan.py)
+vpd pd_src 0 pwl(0 0 440n 0 440.2n {vdd} 1840n {vdd} 1840.2n 0 2240n 0 2240.2n {vdd})
 rpd pd_src pd 200
-iref 0 iref pwl(0 8u 300n 8u 300.2n 0)
+iref 0 iref pwl(0 8u 440n 8u 440.2n 0 1840n 0 1840.2n 8u 2240n 8u 2240.2n 0)
 
 * loads: 50 ohm to the supply and 1 pF on each output
 vmp vload lp 0
@@ -44,11 +45,11 @@ xdut vdd 0 iref ioutp ioutn clk pd rst_n cal_start din0 din1 din2 din3 din4 din5
 
 .control
 set num_threads=1
-save i(vdd) i(vmp) i(vmn)
-tran 1n 3.3u 0 5n
+save i(vdd) i(vmp) i(vmn) v(rdata0) v(rdata1) v(rdata2) v(rdata3)
+tran 1n 3.64u 0 5n
 set wr_singlescale
 set wr_vecnames
-wrdata pd_wave.txt i(vdd) i(vmp) i(vmn)
+wrdata pd_wave.txt i(vdd) i(vmp) i(vmn) v(rdata0) v(rdata1) v(rdata2) v(rdata3)
 rusage all
 .endc
 .end

@@ -189,11 +189,31 @@ def wake_timeline():
     return tl
 
 
-# pd: din alternates 0 and 255 at 50 MS/s through 3 us of power-down; the figure is the mean
-# of the last 1 us. The current has settled 2 us after PD rises: in a 5 us run at ff_hot
-# (CI run of e94e262) the 1 us means ending 2.3, 3.3, 4.3 and 5.3 us into the run were
-# 0.357, 0.348, 0.353 and 0.350 uA.
-PD = {"reset_off": 60e-9, "pd_rise": 300e-9, "stop": 3300e-9, "average": 1000e-9}
+# pd: +7 goes into all 16 codes over the port and power-down is held; the macro then wakes, -7
+# goes in (the port takes no write in power-down) and power-down is held again. din alternates 0
+# and 255 at 50 MS/s while power-down is high and rests at 255 while the codes are written, where
+# a toggling din only costs time points. Each case's figure is the mean over AVERAGE that starts
+# SETTLE after its power-down began (doc/notes/pd-kept-codes.md).
+PD_CODES = (7, -7)
+PD = {"reset_off": 60e-9, "settle": 600e-9, "average": 800e-9}
+
+
+def _pd_times():
+    writes, rises, windows = [], [], []
+    t = 100e-9
+    for k in range(len(PD_CODES)):
+        writes.append(t)
+        rise = t + 17 * PERIOD
+        rises.append(rise)
+        start = rise + PD["settle"]
+        windows.append((start, start + PD["average"]))
+        # power-down falls at the window's end; writes wait three periods for the controller
+        t = windows[-1][1] + 3 * PERIOD
+    PD.update(writes=tuple(writes), pd_rise=tuple(rises), windows=tuple(windows),
+              pd_fall=windows[0][1], stop=windows[-1][1])
+
+
+_pd_times()
 
 
 def alternating(tl, start, stop):
@@ -205,9 +225,34 @@ def alternating(tl, start, stop):
 
 
 def pd_timeline():
+    """din at 255 from two periods after the reset, alternating in power-down; the codes written
+    over the port."""
+    events = {}
+
+    def put(t, **pins):
+        events.setdefault(round(t / PERIOD * 2) * PERIOD / 2, {}).update(pins)
+
+    def din(t, code):
+        put(t, **{f"din{i}": (code >> i) & 1 for i in range(8)})
+
+    put(PD["reset_off"], rst_n=1)
+    din(PD["reset_off"] + 2 * PERIOD, 255)
+    for rise, fall in zip(PD["pd_rise"], (PD["pd_fall"], PD["stop"])):
+        t, code = rise, 0
+        while t < fall:
+            din(t, code)
+            code ^= 0xFF
+            t += PERIOD
+        din(fall, 255)
+    for start, value in zip(PD["writes"], PD_CODES):
+        for cell in range(16):
+            put(start + cell * PERIOD, we=1, **{f"addr{i}": (cell >> i) & 1 for i in range(4)},
+                **{f"wdata{i}": (value & 0xF) >> i & 1 for i in range(4)})
+        put(start + 16 * PERIOD, we=0, **{f"addr{i}": 0 for i in range(4)},
+            **{f"wdata{i}": 0 for i in range(4)})
     tl = Timeline()
-    tl.set(PD["reset_off"], rst_n=1)
-    alternating(tl, PD["reset_off"] + 2 * PERIOD, PD["stop"])
+    for t in sorted(events):
+        tl.set(t, **events[t])
     return tl
 
 

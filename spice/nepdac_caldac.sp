@@ -14,7 +14,10 @@ xsn2 icas sk2 n2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 xp0 p0 vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xp1 p1 vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=2 mult=2 ad=0.15 as=0.15 pd=1.58 ps=1.58
 xp2 p2 vbpc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=2 m=4 mult=4 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xsp0 icas srb0 p0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xsp1 icas srb1 p1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xsp2 icas srb2 p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* l=0.35: in power-down with a sinking code icas sits at vss and these stand across the whole
+* supply, where a pfet_01v8 of l=0.15 leaks 48 na/um at ff_hot against 0.002 at l=0.35. the
+* sinking switches, across the supply with a sourcing code, leak 0.06 na/um and keep l=0.15
+xsp0 icas srb0 p0 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xsp1 icas srb1 p1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xsp2 icas srb2 p2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends nepdac_caldac

@@ -48,13 +48,14 @@ def test_no_step_fails():
         post.step_figures(wave, VDD)
 
 
-def wake_wave(settle=(60e-9, 90e-9), codes=plan.WAKE_CODES, asleep=0.0):
+def wake_wave(settle=(60e-9, 90e-9), codes=plan.WAKE_CODES, asleep=0.0, bumps=(0.0, 0.0)):
     time = np.arange(0, plan.WAKE["stop"], 1e-9)
     current = np.zeros_like(time)
     pd = np.zeros_like(time)
     words = np.zeros((4, time.size))
     full = 255 * LSB
-    for rise, back, code, tau in zip(plan.WAKE["pd_rise"], plan.WAKE["read_back"], codes, settle):
+    for rise, back, code, tau, bump in zip(plan.WAKE["pd_rise"], plan.WAKE["read_back"], codes, settle,
+                                           bumps):
         fall = rise + plan.WAKE["pd_length"]
         level = full + 15 * code * 1e-6
         start = rise - 500e-9
@@ -65,6 +66,8 @@ def wake_wave(settle=(60e-9, 90e-9), codes=plan.WAKE_CODES, asleep=0.0):
         after = (time >= fall) & (time < back + 100e-9)
         # first order, from zero: leaves the 2 uA band at tau * ln(level / 2 uA)
         current[after] = level * (1 - np.exp(-(time[after] - fall) / tau))
+        # an overshoot of `bump` above the final level, peaking 80 ns after the release
+        current[after] += bump * np.exp(-(((time[after] - fall) - 80e-9) / 5e-9) ** 2)
         word = code & 0xF
         for i in range(4):
             words[i, time >= back] = VDD * ((word >> i) & 1)
@@ -92,6 +95,42 @@ def test_clock_feedthrough_that_repeats_before_and_after_is_not_wake():
     assert post.wake_figures(wave, VDD)["t_wake_ns"] == pytest.approx(slow, abs=1.5)
 
 
+def test_overshoot_is_the_peak_above_the_final_level():
+    # first order with tau = 5 ns is settled long before the 30 uA bump at 80 ns
+    figures = post.wake_figures(wake_wave(settle=(5e-9, 5e-9), bumps=(30e-6, 0.0)), VDD)
+    assert figures["overshoot_pos_ua"] == pytest.approx(30.0, abs=0.05)
+    assert figures["overshoot_neg_ua"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["overshoot_ua"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_a_wake_from_below_has_no_overshoot_or_its_true_small_one():
+    assert post.wake_figures(wake_wave(), VDD)["overshoot_ua"] == 0.0
+    figures = post.wake_figures(wake_wave(settle=(5e-9, 5e-9), bumps=(0.0, 0.3e-6)), VDD)
+    assert figures["overshoot_ua"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_overshoot_takes_the_larger_code_case_in_either_order():
+    for bumps, larger in (((25e-6, 10e-6), 7), ((10e-6, 25e-6), -7)):
+        figures = post.wake_figures(wake_wave(settle=(5e-9, 5e-9), bumps=bumps), VDD)
+        assert figures["overshoot_ua"] == pytest.approx(25.0, abs=0.05)
+        key = "overshoot_pos_ua" if larger == 7 else "overshoot_neg_ua"
+        assert figures[key] == pytest.approx(25.0, abs=0.05)
+
+
+def test_repeating_clock_feedthrough_is_no_overshoot():
+    wave = wake_wave(settle=(5e-9, 5e-9))
+    phase = np.mod(wave["time"], plan.PERIOD)
+    wave["i_outp"] = wave["i_outp"] + (wave["pd"] < 0.5 * VDD) * 3e-6 * np.exp(-((phase - 5e-9) / 1e-9) ** 2)
+    assert post.wake_figures(wave, VDD)["overshoot_ua"] == pytest.approx(0.0, abs=0.05)
+
+
+def test_a_wake_run_that_stopped_early_fails():
+    wave = wake_wave()
+    short = wave["time"] < plan.WAKE["read_back"][1]
+    with pytest.raises(SystemExit):
+        post.wake_figures({key: value[short] for key, value in wave.items()}, VDD)
+
+
 def test_wake_refuses_lost_codes_and_a_live_power_down():
     with pytest.raises(SystemExit):
         post.wake_figures(wake_wave(codes=(7, 7)), VDD)
@@ -99,11 +138,42 @@ def test_wake_refuses_lost_codes_and_a_live_power_down():
         post.wake_figures(wake_wave(asleep=10e-6), VDD)
 
 
-def test_pd_and_supply_averages():
-    time = np.linspace(0, plan.PD["stop"], 5001)
-    wave = {"time": time, "i_vdd": np.full_like(time, -1.5e-6), "i_outp": np.full_like(time, 0.2e-6),
+def pd_wave(pos, neg, codes=plan.PD_CODES):
+    """1.5 uA from VDD and 0.3 uA into the outputs, with each case's own part in its window."""
+    time = np.linspace(0, plan.PD["stop"], 20001)
+    vdd = np.full_like(time, -1.5e-6)
+    words = np.zeros((4, time.size))
+    for (start, stop), extra, code in zip(plan.PD["windows"], (pos, neg), codes):
+        # the case's current from its power-down on, so a window that slips shows
+        begin = plan.PD["pd_rise"][plan.PD["windows"].index((start, stop))]
+        vdd[(time >= begin) & (time <= stop)] -= extra
+        for i in range(4):
+            words[i, (time >= begin) & (time <= stop)] = VDD * (((code & 0xF) >> i) & 1)
+    wave = {"time": time, "i_vdd": vdd, "i_outp": np.full_like(time, 0.2e-6),
             "i_outn": np.full_like(time, 0.1e-6)}
-    assert post.pd_figures(wave, VDD)["i_pd_ua"] == pytest.approx(1.8)
+    wave.update({f"rdata{i}": words[i] for i in range(4)})
+    return wave
+
+
+def test_pd_averages_each_code_case_and_takes_the_larger():
+    figures = post.pd_figures(pd_wave(1.0e-6, 0.2e-6), VDD)
+    assert figures["i_pd_pos_ua"] == pytest.approx(2.8, abs=0.002)
+    assert figures["i_pd_neg_ua"] == pytest.approx(2.0, abs=0.002)
+    assert figures["i_pd_ua"] == pytest.approx(2.8, abs=0.002)
+    figures = post.pd_figures(pd_wave(0.2e-6, 1.0e-6), VDD)
+    assert figures["i_pd_pos_ua"] == pytest.approx(2.0, abs=0.002)
+    assert figures["i_pd_neg_ua"] == pytest.approx(2.8, abs=0.002)
+    assert figures["i_pd_ua"] == pytest.approx(2.8, abs=0.002)
+
+
+def test_pd_refuses_codes_that_were_not_kept():
+    with pytest.raises(SystemExit):
+        post.pd_figures(pd_wave(0.0, 0.0, codes=(7, 7)), VDD)
+    with pytest.raises(SystemExit):
+        post.pd_figures(pd_wave(0.0, 0.0, codes=(0, 0)), VDD)
+
+
+def test_supply_average():
     time = np.linspace(0, plan.SUPPLY["stop"], 3001)
     wave = {"time": time, "i_vdd": np.where(time > 0.7e-6, -0.4e-3, -0.2e-3)}
     # the last 320 ns: 120 ns at 0.2 mA and 200 ns at 0.4 mA
