@@ -27,8 +27,10 @@ xrb pg pc vss sky130_fd_pr__res_high_po w=1 l=20
 xmp1 a1 pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmq1 vbn pc a1 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 m=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vbn: 64 ua unary replica under a replica cascode (gm ~0.55 ms for the vbn load)
-xmrc vbn vbc nref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
+* vbn: 64 ua unary replica under a replica cascode (gm ~0.55 ms for the vbn load). the cascode's
+* gate is vbcr, not vbc: vbc lags and dips at wake while the cells' cascodes take their channel
+* charge, and a replica starved by it left vbn high and the output 15 to 77 % over its final level
+xmrc vbn vbcr nref vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.6 ps=16.6
 * replica source: four unit sources as in nepdac_src
 xmref1 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24
 xmref2 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24
@@ -36,11 +38,19 @@ xmref3 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=
 xmref4 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24
 
 * vbc = vk + i(xmp2) * r, vk a unit diode at vbn's density: the cascode sources (icas) sit near
-* 0.3 v. its own branch, uncascoded (vdd - vbc is 0.49 v at ss_cold): its 37 to 48 ua (bias op,
-* 2026-12-20) moves only the icas level, and charges the cascode and split gates at wake
-xmp2 vbc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xr vbc vk vss sky130_fd_pr__res_high_po w=1 l=20
-xmk vk vk vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 m=2 ad=0.68 as=0.68 pd=5.24 ps=5.24
+* 0.3 v. its own branch, uncascoded (vdd - vbc is 0.49 v at ss_cold): its current moves only the
+* icas level. eight units (75 to 97 ua, bias op, 2026-12-21) rather than four, with half the
+* resistance: the line charges the cascode and split gates at wake and must win back the cells'
+* channel charge before vbn is released
+xmp2 vbc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr vbc vk vss sky130_fd_pr__res_high_po w=2 l=20
+xmk vk vk vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 m=4 ad=0.68 as=0.68 pd=5.24 ps=5.24
+* vbcr: a half-scale copy of the vbc branch for the replica cascode alone (within 2.1 mV of vbc
+* over corners and temperature, bias op); with no cell gate on it, it is up as soon as pg is.
+* xrr is 41.2 um long for twice xr's resistance with the head included
+xmp3 vbcr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrr vbcr vkr vss sky130_fd_pr__res_high_po w=1 l=41.2
+xmkr vkr vkr vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24
 
 * caldac unit biases: diodes of unit fingers, 1 ua each
 * vbpc: two iref copies into 16 sourcing units; 16 rather than 8 for the wake (caldac wake bench)
@@ -65,7 +75,12 @@ xcn3 vbpc pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xcp2 vbnc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * power-down clamps of the array's lines
-xcn1 vbn pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* vbn stays clamped until vbc is up: the inverter on vbc lets go of xcn1 once the cells' cascodes
+* can carry their current, and in power-down vbc is clamped, so vbn is too. the weak pull-down
+* (l=8) gives vbc some 10 ns to settle first
+xcn1 vbn vbh vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xhp vbh vbc vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xhn vbh vbc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcn2 vbc pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcn4 iref pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcp1 pg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
