@@ -45,9 +45,9 @@ xmref4 nref vbn vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=
 xmp2 vbc pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xr vbc vk vss sky130_fd_pr__res_high_po w=2 l=20
 xmk vk vk vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 m=4 ad=0.68 as=0.68 pd=5.24 ps=5.24
-* vbcr: a half-scale copy of the vbc branch for the replica cascode alone (within 2.1 mV of vbc
+* vbcr: a quarter-scale copy of the vbc branch for the replica cascode alone (within 2.1 mV of vbc
 * over corners and temperature, bias op); with no cell gate on it, it is up as soon as pg is.
-* xrr is 41.2 um long for twice xr's resistance with the head included
+* xrr is 41.2 um long for four times xr's resistance with the heads included
 xmp3 vbcr pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrr vbcr vkr vss sky130_fd_pr__res_high_po w=1 l=41.2
 xmkr vkr vkr vss vss sky130_fd_pr__nfet_01v8 w=2.33 l=0.7 ad=0.68 as=0.68 pd=5.24 ps=5.24

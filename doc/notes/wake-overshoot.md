@@ -69,7 +69,7 @@ In spice/nepdac_bias.sp:
 | Device | Change |
 |---|---|
 | `xmrc` | gate on VBCR in place of VBC |
-| `xmp3`, `xrr`, `xmkr` | new: VBCR, a half-scale copy of VBC's branch (two mirror units, w=1 l=41.2 high-resistance poly, one unit diode), within 2.1 mV of VBC at every corner and temperature |
+| `xmp3`, `xrr`, `xmkr` | new: VBCR, a quarter-scale copy of the new VBC branch (two mirror units, w=1 l=41.2 high-resistance poly, one unit diode), within 2.1 mV of VBC at every corner and temperature |
 | `xmp2`, `xr`, `xmk` | eight mirror units (was four), w=2 (was 1), four unit diodes (was two): twice the current, VBC's level within 2.2 mV of before at tt, ss_cold and ff_hot |
 | `xhp`, `xhn` | new: an inverter on VBC (w=0.42, l=4 and l=8) |
 | `xcn1` | gate on the inverter's output in place of PD |
@@ -99,11 +99,27 @@ The output comes from below in both cases; what is left is the simulator's settl
 took 97.6 to 115.1 ns before.
 
 The drawn array does not carry the new devices yet (layout/nepdac_array.py draws the old
-bias), so the benches that hold it still see the old bias. A scratch copy of the `wake` deck
-with the extraction of the drawn array and the new devices added to it by hand, with estimates
-of 50, 30 and 20 fF on VBCR, its diode node and the inverter's output, gave at ss_cold, -40 C:
-t_wake_ns 108.3, overshoot 8.4 uA (+7) and 3.7 uA (-7). The block bench on the same netlist gave
-0.04 to 5.8 uA and 83 to 108 ns over the nine points.
+bias), so the benches that hold it still see the old bias, and its LVS no longer matches the
+schematic. Two scratch runs (build/, nothing committed) say what the drawn array will give:
+
+- The drawn array's extraction with the new devices added to its netlist by hand, and 50, 30
+  and 20 fF on VBCR, its diode node and the inverter's output, in a copy of the `wake` deck.
+- A copy of layout/nepdac_array.py with the new rows: in BIAS, `xmrc` gated by `vbcr`, `xcn1`
+  by `vbh`, `xmk` with four fingers, and `xmkr` (n, w=2.33 l=0.7), `xhn` (n, w=0.42 l=8) and
+  `xhp` (p, w=0.42 l=4); in MIRROR, `xmp2` with eight fingers and `xmp3` (plvt, w=4 l=1, two);
+  in RESISTORS, a second vbc to vk row (w=1 l=20; netgen merges the two into w=2) and vbcr to vkr
+  (w=1 l=41.2); `vkr`, `vbcr` and `vbh` in the n channel, `vbcr` and `vbh` in the shared nets,
+  `vbcr` in the mirror's nets and links. KLayout's deck and Magic's DRC find nothing in it,
+  netgen matches it uniquely, and it measures 155.10 x 98.17 um (the bias n row sets the width),
+  with 349 device instances against 336.
+
+| Corner | Extraction with devices added: t_wake_ns, overshoot_ua at -40, 27, 85 C | Redrawn copy, extracted: t_wake_ns, overshoot_ua |
+|---|---|---|
+| tt | 104.2, 100.3, 104.7 ns; 8.07, 2.74, 1.50 uA | 107.0, 114.3, 119.2 ns; 1.66, 0.0002, 0.0001 uA |
+| ss_cold | 108.3, 109.3, 106.1 ns; 8.43, 2.65, 1.67 uA | 108.0, 114.7, 119.6 ns; 2.35, 0.0002, 0.0002 uA |
+| ff_hot | 93.9, 100.2, 105.5 ns; 5.16, 1.33, 1.01 uA | 106.8, 114.8, 120.6 ns; 0.0005, 0.0002, 0.0002 uA |
+
+The larger of the two code cases is shown; +7 is the larger wherever the figure is above 0.1 uA.
 
 The other rows on the bias, on the schematic with the new bias (2026-12-21):
 
@@ -125,5 +141,5 @@ doc/notes/pd-kept-codes.md and without them).
 ## Cost
 
 One `wake` run alone at ss_cold, 85 C takes 72.5 s of CPU on the schematic (13,886 iterations),
-against 114 s for a run on the drawn array before. The drawn array is about 140 more device
-instances than its schematic, so its run costs more (below).
+against 114 s for a run on the drawn array before. On the redrawn copy above the nine runs took
+64.5 to 76.0 s each, two at a time (67.9 s at ss_cold, 85 C).
