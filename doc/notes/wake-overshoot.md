@@ -29,9 +29,8 @@ With -7 the sourcing CALDACs hold every ICAS at VDD through power-down (VBPC is 
 which turns their units on). When the sources start, ICAS falls by 1.4 to 1.8 V and the cells'
 cascodes draw their channel charge from VBC, which holds VBC back (a dip of 0.28 V at ss_cold
 once VBN waited for VBC, attempt 1 below): the replica starves longer, which is why -7 peaks
-higher. The same fall pulls VBPC down, which lowers
-the output. With +7, ICAS rises from VSS and lifts VBNC by 20 mV through the sinking units,
-which raises it.
+higher. The same fall pulls VBPC down, which lowers the output. With +7, ICAS rises from VSS
+and lifts VBNC by 20 mV through the sinking units, which raises it.
 
 A cell's current moves about 1 % for 1 mV on VBN, and 0.03 % for 1 mV on its cascode gate (a
 cell against the replica's cascode gate offset by -50 to +500 mV, bias op at tt, ss_cold,
@@ -58,9 +57,9 @@ but with -7 the demand comes about 8 ns later (ICAS must first fall from VDD), s
 the dip miss each other, and VBC held low by the capacitor during its own rise cost 30 to 40 ns.
 Attempt 3 keeps the replica fed whatever VBC does, but on the drawn array VBC rose 20 ns after
 VBN: ICAS then rose with VBC while the sources were in triode, and their gate-drain capacitance
-(about half the gate's, 7 fF a unit, there) pushed VBN up. Attempt 4 is the design. VBC's branch at 1.5 times in
-place of 2 gave up to 7.3 uA and 120 ns, and a slow release of the hold without the doubled
-branch 5.4 uA and 130 to 138 ns.
+(about half the gate's there, 7 fF a unit) pushed VBN up. Attempt 4 is the design. VBC's branch
+at 1.5 times in place of 2 gave up to 7.3 uA and 120 ns, and a slow release of the hold without
+the doubled branch 5.4 uA and 130 to 138 ns.
 
 ## Fix
 
@@ -135,8 +134,8 @@ The other rows on the bias, on the schematic with the new bias (2026-12-21):
 The supply row keeps 22 % margin with the bias's extra current. A change in the number or order
 of the bias devices changes every later mismatch draw of the schematic, so samples 1 to 5 on the
 schematic are other dies than before, which is what moves `trim_range` and the `calpath`
-samples (the CALDAC gave the same `calpath` figures to five digits with its switches of
-doc/notes/pd-kept-codes.md and without them).
+samples (at ss_cold the CALDAC gave the same `calpath` figures to five digits on samples 1 to
+5 with its switches of doc/notes/pd-kept-codes.md and without them).
 
 ## Cost
 
