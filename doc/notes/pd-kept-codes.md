@@ -30,7 +30,8 @@ supply, at about a thousandth of that leakage.
 
 The three sourcing switches of each CALDAC are l=0.35 (spice/nepdac_caldac.sp), with the same
 widths. They conduct 1 to 4 uA with their gate at VSS, so the longer channel costs nothing in
-the CALDAC's step, and each CALDAC keeps its 12 devices.
+the CALDAC's step (`calpath` at ss_cold, samples 1 to 5, gave the same figures to five digits
+with l=0.15 and l=0.35), and each CALDAC keeps its 12 devices.
 
 ## Figures
 
