@@ -3,10 +3,11 @@
 A command bench (signoff/nepdac.toml): the stimulus of benches/headroom.sp (full scale, then
 phase B and phase A with both buses at the comparator's balance level, which the comparator's
 schematic sets) on $SIGNOFF_NETLIST, the drawn array as extracted. Extraction renumbers the devices, so the devices are taken from
-the netlist itself: every transistor of nepdac_array whose gate is on VBN or VBC (each unit
-source, in the unary, temp, master and bias stacks, each cascode and split device, and the bias
-cascode) that carries more than 1 uA in a state. Its margin is VDS - VDSAT; the figure is the
-least over devices and states.
+the netlist itself: every n-channel transistor of nepdac_array whose gate is on VBN, VBC or the
+bias cascode's own line VBCR (each unit source, in the unary, temp, master and bias stacks, each
+cascode and split device, and the bias cascode) that carries more than 1 uA in a state, but the
+inverter that senses VBC at wake. Its margin is VDS - VDSAT; the figure is the least over
+devices and states.
 """
 import os
 import re
@@ -16,12 +17,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 STATES = 3
-STACK_GATES = {"vbn", "vbc"}
+STACK_GATES = {"vbn", "vbc", "xbias_vbcr"}
+# the output of the inverter on vbc that holds vbn clamped at wake: a logic node, not a stack
+SENSE_NET = "xbias_vbh"
 ON_A = 1e-6
 
 
 def devices(netlist):
-    """(name, model, w, l, gate) of each transistor in the subcircuit nepdac_array."""
+    """(name, model, w, l, gate, drain, source) of each transistor in the subcircuit nepdac_array."""
     found, inside = [], False
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
@@ -36,8 +39,14 @@ def devices(netlist):
             if model is None:
                 continue
             size = dict(w.split("=", 1) for w in words if "=" in w)
-            found.append((words[0].lower(), model, float(size["w"]), float(size["l"]), words[2]))
+            found.append((words[0].lower(), model, float(size["w"]), float(size["l"]), words[2],
+                          words[1], words[3]))
     return found
+
+
+def stack(found):
+    """The devices whose saturation the margin judges; extraction may name either end the drain."""
+    return [d for d in found if d[4] in STACK_GATES and "nfet" in d[1] and SENSE_NET not in d[5:]]
 
 
 def deck(header, netlist, chosen):
@@ -64,7 +73,7 @@ def deck(header, netlist, chosen):
 
 def main():
     header, netlist, out = (os.environ[k] for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    chosen = [d for d in devices(netlist) if d[4] in STACK_GATES]
+    chosen = stack(devices(netlist))
     if not chosen:
         raise SystemExit(f"headroom: no device of nepdac_array on VBN or VBC in {netlist}")
     run = Path(out)
@@ -86,7 +95,7 @@ def main():
     seen = {state for _, state in margins}
     if seen != set(range(1, STATES + 1)):
         raise SystemExit(f"headroom: margins read for states {sorted(seen)}, not 1 to {STATES}")
-    size = {name: (w, l) for name, _, w, l, _ in chosen}
+    size = {name: (w, l) for name, _, w, l, *_ in chosen}
     (name, state), least = min(margins.items(), key=lambda item: item[1])
     print(f"least margin on {name} (w={size[name][0]} l={size[name][1]}) in state {state}; "
           f"{len({n for n, _ in margins})} of {len(chosen)} devices on VBN and VBC conduct")

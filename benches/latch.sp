@@ -14,7 +14,7 @@ vpark parksrc 0 pwl(0 {vdd} 35n {vdd} 35.1n 0 355n 0 355.1n {vdd} 365n {vdd} 365
 * loads as in nepdac_core: each switch-gate line carries the wire estimate and its
 * switch (the unary cell's, the largest), whose channel sits near the cell's tail node;
 * the calibration switch's gate is the park line itself
-.param cwire=39f
+.param cwire=41f
 vsw vsw 0 {0.45*vdd}
 
 xbuf vdd 0 clk ck nepdac_clkbuf

@@ -22,6 +22,7 @@ SWITCHES = {
 # bias block: name, kind (n, nlvt, p, plvt), drain, gate, source, finger width, length, fingers
 BIAS = [
     ("xipd", "p", "pdb", "pd", "vdd", 0.84, 0.15, 1),
+    ("xhp", "p", "vbh", "vbc", "vdd", 0.42, 4.0, 1),
     ("xcp1", "p", "pg", "pdb", "vdd", 0.84, 0.15, 1),
     ("xcp2", "p", "vbnc", "pdb", "vdd", 0.84, 0.15, 1),
     ("xmpc", "plvt", "dpc", "vbpc", "vdd", 0.5, 2.0, 16),
@@ -33,14 +34,16 @@ BIAS = [
     ("xmi", "n", "ia", "iref", "vss", 1.4, 2.8, 1),
     ("xcb", "nlvt", "pc", "iref", "ib", 4.0, 0.5, 4),
     ("xmi2", "n", "ib", "iref", "vss", 1.4, 2.8, 4),
-    ("xmrc", "n", "vbn", "vbc", "nref", 8.0, 0.5, 1),
-    ("xmk", "n", "vk", "vk", "vss", 2.33, 0.7, 2),
+    ("xmrc", "n", "vbn", "vbcr", "nref", 8.0, 0.5, 1),
+    ("xmk", "n", "vk", "vk", "vss", 2.33, 0.7, 4),
+    ("xmkr", "n", "vkr", "vkr", "vss", 2.33, 0.7, 1),
+    ("xhn", "n", "vbh", "vbc", "vss", 0.42, 8.0, 1),
     ("xmi3", "n", "fc", "iref", "vss", 1.435, 2.8, 2),
     ("xmc3", "nlvt", "dpc", "iref", "fc", 4.0, 0.5, 2),
     ("xspc", "n", "dpc", "pdb", "vbpc", 1.0, 0.15, 1),
     ("xmnc", "n", "dnc", "vbnc", "vss", 1.0, 2.0, 16),
     ("xsnc", "n", "dnc", "pdb", "vbnc", 1.0, 0.15, 1),
-    ("xcn1", "n", "vbn", "pd", "vss", 1.0, 0.15, 1),
+    ("xcn1", "n", "vbn", "vbh", "vss", 1.0, 0.15, 1),
     ("xcn2", "n", "vbc", "pd", "vss", 1.0, 0.15, 1),
     ("xcn3", "n", "vbpc", "pd", "vss", 0.42, 0.15, 1),
     ("xcn4", "n", "iref", "pd", "vss", 0.42, 0.15, 1),
@@ -51,10 +54,13 @@ MIRROR = [
     ("xmq0", "plvt", "pg", "pc", "a0", 4.0, 2.0, 8),
     ("xmp1", "plvt", "a1", "pg", "vdd", 4.0, 1.0, 8),
     ("xmq1", "plvt", "vbn", "pc", "a1", 4.0, 2.0, 16),
-    ("xmp2", "plvt", "vbc", "pg", "vdd", 4.0, 1.0, 4),
+    ("xmp2", "plvt", "vbc", "pg", "vdd", 4.0, 1.0, 8),
+    ("xmp3", "plvt", "vbcr", "pg", "vdd", 4.0, 1.0, 2),
 ]
-# resistors: ends, width, length; one row each, beside the p group
-RESISTORS = [("vbc", "vk", 1.0, 20.0), ("pg", "pc", 1.0, 20.0)]
+# resistors: ends, width, length; one row each, beside the p group. vbc's w=2 is drawn as two
+# rows of w=1 at the rows' common width and pitch, which netgen joins
+RESISTORS = [("vbc", "vk", 1.0, 20.0), ("pg", "pc", 1.0, 20.0), ("vbc", "vk", 1.0, 20.0),
+             ("vbcr", "vkr", 1.0, 41.2)]
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -368,16 +374,16 @@ def main(path):
     nref_x = vbn_x + 900
     n_x0 = nref_x + 1000
     n_nets = ["vss", "nref", "vbn", "vbc", "ia", "ib", "fc", "dnc", "dpc", "iref", "pd", "pdb", "pg",
-              "vbpc", "vbnc", "pc", "vk"]
+              "vbpc", "vbnc", "pc", "vk", "vkr", "vbcr", "vbh"]
     n_channel = Tracks(n_nets, channel.top + 1000)
     y_n = n_channel.top + 1000
     y_n_tap = y_n + max(f.w for f in n_fets) + 400
     mirror = [Fet(*spec) for spec in MIRROR]
-    m_nets = ["vdd", "pg", "pc", "a0", "a1", "vbn", "vbc"]
+    m_nets = ["vdd", "pg", "pc", "a0", "a1", "vbn", "vbc", "vbcr"]
     m_channel = Tracks(m_nets, y_n_tap + 1400)
     y_m = m_channel.top + 1000
     y_m_tap = y_m + max(f.w for f in mirror) + 400
-    shared = ["iref", "vbc", "pd", "pdb", "pg", "dpc", "vbpc", "vbnc"]
+    shared = ["iref", "vbc", "pd", "pdb", "pg", "dpc", "vbpc", "vbnc", "vbcr", "vbh"]
     top_nets = shared + ["vdd"]
     p_channel = Tracks(top_nets, max(grid_top, y_m_tap + 1020) + 1600)
     y_p = p_channel.top + 1000
@@ -567,7 +573,7 @@ def main(path):
         x += TRACK_PITCH
 
     # the mirror row: its nets from the n channel, its supply from the top channel
-    for net in ("pg", "pc", "vbn", "vbc", "vdd"):
+    for net in ("pg", "pc", "vbn", "vbc", "vbcr", "vdd"):
         while any(abs(x - head) < 800 for head in heads):
             x += TRACK_PITCH
         if net == "vdd":

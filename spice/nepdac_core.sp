@@ -43,13 +43,13 @@ xlb2 vdd vss d_b2 ck park_r gpb2 gnb2 nepdac_latch
 xlb3 vdd vss d_b3 ck park_r gpb3 gnb3 nepdac_latch
 
 * switch-gate wires: the latch row lies beside the array, so every gate line
-* crosses it. The longest run is 215 um: the array's width of at most 145 um, a jog of
+* crosses it. The longest run is 225 um: the array's width of at most 155 um, a jog of
 * up to 60 um along it and 10 um into the latch row. On metal2 of 0.14 um at 0.28 um
 * spacing, with a still neighbour or shield on each side, Magic's extraction with the
 * kit's sky130A.tech gives 0.180 fF/um (0.0073 to substrate, 0.086 to each neighbour),
-* so 39 fF on every line; its 190 ohm adds about 4 ps and is left out. The switch gate
+* so 41 fF on every line; its 200 ohm adds about 4 ps and is left out. The switch gate
 * itself is in the array. SWC's gate is the park line, driven by the controller.
-.param cwire=39f
+.param cwire=41f
 cwpu0 gpu0 vss {cwire}
 cwnu0 gnu0 vss {cwire}
 cwcu0 park_u0 vss {cwire}
@@ -111,14 +111,14 @@ cwct temp_en vss {cwire}
 
 * caldac wires, until the caldac row is drawn: the row lies under the array, and each icas pin
 * leaves the array's bottom edge on metal2 (x from 7 to 96 um). A run is 20 um of metal2 down
-* past the bias lines into the row and up to 45 um of metal3 along it, where the row's pitch
-* (16 caldacs under 142 um) departs from the cells'. vbnc and vbpc leave the array's left edge
-* near its top (metal3 pins at y of about 88 um): 105 um of metal2 down that edge and 140 um of
-* metal3 along the row, each between vss shields. Magic's extraction of five parallel 100 um
+* past the bias lines into the row and up to 55 um of metal3 along it, where the row's pitch
+* (16 caldacs in the cells' order under 155 um) departs from the cells'. vbnc and vbpc leave the
+* array's left edge near its top (metal3 pins at y of about 92 um): 110 um of metal2 down that
+* edge and 155 um of metal3 along the row, each between vss shields. Magic's extraction of five parallel 100 um
 * lines with the kit's sky130A.tech (nominal), the middle one read: metal2 0.14 um wide at
-* 0.28 um spacing 0.180 fF/um, metal3 0.3 um at 0.3 um 0.219 fF/um. So 14 fF on each icas line
-* and 50 fF on vbnc and on vbpc, all to vss (the neighbours are still lines or shields)
-.param cicas=14f cline=50f
+* 0.28 um spacing 0.180 fF/um, metal3 0.3 um at 0.3 um 0.219 fF/um. So 16 fF on each icas line
+* and 54 fF on vbnc and on vbpc, all to vss (the neighbours are still lines or shields)
+.param cicas=16f cline=54f
 cwi0 icas0 vss {cicas}
 cwi1 icas1 vss {cicas}
 cwi2 icas2 vss {cicas}

@@ -31,8 +31,8 @@ xprb sn ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.122 as=0.122 pd=1.
 * switch always conducts. Park breaks the shared pull-up and grounds both.
 * shared pull-up wider than each branch, so its drop stays small while a line charges
 xpark q park vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.18 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* 6 um into a line of 39 fF wire and a switch gate: the gates cross 0.77 ns after the clock at
-* ss_cold, -40 C (latch bench, 2026-12-20; latch_cross allows 1 ns)
+* 6 um into a line of 41 fF wire and a switch gate: the gates cross 0.78 ns after the clock at
+* ss_cold, -40 C (latch bench, 2026-12-21; latch_cross allows 1 ns)
 xupp gp sp q vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xupn gn sn q vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * keepers: gn's is the stronger, so a latch released from park with the clock
