@@ -142,3 +142,14 @@ samples (at ss_cold the CALDAC gave the same `calpath` figures to five digits on
 One `wake` run alone at ss_cold, 85 C takes 72.5 s of CPU on the schematic (13,886 iterations),
 against 114 s for a run on the drawn array before. On the redrawn copy above the nine runs took
 64.5 to 76.0 s each, two at a time (67.9 s at ss_cold, 85 C).
+
+## The array redrawn
+
+layout/nepdac_array.py now draws the new devices (the rows of the redrawn copy above, with the
+second VBC resistor as a row of its own): 155.10 x 98.17 um, KLayout's and Magic's DRC clean,
+LVS matched (`signoff run signoff/nepdac_array.toml`, 2026-12-21). With it, the wire estimates
+of the wider array (41 fF a switch-gate line, 16 fF an ICAS line, 54 fF on VBNC and VBPC;
+doc/notes/caldac-wires.md) and `signoff sim signoff/nepdac.toml wake --at temp=-40,27,85` on
+the merge of 2026-12-21: `wake` 106.8 to 120.7 ns, `wake_overshoot` at most 2.58 uA (ss_cold,
+-40 C), both met at all nine points. `pd` at ff_hot 0.2297 uA and `headroom` 0.0859 V in the same
+session.
