@@ -104,3 +104,33 @@ build/crossings.toml cmp cmp_trip`, the same corners, on the comparator schemati
 
 The real cell's flicker noise takes the noise estimate to within 9 % of its limit at ff_cold, as
 at the locked ss_cold (0.0472 uA).
+
+## Again, after the wake fix
+
+The wake fix (doc/notes/wake-overshoot.md) added devices to the bias and redrew the array
+(155.10 x 98.17 um), the CALDACs' sourcing switches grew to l=0.35 (doc/notes/pd-kept-codes.md),
+and the wire estimates grew with the array (doc/notes/caldac-wires.md), so every bench that
+holds them was run again at the five crossings on the merge of 2026-12-21 (`signoff sim
+build/crossings.toml bias wake cells headroom latch pd` and `calpath --samples 5`, the same
+corners; the drawn array as extracted wherever the bench holds it).
+
+| Bench | Rows | Worst at the crossings | Where | Outcome (before) |
+|---|---|---|---|---|
+| `bias` | fullscale (within 2 %) | +1.54 % | ff_hot_rhigh, 85 C | met (+1.54 %) |
+| `wake` | wake (150 ns), wake_overshoot (20 uA, a new row) | 121.4 ns; 2.58 uA | ss_cold_rlow 85 C; ss_hot_low -40 C | met (115.1 ns) |
+| `pd` | pd_current (2 uA), with +7 and -7 kept | 0.2297 uA | ff_hot_rhigh | met (a new case) |
+| `cells` | ratio_err, ratio_drift | 0.145 uA; 0.026 uA | ff_hot_low; ff_cold | met (0.145; 0.026) |
+| `cells`, samples 1 to 5 | trim_range (6.3 uA) | 4.61 uA | ff_cold sample 5 | met (3.86) |
+| `cells`, samples 1 to 5 | ratio_err_samples (0.3 uA) | 1.16 uA | ff_cold sample 5 | missed, as at the locked corners (1.01) |
+| `cells`, samples 1 to 5 | unary_sigma (1.6 %, a typical-corner row) | 1.53 % mean | ff_cold | within the typical corner's budget (1.70) |
+| `headroom` | headroom (0.05 V) | 0.0698 V | ff_hot_low | met (0.0697) |
+| `latch` | latch_cross (1 ns), latch_level (1.3 V) | 0.780 ns; 1.343 V | ss_hot_low -40 C; ff_hot_low -40 C | met (0.767; 1.348) |
+| `latch` | latch_supply (60 uA) | 143.9 uA | ff_hot_rhigh | missed, as at the locked corners (140.2) |
+| `calpath`, samples 1 to 5 | calpath, calpath_ref (0.1 uA) | 0.0211 uA; 0.0102 uA | ss_cold_rlow sample 4; ss_hot_low sample 2 | met |
+| `calpath`, samples 1 to 5 | caldac_step_low (0.9 uA), caldac_step_high (1.1 uA) | 0.731 uA; 1.169 uA | ss_cold_rlow sample 4; ff_cold sample 1 | missed, as at the locked corners (signoff/pending) |
+| `calpath`, samples 1 to 5 | caldac_reach (6.3 uA) | 6.397 uA | ss_cold_rlow sample 1 | met, with 1.5 % to spare (6.547 before) |
+
+The new bias devices come ahead of the array's in the netlist, so every later mismatch draw
+changed: samples 1 to 5 are other dies than in the runs before, which moves the sampled figures
+(trim_range, ratio_err_samples, calpath, the CALDAC steps and reach). Nothing met at the locked
+corners failed at a crossing.
