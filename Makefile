@@ -65,9 +65,9 @@ reset-test: $(RESET_TB)
 flow:
 	$(PYTHON) flow/run.py --out $(BUILD)/flow --cores $(NUM_CORES)
 
-cal: cosim stim
-	$(PYTHON) scripts/run_deck.py benches/cal.sp --corner $(CORNER) --seed $(SEED) \
-		--out $(BUILD)/cal/$(CORNER)_seed$(SEED) --post "benches/cal_post.py"
+# the cal bench as signoff runs it, on its own header: the seed is signoff's sample
+cal: cosim $(EXTRACTED)
+	$(PYTHON) benches/cal_bench.py --corner $(CORNER) --seed $(SEED) --out $(BUILD)/cal/$(CORNER)_seed$(SEED)
 	$(PYTHON) scripts/plot_cal.py $(BUILD)/cal/$(CORNER)_seed$(SEED)
 
 # not in CI: per seed, calibrate at -40 C and read at 85 C with the codes written over the

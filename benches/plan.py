@@ -93,10 +93,9 @@ def read_windows(start):
     return out
 
 
-def cal_timeline(codes=None, step=True):
-    """The cal bench's timeline; given 16 codes, it writes them over the code port where the
-    calibration would start and never starts it (make drift). Without the step, din stays at
-    the last read's code."""
+def cal_timeline(codes=None):
+    """The cal bench's timeline up to its step; given 16 codes, it writes them over the code
+    port where the calibration would start and never starts it (make drift)."""
     tl = Timeline()
     tl.set(CAL["reset_off"], rst_n=1)
     for k, code in enumerate(READ_CODES):
@@ -109,32 +108,30 @@ def cal_timeline(codes=None, step=True):
         tl.write_each(CAL["cal_start"], codes)
     for k, code in enumerate(READ_CODES):
         tl.din(CAL["post_reads"] + k * PERIOD, code)
-    if step:
-        tl.din(CAL["step"], 127)
-        tl.din(CAL["step"] + 2 * PERIOD, 128)
+    tl.din(CAL["step"], 127)
+    tl.din(CAL["step"] + 2 * PERIOD, 128)
     return tl
 
 
-# model: the cal timeline up to its last read, then a tail that writes each unary CALDAC's
-# codes over the code port, one write every `periods` periods. din stays at 240, so every
-# unary cell stays on IOUTP and no latch clock runs. A write taken at the rising edge 10 ns
+# the cal bench's tail, after the 127-to-128 step: din goes to 240, so every unary cell is on
+# IOUTP and the latch clock stops after one edge, then each unary CALDAC's codes are written
+# over the code port, one write every `periods` periods. A write taken at the rising edge 10 ns
 # after the bench's change moves the CALDAC lines; its state is read in the last 7 ns before
-# the next write's edge. The first write waits until the last read's window has ended.
-# Four periods a write: a CALDAC settles for some 50 ns after a code change. Weights read after
-# one period missed those after two by up to 0.16 uA, while four and eight periods agreed
-# within 1.8 nA (model bench at tt, 2026-12-21; doc/notes/model-bench.md).
+# the next write's edge. Four periods a write: a CALDAC settles for some 50 ns after a code
+# change. Weights read after one period missed those after two by up to 0.16 uA, while four
+# and eight periods agreed within 1.8 nA (doc/notes/model-bench.md).
 TAIL_CODES = (0, 1, -1, 2, -2, 4, -4)
 TAIL_WINDOW = (2e-9, 9e-9)
 TAIL_PERIODS = 4
-MODEL = {"tail": CAL["step"] + 2 * PERIOD}
+TAIL = {"din": CAL["stop"], "start": CAL["stop"] + 2 * PERIOD}
 
 
 def tail_writes(periods=TAIL_PERIODS):
-    """(cell, code, time) of each write of the model tail, unary cells 0 to 14 in turn."""
+    """(cell, code, time) of each write of the tail, unary cells 0 to 14 in turn."""
     writes = []
     for cell in range(15):
         for code in TAIL_CODES:
-            writes.append((cell, code, MODEL["tail"] + len(writes) * periods * PERIOD))
+            writes.append((cell, code, TAIL["start"] + len(writes) * periods * PERIOD))
     return writes
 
 
@@ -144,12 +141,14 @@ def tail_windows(periods=TAIL_PERIODS):
              t + periods * PERIOD + TAIL_WINDOW[1]) for cell, code, t in tail_writes(periods)]
 
 
-def model_stop(periods=TAIL_PERIODS):
-    return MODEL["tail"] + (len(TAIL_CODES) * 15 * periods + 1) * PERIOD
+def bench_stop(periods=TAIL_PERIODS):
+    return TAIL["start"] + (len(TAIL_CODES) * 15 * periods + 1) * PERIOD
 
 
-def model_timeline(periods=TAIL_PERIODS):
-    tl = cal_timeline(step=False)
+def bench_timeline(periods=TAIL_PERIODS):
+    """The cal timeline with its step, then the tail."""
+    tl = cal_timeline()
+    tl.din(TAIL["din"], 240)
     writes = tail_writes(periods)
     for cell, code, t in writes:
         tl.set(t, we=1, **{f"addr{i}": (cell >> i) & 1 for i in range(4)},

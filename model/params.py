@@ -2,10 +2,11 @@
 
 A run folder is what `signoff run` or `signoff sim --out` leaves: spec/values.csv and, for each
 bench, spec/BENCH/CORNER/run.log (the nominal run) and spec/BENCH/CORNER_sample_N/run.log (the
-mismatch samples); a post script's figures are in post.log beside it. Currents are in uA and
-mismatch errors are relative. Where a bench ran its samples at tt alone, a spread is carried to
-the other corner by Pelgrom's law at that corner's gm/id (sigma of dI/I = gm/id * sigma of
-dVth), and the source of every figure is kept for the output.
+mismatch samples); a post script's figures are in post.log beside it, and a command bench's
+(cal) in command.log. Currents are in uA and mismatch errors are relative. Where a bench ran
+its samples at tt alone, a spread is carried to the other corner by Pelgrom's law at that
+corner's gm/id (sigma of dI/I = gm/id * sigma of dVth), and the source of every figure is kept
+for the output.
 """
 import csv
 import re
@@ -341,7 +342,7 @@ def transistor_figures(run, corner):
     names = ["inl_lsb", "dnl_lsb", "inl_pre_lsb", "dnl_pre_lsb", "lsb_ua", "range_flag"]
     table = {name: [] for name in names}
     for n in samples:
-        found = run.figures(corner, n, log="post.log", names=names)
+        found = run.figures(corner, n, log="command.log", names=names)
         for name in names:
             table[name].append(found[name])
     table = {name: np.array(values) for name, values in table.items()}

@@ -81,10 +81,12 @@ def _trim(compare, phase_a):
 
 
 def calibrate(i_ref, i_temp, temp_dac, i_unary, unary_dacs, trip, noise=None):
-    """Codes of a whole calibration. noise, if given, is called once a compare and returns
-    the comparator's input-referred noise current of that compare in uA."""
+    """Codes of a whole calibration. trip is one trip point, or one a trim (unary 0 to 14,
+    then the temp source). noise, if given, is called once a compare and returns the
+    comparator's input-referred noise current of that compare in uA."""
     if len(i_unary) != UNARY or len(unary_dacs) != UNARY:
         raise ValueError("15 unary cells and 15 caldacs expected")
+    trips = np.broadcast_to(np.asarray(trip, dtype=float), (UNARY + 1,))
     codes = [0] * (UNARY + 1)
     flags = [False] * (UNARY + 1)
     decisions = []
@@ -92,7 +94,7 @@ def calibrate(i_ref, i_temp, temp_dac, i_unary, unary_dacs, trip, noise=None):
     def decide(trim, code, calb, cala):
         difference = calb - cala
         extra = noise() if noise is not None else 0.0
-        out = difference > trip + extra
+        out = difference > trips[trim] + extra
         decisions.append((trim, code, difference, out))
         return out
 

@@ -10,6 +10,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from benches import plan  # noqa: E402
+
 
 def main():
     run = Path(sys.argv[1])
@@ -17,6 +20,8 @@ def main():
     title = sys.argv[3] if len(sys.argv) > 3 else run.name
     wave = np.loadtxt(run / "cal_wave.txt", skiprows=1)
     result = np.load(run / "cal_result.npz")
+    # up to the 127-to-128 step; the CALDAC tail after it is the model's
+    wave = wave[wave[:, 0] <= plan.CAL["stop"]]
 
     fig, axes = plt.subplots(2, 1, figsize=(6.5, 5.5))
     axes[0].plot(wave[:, 0] * 1e6, wave[:, 1] * 1e3, lw=0.6)

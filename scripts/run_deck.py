@@ -41,6 +41,13 @@ def header(corner, seed, temp=None):
     return "\n".join(lines), vdd, temp
 
 
+def spiceinit():
+    """ngspice's start-up file as signoff writes it for its runs: without ngbehavior=hsa the
+    kit's mismatch draws another die for the same seed."""
+    return "\n".join(["set num_threads=1", "set ng_nomodcheck", "set norefvalue",
+                      "set numdgt=10", "set ngbehavior=hsa"]) + "\n"
+
+
 def config():
     return tomllib.loads((ROOT / "signoff/nepdac.toml").read_text())
 
@@ -120,8 +127,13 @@ def main():
     print("netlists: " + ", ".join(str(f.relative_to(ROOT)) for f in files))
     (out / "run.sp").write_text(body)
 
+    init = out / "spice"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text(spiceinit())
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(init.resolve()))
     with (out / "run.log").open("w") as log:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT)
+        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=out, stdout=log, stderr=subprocess.STDOUT,
+                              env=env)
     text = (out / "run.log").read_text()
     if done.returncode != 0 or "rror" in text.replace("errors", ""):
         sys.stdout.write(text[-3000:])

@@ -38,7 +38,7 @@ def write(root, samples_at=("tt",), corners=("tt", "ss_cold", "ff_hot")):
         log("cmp", corner, "noise_ua = 0.03\ntrip_ua = 0.1\n")
         for n in range(1, 6):
             log("cal", f"{corner}_sample_{n}", f"inl_lsb = 0.3\ndnl_lsb = 0.2\ninl_pre_lsb = 0.6\n"
-                f"dnl_pre_lsb = 0.5\nlsb_ua = {3.9 + 0.05 * n}\nrange_flag = 0\n", "post.log")
+                f"dnl_pre_lsb = 0.5\nlsb_ua = {3.9 + 0.05 * n}\nrange_flag = 0\n", "command.log")
     for corner in samples_at:
         for n in range(1, 6):
             ratios = [1.0, 1.0, 1.0, 1.0 + (0.01 if n == 1 else 0.0), 1.0]

@@ -131,7 +131,7 @@ def test_missing_or_garbled_parameters_fail(tmp_path, damage):
         (spec / "calpath" / "tt_sample_2" / "run.log").write_text(
             model_runs.calpath_log(model_runs.STEPS[:12]))
     elif damage == "cal":
-        (spec / "cal" / "tt_sample_3" / "post.log").write_text("inl_lsb = 0.3\n")
+        (spec / "cal" / "tt_sample_3" / "command.log").write_text("inl_lsb = 0.3\n")
     elif damage == "bench":
         import shutil
         shutil.rmtree(spec / "cmp")

@@ -1,16 +1,19 @@
-"""model: the model's calibration of a die against the transistors' calibration of the same die.
+"""cal: the whole macro calibrates once, and the model calibrates the same die from that run.
 
-A command bench (signoff/nepdac.toml). The deck is the cal bench's top-level netlist on
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST, so ngspice draws the cal sample's own mismatch; only its
-timeline and .control differ. It calibrates as cal does and reads the cells before and after.
-During the calibration it saves the currents of the array's park switches onto CALB and CALA
-and the comparator's output, and a tail then writes each unary CALDAC's codes over the code
-port. A second, small deck runs the comparator's .noise on its fixture at the same corner.
+A command bench (signoff/nepdac.toml). The deck is benches/cal.sp on $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST: the macro powers up, every cell is read with codes 0, the controller
+calibrates, the cells are read again, din steps from 127 to 128, and a tail writes each unary
+CALDAC's codes over the code port. During the calibration it saves the currents of the array's
+park switches onto CALB and CALA, the buses and the comparator's lines. A second, small deck
+runs the comparator's .noise on its fixture at the same corner.
 
-From these the model's die is built: the cells from the pre-calibration reads, the CALDAC bit
-weights from the tail, the reference and the temp source at each code from the park switches,
-and the comparator's trip point from the decisions. model/search.py calibrates it without
-noise, and its INL is set against the post-calibration reads.
+The transistors' figures come from the reads. The model's die is built from the same run: the
+cells from the pre-calibration reads, the CALDAC bit weights from the tail, the reference and
+the temp source from the park switches, and the comparator's trip point from the unary trims'
+decisions. model/search.py calibrates it without noise, both phases, and its INL is set against
+the post-calibration reads.
+
+Outside signoff (make cal) it builds its own header and netlist with scripts/run_deck.py.
 """
 import argparse
 import os
@@ -32,13 +35,17 @@ TEMP = search.TEMP
 COMPARES = (UNARY + 1) * search.COMPARES
 CALB_GATES = [f"gcu{j}" for j in range(UNARY)] + [f"gcb{k}" for k in range(4)] + ["gcd1"]
 CALA_GATE = "gct"
-SIGNALS = ["time", "i_outp", "cal_done", "range_any", "cmp_out", "cmp_clk", "eq"]
+SIGNALS = ["time", "i_outp", "cal_done", "range_any", "cmp_out", "cmp_clk", "eq", "cala", "calb"]
 VECTORS = ["i(vmp)", "v(cal_done)", "v(range_any)", "v(xdut.cmp_out)", "v(xdut.cmp_clk)",
-           "v(xdut.eq)"]
+           "v(xdut.eq)", "v(xdut.xcore.cala)", "v(xdut.xcore.calb)"]
 ARRAY_PATH = "xdut.xcore.xarray"
 # the decision is read this long before the comparator clock falls, where the controller takes it
 DECISION_LEAD = 1e-9
 TRIM = re.compile(r"^trim (unary|temp)(\d+) code = (-?\d+) range = (\d)$", re.M)
+# d_cosim's controller ran to its next clock edge before ngspice took an earlier time point
+BEHIND = "XSPICE time is behind vtime"
+# the longest time step: it, not the print step, sets the time points between events
+STEP_LIMIT = 5e-9
 
 
 def transistors(netlist, cell="nepdac_array"):
@@ -76,11 +83,11 @@ def park_switches(netlist):
             continue
         bus = buses[gate]
         if bus not in (drain, source):
-            raise SystemExit(f"model: {name} on {gate} does not reach {bus}")
+            raise SystemExit(f"cal: {name} on {gate} does not reach {bus}")
         by_gate.setdefault(gate, []).append((name, model, 1 if drain == bus else -1))
     missing = [gate for gate in buses if gate not in by_gate]
     if missing:
-        raise SystemExit(f"model: no park switch on {missing} in {netlist}")
+        raise SystemExit(f"cal: no park switch on {missing} in {netlist}")
     return by_gate
 
 
@@ -96,12 +103,13 @@ def probes(switches):
 def replace_once(lines, match, new):
     hits = [k for k, line in enumerate(lines) if match(line)]
     if len(hits) != 1:
-        raise SystemExit(f"model: {len(hits)} lines of the cal deck to replace, one expected")
+        raise SystemExit(f"cal: {len(hits)} lines of the cal deck to replace, one expected")
     lines[hits[0]] = new
 
 
-def deck(header, netlist, stimulus, clock, saved, stop):
-    """The cal deck with its timeline, clock and .control replaced."""
+def deck(header, netlist, stimulus, clock, saved, stop, extra=()):
+    """benches/cal.sp with its timeline, clock and .control replaced; `extra` vectors go to a
+    second waveform file for a closer look."""
     text = (ROOT / "benches/cal.sp").read_text().replace("$ROOT", str(ROOT))
     circuit, _ = text.split("\n.control\n", 1)
     lines = circuit.splitlines()
@@ -113,20 +121,25 @@ def deck(header, netlist, stimulus, clock, saved, stop):
                  f'.model clock d_source(input_file="{clock}")')
     lines = [lines[0], f".include {header}"] + lines[1:]
     vectors = " ".join(saved)
-    control = [".control", "set num_threads=1", f"save {vectors}",
-               "* the step limit, not the print step, sets the time points between events",
-               f"tran 1n {stop * 1e9:.0f}n 0 5n", "set wr_singlescale", "set wr_vecnames",
-               f"wrdata model_wave.txt {vectors}", "rusage all", ".endc", ".end"]
+    control = [".control", "set num_threads=1", f"save {vectors} {' '.join(extra)}".rstrip(),
+               f"tran 1n {stop * 1e9:.0f}n 0 {STEP_LIMIT * 1e9:g}n", "set wr_singlescale",
+               "set wr_vecnames",
+               f"wrdata cal_wave.txt {vectors}"]
+    if extra:
+        control.append(f"wrdata probe_wave.txt {' '.join(extra)}")
+    control += ["rusage all", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
 
 
 def noise_deck(header, netlist):
     """The cmp bench's fixture and its .noise at the dc balance, nothing after."""
     text = (ROOT / "benches/cmp.sp").read_text().replace("$ROOT", str(ROOT))
+    if text.count("\n.control\n") != 1:
+        raise SystemExit("cal: the cmp deck has no single .control section")
     circuit, control = text.split("\n.control\n", 1)
     marker = "let nz = inoise_total\n"
-    if marker not in control:
-        raise SystemExit("model: the cmp deck has no inoise_total line")
+    if control.count(marker) != 1 or "\nnoise " not in control.split(marker, 1)[0]:
+        raise SystemExit("cal: the cmp deck has no .noise ending in one inoise_total line")
     lines = circuit.splitlines()
     lines = [lines[0], f".include {header}", f".include {netlist}"] + lines[1:]
     control = control.split(marker, 1)[0] + marker
@@ -135,34 +148,39 @@ def noise_deck(header, netlist):
     return "\n".join(lines + [".control", control.rstrip("\n")] + tail) + "\n"
 
 
-def simulate(run, name):
+def simulate(run, name, env=None):
     """ngspice on one deck of the run folder: its log and its CPU seconds."""
     with (run / f"{name}.log").open("w") as log:
         child = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=run, stdout=log,
-                                 stderr=subprocess.STDOUT)
+                                 stderr=subprocess.STDOUT, env=env)
         _, status, usage = os.wait4(child.pid, 0)
-    text = (run / f"{name}.log").read_text()
+    text = (run / f"{name}.log").read_text(errors="replace")
     if os.waitstatus_to_exitcode(status) != 0 or re.search(r"^\s*error", text, re.I | re.M):
         sys.stdout.write(text[-2000:])
-        raise SystemExit(f"model: ngspice failed on {name}.sp, see {name}.log")
+        raise SystemExit(f"cal: ngspice failed on {name}.sp, see {name}.log")
     return text, usage.ru_utime + usage.ru_stime
 
 
 def noise_ua(text):
     found = re.findall(r"^cmp_noise fail (\S+) noise_ua (\S+)$", text, re.M)
     if len(found) != 1:
-        raise SystemExit("model: no noise line in the noise run's log")
+        raise SystemExit("cal: no noise line in the noise run's log")
     fail, value = found[0]
     if float(fail) != 0:
-        raise SystemExit("model: the noise run could not balance the comparator")
+        raise SystemExit("cal: the noise run could not balance the comparator")
     return float(value)
 
 
 def iterations(text):
     found = re.findall(r"^Total iterations = (\d+)", text, re.M)
     if len(found) != 1:
-        raise SystemExit("model: no iteration count in the log")
+        raise SystemExit("cal: no iteration count in the log")
     return int(found[0])
+
+
+def behind(text):
+    """How often the controller had run ahead of the circuit's accepted time."""
+    return text.count(BEHIND)
 
 
 def controller_codes(text):
@@ -171,10 +189,10 @@ def controller_codes(text):
     for kind, index, code, _ in TRIM.findall(text):
         address = TEMP if kind == "temp" else int(index)
         if address in codes or address > TEMP or (kind == "temp" and index != "0"):
-            raise SystemExit(f"model: trim {kind}{index} listed twice or out of range")
+            raise SystemExit(f"cal: trim {kind}{index} listed twice or out of range")
         codes[address] = int(code)
     if sorted(codes) != list(range(TEMP + 1)):
-        raise SystemExit(f"model: {len(codes)} trim codes in the log, 16 needed")
+        raise SystemExit(f"cal: {len(codes)} trim codes in the log, 16 needed")
     return [codes[address] for address in range(TEMP + 1)]
 
 
@@ -198,13 +216,13 @@ def compares(wave, vdd):
     falls = crossings(wave["time"], wave["cmp_clk"], half, False)
     opens = crossings(wave["time"], wave["eq"], half, False)
     if len(rises) != COMPARES:
-        raise SystemExit(f"model: {len(rises)} comparator clocks in the run, {COMPARES} expected")
+        raise SystemExit(f"cal: {len(rises)} comparator clocks in the run, {COMPARES} expected")
     out = []
     for k, rise in enumerate(rises):
         before = opens[opens < rise]
         after = falls[falls > rise]
         if before.size == 0 or after.size == 0 or (k and before[-1] < rises[k - 1]):
-            raise SystemExit(f"model: compare {k} has no equaliser opening or clock fall")
+            raise SystemExit(f"cal: compare {k} has no equaliser opening or clock fall")
         decide = after[0] - DECISION_LEAD
         level = np.interp(decide, wave["time"], wave["cmp_out"])
         out.append((before[-1], rise, bool(level > half)))
@@ -227,29 +245,49 @@ def trim_of(compare):
     return TEMP if step == 0 else step - 1
 
 
+def compares_of(trim):
+    """Indices of a trim's compares: phase A first, then unary 0 to 14."""
+    step = 0 if trim == TEMP else trim + 1
+    return list(range(step * search.COMPARES, (step + 1) * search.COMPARES))
+
+
 def bracket(differences, decisions):
     """Largest difference that gave 0 and least that gave 1; the trip lies between them
     (the bracket is negative when the decisions overlap)."""
     differences = np.asarray(differences, dtype=float)
     decisions = np.asarray(decisions, dtype=bool)
     if decisions.all() or not decisions.any():
-        raise SystemExit("model: every decision alike, the trip point is not bracketed")
+        raise SystemExit("cal: every decision alike, the trip point is not bracketed")
     return float(differences[~decisions].max()), float(differences[decisions].min())
 
 
-def trip_brackets(differences, decisions, trims):
-    """Each trim's (low, high) bracket of the trip point. A unary cell's comes from the other
-    unary cells' compares, so the model never predicts a cell from its own decisions; phase
-    A's are left out, since the reference on CALB trips the comparator a few nA apart. Phase
-    A is taken in place (its own four decisions), since every unary code follows from the
-    temp source that it leaves."""
-    differences = np.asarray(differences, dtype=float)
+def trip_brackets(in_place, modelled, decisions, trims):
+    """Each trim's (low, high) bracket of the trip point, from the unary trims' compares
+    alone, so the model never predicts a trim from its own decisions.
+
+    Phase A's bracket is in the currents that CALB and CALA carried, as its own reference and
+    temp source are. A unary trim's is in the model's currents (each cell's read and its
+    CALDAC at the code compared, against CALA), from the other unary cells' compares, so that
+    whatever a cell on CALB loses against its read at the balance level is in the trip point."""
+    in_place = np.asarray(in_place, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
     decisions = np.asarray(decisions, dtype=bool)
     trims = np.asarray(trims)
-    out = {TEMP: bracket(differences[trims == TEMP], decisions[trims == TEMP])}
+    phase_b = trims != TEMP
+    out = {TEMP: bracket(in_place[phase_b], decisions[phase_b])}
     for trim in range(UNARY):
-        keep = (trims != TEMP) & (trims != trim)
-        out[trim] = bracket(differences[keep], decisions[keep])
+        keep = phase_b & (trims != trim)
+        out[trim] = bracket(modelled[keep], decisions[keep])
+    return out
+
+
+def modelled_differences(die, measured):
+    """CALB less CALA of each unary compare with the cell as the model takes it; phase A's
+    compares keep the currents carried."""
+    out = np.array(measured["calb"] - measured["cala"], dtype=float)
+    for j in range(UNARY):
+        for k, code in zip(compares_of(j), die["visited"][j]):
+            out[k] = die["i_unary"][j] + die["unary_dacs"][j].current(code) - measured["cala"][k]
     return out
 
 
@@ -284,8 +322,8 @@ def caldac_weights(time, current, windows):
 
 
 class MeasuredCaldac:
-    """The temp source's CALDAC as taken in place: the current it adds at each code that the
-    calibration visited, and bit weights at any other code."""
+    """The temp source's CALDAC as taken in place: the current it adds at each code where it
+    was measured, and bit weights at any other code."""
 
     def __init__(self, added, sink, source):
         self.added = dict(added)
@@ -313,22 +351,9 @@ def visited_bits(added, sink_fallback, source_fallback):
     return sink, source
 
 
-def model_codes(die, trips):
-    """The model's 16 codes, each trim searched at its own trip point. calibrate() takes one
-    trip point for both phases, so a unary cell's search holds phase A at the temp trim's by
-    moving the reference, which only phase A compares, by the difference."""
-    codes = []
-    for trim in range(TEMP + 1):
-        i_ref = die["i_ref"] + trips[trim] - trips[TEMP]
-        result = search.calibrate(i_ref, die["i_temp"], die["temp_dac"], die["i_unary"],
-                                  die["unary_dacs"], trip=trips[trim])
-        codes.append(result.codes[trim])
-    return codes
-
-
 def measure(run, probe_list, vdd, periods):
     """Everything the model takes from the deck's waveform, currents in uA."""
-    wave = load(run / "model_wave.txt", len(probe_list))
+    wave = load(run / "cal_wave.txt", len(probe_list))
     reads = cal_post.figures(wave, vdd)
     found = compares(wave, vdd)
     windows = [(lo, hi) for lo, hi, _ in found]
@@ -338,31 +363,38 @@ def measure(run, probe_list, vdd, periods):
     cala = buses[CALA_GATE]
     sink, source = caldac_weights(wave["time"], wave["i_outp"], plan.tail_windows(periods))
     return {"reads": reads, "decisions": decisions, "calb": calb, "cala": cala, "buses": buses,
-            "sink": sink * 1e6, "source": source * 1e6}
+            "sink": sink * 1e6, "source": source * 1e6,
+            "calb_move": bus_moves(wave["time"], wave["calb"], windows)}
 
 
-def compares_of(trim):
-    """Indices of a trim's compares: phase A first, then unary 0 to 14."""
-    step = 0 if trim == TEMP else trim + 1
-    return list(range(step * search.COMPARES, (step + 1) * search.COMPARES))
+def bus_moves(time, calb, windows):
+    """How far CALB moved over each compare's integration, in V."""
+    return np.array([np.interp(hi, time, calb) - np.interp(lo, time, calb) for lo, hi in windows])
+
+
+def stillest(moves, ks):
+    """The compare of ks over which CALB moved least: there the cell on it met the mirror's
+    current, so CALB held the balance level."""
+    return min(ks, key=lambda k: abs(moves[k]))
 
 
 def build_die(measured):
     """The model's die: the cells from the pre-reads, the CALDACs from the tail, the
     reference and the temp source at each code from the park switches.
 
-    CALB integrates a compare's whole imbalance, so far from balance it moves enough to pull
-    the cell on it out of saturation (at ss_cold); CALA, the mirror's diode, stays. The
-    reference is therefore read at phase A's compare nearest balance."""
+    CALB integrates a compare's whole imbalance against the mirror's current, so away from
+    the comparator's balance it moves enough to pull the cells on it toward triode (at
+    ss_cold); CALA, the mirror's diode, stays. The reference is therefore read at phase A's
+    compare over which CALB moved least."""
     pre = measured["reads"]["pre"]
     decisions, calb, cala = measured["decisions"], measured["calb"], measured["cala"]
     visited, final = replay(decisions)
     phase_a = compares_of(TEMP)
-    nearest = min(phase_a, key=lambda k: abs(calb[k] - cala[k]))
+    nearest = stillest(measured["calb_move"], phase_a)
     unary_dacs = [search.Caldac(measured["sink"][j], measured["source"][j]) for j in range(UNARY)]
 
-    # the temp source at each code of phase a; its trimmed code at the phase b current, which
-    # every unary trim meets
+    # the temp source at each code where CALA carried it: phase a's codes, and its trimmed code
+    # through phase b
     added = {code: cala[k] - cala[phase_a[0]] for k, code in zip(phase_a, visited[TEMP])}
     added[final[TEMP]] = float(np.mean(cala[search.COMPARES:])) - cala[phase_a[0]]
     sink, source = visited_bits(added, measured["sink"].mean(axis=0),
@@ -374,14 +406,21 @@ def build_die(measured):
             "visited": visited, "final": final}
 
 
+def model_codes(die, trips):
+    """The model's 16 codes, phase A included, each trim at its own trip point."""
+    trip = [trips[trim] for trim in range(TEMP + 1)]
+    result = search.calibrate(die["i_ref"], die["i_temp"], die["temp_dac"], die["i_unary"],
+                              die["unary_dacs"], trip=trip)
+    return result.codes
+
+
 def draw_mismatch(die, measured):
     """Largest difference between a unary cell as the model takes it and as CALB carried it,
-    at the compare of its trim nearest balance, where CALB has not moved."""
-    difference = measured["calb"] - measured["cala"]
+    at the compare of its trim over which CALB moved least."""
     out = 0.0
     for j in range(UNARY):
         ks = compares_of(j)
-        k = min(ks, key=lambda k: abs(difference[k]))
+        k = stillest(measured["calb_move"], ks)
         code = die["visited"][j][ks.index(k)]
         model = die["i_unary"][j] + die["unary_dacs"][j].current(code)
         out = max(out, abs(float(measured["buses"][f"gcu{j}"][k]) - model))
@@ -391,15 +430,13 @@ def draw_mismatch(die, measured):
 def figures(measured, controller):
     die = build_die(measured)
     if [die["final"][trim] for trim in range(TEMP + 1)] != controller:
-        raise SystemExit("model: the decisions read from the run do not replay the "
+        raise SystemExit("cal: the decisions read from the run do not replay the "
                          "controller's codes")
-    differences = measured["calb"] - measured["cala"]
     decisions = measured["decisions"]
     trims = [trim_of(k) for k in range(COMPARES)]
-    brackets = trip_brackets(differences, decisions, trims)
+    brackets = trip_brackets(measured["calb"] - measured["cala"],
+                             modelled_differences(die, measured), decisions, trims)
     trips = {trim: 0.5 * (lo + hi) for trim, (lo, hi) in brackets.items()}
-    phase_b = np.asarray(trims) != TEMP
-    low, high = bracket(differences[phase_b], np.asarray(decisions)[phase_b])
     codes = model_codes(die, trips)
 
     unary = die["i_unary"] + np.array([die["unary_dacs"][j].current(codes[j])
@@ -412,12 +449,10 @@ def figures(measured, controller):
         "inl_err_lsb": abs(worst(inl_model) - worst(inl_transistors)),
         "inl_curve_err_lsb": float(np.max(np.abs(inl_model - inl_transistors))),
         "inl_model_lsb": worst(inl_model),
-        "inl_lsb": worst(inl_transistors),
-        "inl_pre_lsb": measured["reads"]["pre"]["inl"],
         "codes_differ": int(sum(a != b for a, b in zip(codes, controller))),
         "sfdr_dbc": spectrum.sfdr_dbc(levels),
         "draw_mismatch_ua": draw_mismatch(die, measured),
-        "trip_ua": 0.5 * (low + high),
+        "trip_ua": trips[TEMP],
         "trip_bracket_ua": max(brackets[j][1] - brackets[j][0] for j in range(UNARY)),
         "model_codes": codes,
         "trips": trips,
@@ -425,41 +460,79 @@ def figures(measured, controller):
     }
 
 
+def standalone(args):
+    """Header and netlist as signoff would write them, for make cal."""
+    from scripts import run_deck
+    run = Path(args.out).resolve()
+    run.mkdir(parents=True, exist_ok=True)
+    text, vdd, _ = run_deck.header(args.corner, args.seed)
+    files, _ = run_deck.netlists()
+    (run / "header.spice").write_text(text + "\n" + "\n".join(run_deck.options()) + "\n")
+    (run / "cells.spice").write_text("".join(f"* {f}\n" + f.read_text() + "\n" for f in files))
+    init = run / "spice"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text(run_deck.spiceinit())
+    env = dict(os.environ, SPICE_USERINIT_DIR=str(init))
+    return run / "header.spice", run / "cells.spice", run, vdd, env
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--periods", type=int, default=plan.TAIL_PERIODS,
                         help="clock periods a tail write")
+    parser.add_argument("--corner", help="outside signoff: tt, ss or ff")
+    parser.add_argument("--seed", type=int, default=1, help="outside signoff: mismatch seed")
+    parser.add_argument("--out", help="outside signoff: the run folder")
+    parser.add_argument("--probe", nargs="*", default=[],
+                        help="more vectors to save, into probe_wave.txt")
     args = parser.parse_args()
-    header, netlist, out = (os.environ[k]
-                            for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    run = Path(out)
+    if args.corner:
+        if not args.out:
+            parser.error("--corner needs --out")
+        header, netlist, run, vdd, env = standalone(args)
+    else:
+        header, netlist, out = (os.environ[k]
+                                for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        run, env = Path(out), None
     probe_list = probes(park_switches(netlist))
-    stop = plan.model_stop(args.periods)
-    (run / "model_stim.txt").write_text(plan.model_timeline(args.periods).text())
-    (run / "model_clock.txt").write_text(plan.clock_text(stop + plan.PERIOD))
+    stop = plan.bench_stop(args.periods)
+    (run / "cal_stim.txt").write_text(plan.bench_timeline(args.periods).text())
+    (run / "cal_clock.txt").write_text(plan.clock_text(stop + plan.PERIOD))
     saved = VECTORS + [vector for _, vector, _ in probe_list]
-    (run / "model.sp").write_text(deck(header, netlist, run / "model_stim.txt",
-                                       run / "model_clock.txt", saved, stop))
+    (run / "cal.sp").write_text(deck(header, netlist, run / "cal_stim.txt",
+                                     run / "cal_clock.txt", saved, stop, args.probe))
     (run / "noise.sp").write_text(noise_deck(header, netlist))
 
-    noise_log, noise_seconds = simulate(run, "noise")
+    noise_log, noise_seconds = simulate(run, "noise", env)
     noise = noise_ua(noise_log)
-    log, seconds = simulate(run, "model")
+    log, seconds = simulate(run, "cal", env)
     controller = controller_codes(log)
     measured = measure(run, probe_list, vdd, args.periods)
     result = figures(measured, controller)
+    reads = measured["reads"]
+    post, pre = reads["post"], reads["pre"]
 
     print("codes of the controller: " + " ".join(map(str, controller)))
     print("codes of the model:      " + " ".join(map(str, result["model_codes"])))
-    for name in ("inl_err_lsb", "inl_curve_err_lsb", "inl_model_lsb", "inl_lsb", "inl_pre_lsb",
-                 "sfdr_dbc", "draw_mismatch_ua", "trip_ua", "trip_bracket_ua"):
+    print(f"inl_lsb = {post['inl']:.4f}")
+    print(f"dnl_lsb = {post['dnl']:.4f}")
+    print(f"inl_pre_lsb = {pre['inl']:.4f}")
+    print(f"dnl_pre_lsb = {pre['dnl']:.4f}")
+    print(f"cal_time_us = {reads['cal_time_us']:.3f}")
+    print(f"lsb_ua = {(post['binary'].sum() + post['unary'].sum()) / 255 * 1e6:.4f}")
+    print(f"range_flag = {reads['range_any']}")
+    for name in ("inl_err_lsb", "inl_curve_err_lsb", "inl_model_lsb", "sfdr_dbc",
+                 "draw_mismatch_ua", "trip_ua", "trip_bracket_ua"):
         print(f"{name} = {result[name]:.4f}")
     print(f"codes_differ = {result['codes_differ']}")
     # an estimate: ngspice's .noise of the comparator alone at the dc balance
     print(f"cmp_noise_ua = {noise:.4f}")
+    print(f"cosim_behind = {behind(log)}")
     print(f"sim_cpu_s = {seconds + noise_seconds:.0f}")
     print(f"sim_iterations = {iterations(log)}")
+    np.savez(run / "cal_result.npz", **{f"{tag}_{key}": value for tag in ("pre", "post")
+                                        for key, value in reads[tag].items()})
     np.savez(run / "model_result.npz", controller=controller, model=result["model_codes"],
              sink_ua=measured["sink"], source_ua=measured["source"], calb_ua=measured["calb"],
              cala_ua=measured["cala"], decisions=measured["decisions"],
