@@ -1,4 +1,5 @@
 """The cal bench's measurements on short synthetic waveforms, logs and netlists."""
+import argparse
 import random
 import shutil
 from pathlib import Path
@@ -11,7 +12,7 @@ from model import search
 from model.linearity import inl_dnl, transfer
 from test_drift import controller_codes
 
-CASE = Path(__file__).resolve().parent / "cases" / "model_netlist.spice"
+CASE = Path(__file__).resolve().parent / "cases" / "cal_netlist.spice"
 VDD = 1.8
 
 
@@ -497,3 +498,20 @@ def test_the_temp_caldac_is_taken_at_its_visited_codes():
     assert found_source == pytest.approx(source) and found_sink == pytest.approx([1, 2, 4])
     dac = cal_bench.MeasuredCaldac({0: 0.0, -4: -3.75}, sink, source)
     assert dac.current(-4) == -3.75 and dac.current(3) == pytest.approx(3.0)
+
+
+# outside signoff (make cal)
+
+def test_a_standalone_run_gets_signoffs_header_cells_and_start_up_file(tmp_path, monkeypatch):
+    from scripts import run_deck
+    monkeypatch.setattr(run_deck, "netlists", lambda schematic=False: ([CASE], []))
+    args = argparse.Namespace(corner="ss", seed=4, out=str(tmp_path / "run"))
+    header, netlist, run, vdd, env = cal_bench.standalone(args)
+    text = header.read_text()
+    assert ".option seed=4" in text and ".temp -40" in text and vdd == 1.62
+    assert ".param MC_MM_SWITCH=1" in text
+    # the park switches are found in the written netlist itself
+    assert cal_bench.park_switches(netlist)["gct"] == [("x21", "sky130_fd_pr__nfet_01v8", 1)]
+    init = Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit"
+    assert "set ngbehavior=hsa" in init.read_text() and "set num_threads=1" in init.read_text()
+    assert run == (tmp_path / "run").resolve()

@@ -1,4 +1,4 @@
-* a cut-down extracted array for tests/test_model_bench.py: every park switch once, one of
+* a cut-down extracted array for tests/test_cal_bench.py: every park switch once, one of
 * them split in two fingers and one with its ends named the other way round, and a device in
 * another subcircuit on a park gate
 .subckt other a gcu0 vss
