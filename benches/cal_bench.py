@@ -480,7 +480,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--periods", type=int, default=plan.TAIL_PERIODS,
                         help="clock periods a tail write")
-    parser.add_argument("--corner", help="outside signoff: tt, ss or ff")
+    parser.add_argument("--corner", choices=["tt", "ss", "ff"], help="outside signoff")
     parser.add_argument("--seed", type=int, default=1, help="outside signoff: mismatch seed")
     parser.add_argument("--out", help="outside signoff: the run folder")
     parser.add_argument("--probe", nargs="*", default=[],

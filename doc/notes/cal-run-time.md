@@ -1,11 +1,16 @@
-# The `cal` run is over its time budget
+# The `cal` run's cost
 
-DR9 gave a `cal` run at most 4 minutes on one core at ss_cold, and the review of the first cut
-(R3-12) 6 minutes. After three recorded attempts the first cut took about 11 minutes there
-(637 s, seed 1, alone on the machine). A fourth attempt, with design levers, brought the run to
-about 7.5 minutes of CPU with the drawn array: 72,000 Newton iterations against 100,000. A
-fifth, four compares a trim, took 10 % more off: 414 s alone (6.9 minutes). The budget stays missed;
-this note says why, and what was tried.
+Since the model's calibration moved into `cal` (one calibration a sample, design review R4-3),
+a `cal` run holds what a `cal` run and a `model` run held before: the reads before and after
+calibration, the calibration with its compares probed in place, the 127-to-128 step and the
+CALDAC tail. The architecture gives it 7 minutes (420 s) alone on one core at ss_cold, and CI
+wants about 6 minutes so that its 15 runs leave room in 200 core-minutes. The run of ss_cold
+sample 1 took 406 s of ngspice CPU (76,315 Newton iterations, 407.7 s for the whole command,
+6 min 47 s wall) on 2026-12-21, with nothing else of this worktree running: within the 420 s,
+over the 6 minutes. The first cut's `cal` run took 637 s alone, without the model's part.
+
+The sections below keep the record: attempts 1 to 5 on the `cal` run alone (2026-12-19 and
+20, against DR9's 4 minutes and R3-12's 6), then the merged run (attempts 6 to 9).
 
 ## Attempt 1 (2026-12-19): step limit and clock
 
@@ -153,7 +158,7 @@ the equaliser opening about 13, and about 12 some 20 ns after the code change), 
 The pre-calibration reads stay: the architecture's `cal` bench prints the INL before
 calibration and the model takes those reads.
 
-## Where it stands
+## Where it stood before the merge
 
 Signoff's deck of ss_cold sample 1 took 469 s alone before attempt 5 (2026-12-20), and the same
 deck from CI's run of f9ae12b (four compares a trim, and the cascoded bias of
@@ -172,6 +177,73 @@ the drawn array's extracted netlist: 71,840 Newton iterations, 14,461 accepted a
 rejected points, 536 s of CPU with other runs on the machine. At 5.9 ms an iteration (a run of
 this netlist at a load average of 1.8: 63,114 iterations in 375 s of analysis) and 22 s of
 reading and expansion, that is about 450 s alone.
+
+## The merged run (2026-12-21)
+
+The `model` bench ran the `cal` deck a second time with a tail of 105 CALDAC writes: 427 s
+alone at ss_cold sample 1 (75,685 iterations, CI's run of 5265c15), and CI simulated 30
+whole-macro calibrations. The merged `cal` run is that deck with the 127-to-128 step kept
+before the tail. Its points by part, at ss_cold sample 1 (`python3 benches/cal_bench.py
+--corner ss --seed 1`, the same die as signoff's sample 1):
+
+| Part | Accepted points | Newton iterations |
+|---|---|---|
+| reads before calibration (20) | 2,313 | |
+| calibration (64 compares) | 8,099 | |
+| reads after calibration (20) | 1,920 | |
+| 127-to-128 step, din to 240 | 481 | |
+| tail (105 writes, four periods each) | 3,519 | |
+| whole run | 16,332 (3,772 rejected) | 76,315 |
+| the same deck without the tail and probes (`scripts/run_deck.py benches/cal.sp`) | 12,709 (3,463 rejected) | 63,808 |
+
+The tail and its probes cost 12,507 iterations (16 %). A tail write takes about 33 points:
+5 where the bench's port lines change, 15 where the CALDAC lines change 10 ns later, and 13 at
+the 5 ns step limit in between, which cost about two iterations each against about five in
+the clusters.
+
+Attempts on the merged run, each against runs of the same deck at reltol 1e-4 (ss_cold 1,
+tt 2 and ff_hot 3, 2026-12-21). The simulator's own spread, reltol 1e-3 against 1e-4 at
+ss_cold 1: the same 64 decisions, reads within 0.6 nA, tail weights within 0.52 nA, currents
+in place within 2.6 nA, INL before calibration 0.7827 against 0.7826. At tt 2 the two
+tolerances end on different codes (unary 6 at 0 against -1): three compares there lie within
+about 10 nA of the trip point, where the decision turns on the solver (doc/notes/cal-bench.md).
+
+6. Two periods a write and a 10 ns step limit (ss_cold 1): 73,719 iterations (-3.4 %), the
+   same codes and figures within 0.0001 LSB, but tail weights up to 13.6 nA (mean +4.9 nA) from
+   the reference, 26 times the spread. A CALDAC change kicks VBNC and VBPC, which every CALDAC
+   shares, by up to 1.7 mV, and they come back to within 0.02 mV in about 50 ns. Not taken.
+7. One period a write (the `model` bench at tt, samples 1 and 2, before the merge): 12.6 to
+   12.9 % more iterations than the `cal` run where four periods took 17.4 to 18.1 % more, but
+   weights up to 0.16 uA from those of two periods. Two things were mixed in that: the bias
+   lines' settling above, and the trapezoidal rule. With nothing moving, ngspice takes 5 ns
+   steps across the 50 ohm and 1 pF load, whose time constant is 50 ps, and the rule then
+   alternates the IOUTP current from point to point by up to 0.15 uA either side of its mean
+   (ss_cold 1; 0.008 uA at reltol 1e-4) until the next event. The
+   port lines' breakpoint at the next write restarts the integration and ends the alternation,
+   so every state is read just after that breakpoint. Not taken.
+8. `set xtrtol=2` (TRTOL 2 where XSPICE sets 1): 64,253 iterations at ss_cold 1 (-15.8 %),
+   65,157 at tt 2, 67,739 at ff_hot 3. At ff_hot 3 unary 5 ended at 0, where reltol 1e-4 and
+   reltol 1e-3 with TRTOL 1 both give 1 (INL 0.2962 against 0.2869); at tt 2 unary 5 at 0
+   against -1. Not taken: it moves a code that the reference and the run of CI agree on.
+9. Fewer saved vectors (from the `model` bench): saving two more comparator nodes left the
+   iterations as they were, so the 22 switch currents and the bus voltages cost output only.
+
+## Run record of the merged run
+
+Every run 2026-12-21 on the extracted array, `python3 benches/cal_bench.py --corner C --seed S`
+(the same header, netlist and start-up file as signoff's sample S), CPU the two ngspice runs'.
+
+| Run | Corner, seed | Iterations | CPU s | Load |
+|---|---|---|---|---|
+| the bench as taken | ss 1 | 76,315 | 406 | none (/usr/bin/time: 406.8 s user, 6:47 wall) |
+| the same | ss 1 | 76,315 | 393 | one |
+| reltol 1e-4 | ss 1, tt 2, ff 3 | 140,674, 138,996, 140,432 | 729, 921, 931 | one |
+| two periods a write, step limit 10 ns | ss 1 | 73,719 | 429 | one |
+| `set xtrtol=2` | ss 1, tt 2, ff 3 | 64,253, 65,157, 67,739 | 399, 361, 381 | one |
+| the bench as taken | tt 2, ff 3 | 74,111, 77,188 | 432, 451 | one |
+
+Load is the count of other runs of this worktree at the same time; runs of other worktrees
+shared the machine throughout (load average 1.5 to 10).
 
 ## Figures against the reference
 
