@@ -117,9 +117,10 @@ def cal_timeline(codes=None):
 # IOUTP and the latch clock stops after one edge, then each unary CALDAC's codes are written
 # over the code port, one write every `periods` periods. A write taken at the rising edge 10 ns
 # after the bench's change moves the CALDAC lines; its state is read in the last 7 ns before
-# the next write's edge. Four periods a write: a CALDAC settles for some 50 ns after a code
-# change. Weights read after one period missed those after two by up to 0.16 uA, while four
-# and eight periods agreed within 1.8 nA (doc/notes/model-bench.md).
+# the next write's edge, just after the port lines' breakpoint, which ends the trapezoidal
+# rule's alternation of the load current. Four periods a write: VBNC and VBPC, which every
+# CALDAC shares, take some 50 ns to settle after a code change, and two periods moved the
+# weights by up to 13.6 nA (doc/notes/cal-bench.md).
 TAIL_CODES = (0, 1, -1, 2, -2, 4, -4)
 TAIL_WINDOW = (2e-9, 9e-9)
 TAIL_PERIODS = 4
