@@ -404,11 +404,11 @@ def load(folders, corner):
 
 
 # the comparator's trip is set by its mirror and latch together, so no one device's gm/id
-# carries it between corners; the ratio of the spreads that cmp_trip gave on samples 1 to 5
-# of each corner is typed here from the model_blocks run (signoff sim ... cmp_trip --corner
-# tt,ss_cold,ff_hot --samples 5, 2026-12-21)
-TRIP_SCALE = {"tt": 1.0, "ss_cold": 0.995, "ff_hot": 1.11}
-TRIP_SCALE_RUN = "cmp_trip on samples 1 to 5 at each corner, 2026-12-21"
+# carries it between corners; the ratio of the spreads that cmp_trip gave on samples 1 to 30
+# of each corner, on the fixture with the array's own source and cell, is typed here (signoff
+# sim ... cmp_trip --corner tt,ss_cold,ff_hot, 2026-12-21: 0.1626, 0.1615 and 0.1689 uA)
+TRIP_SCALE = {"tt": 1.0, "ss_cold": 0.993, "ff_hot": 1.039}
+TRIP_SCALE_RUN = "cmp_trip on samples 1 to 30 at each corner, real-cell fixture, 2026-12-21"
 
 
 def trip_spread(run, corner):
