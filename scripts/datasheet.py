@@ -3,7 +3,7 @@
 Usage: datasheet.py [--run build/signoff/nepdac] [--model build/model] [--out doc]
 
 Every figure comes from a run folder: signoff's spec/values.csv and report.json, the `cal`,
-`step`, `wake` and `model` benches' run folders, and `make model`'s results. The run must be
+`step` and `wake` benches' run folders, and `make model`'s results. The run must be
 of the files in this clone (report.json's input hashes are checked), and a missing folder,
 file or section stops the script.
 """
@@ -52,6 +52,8 @@ PINS = [
 # what a bench's netlist holds, for the source column
 LOGIC = {"ctrl": "logic simulation of the RTL", "reset": "logic simulation of the RTL",
          "flow": "OpenROAD run, sky130_fd_sc_hd"}
+# the cal bench's figures of the model's calibration of the same die
+MODEL_FIGURES = {"cal.inl_err_lsb", "cal.inl_curve_err_lsb", "cal.codes_differ", "cal.sfdr_dbc"}
 
 
 def fail(message):
@@ -100,7 +102,8 @@ def read_run(run):
     return report, values, items
 
 
-def source(bench, run):
+def source(figure, run):
+    bench = figure.split(".")[0]
     if bench in LOGIC:
         return LOGIC[bench]
     netlists = sorted((run / "spec" / bench).glob("*/cells.spice"))
@@ -108,7 +111,16 @@ def source(bench, run):
         fail(f"no run folder of the bench {bench} in {run}")
     extracted = "extracted by Magic" in netlists[0].read_text()[:2000]
     kind = "extracted array, other blocks schematic" if extracted else "schematic"
-    return f"model against the transistors ({kind})" if bench == "model" else kind
+    return f"model against the transistors ({kind})" if figure in MODEL_FIGURES else kind
+
+
+def span(values, row):
+    """The least and greatest figure of a row over its corners and temperatures."""
+    entries = values.get(row)
+    if not entries:
+        fail(f"no figure of the row {row} in the run")
+    numbers = [value for _, value in entries]
+    return f"{number(min(numbers))} to {number(max(numbers))}"
 
 
 def typical(entries):
@@ -150,7 +162,6 @@ def rows_table(rows, values, items, statuses, run):
              "|---|---|---|---|---|---|---|---|---|"]
     for row in rows:
         name = row["name"]
-        bench = row["figure"].split(".")[0]
         limit = []
         if "min" in row:
             limit.append(f"at least {row['min']}")
@@ -161,7 +172,7 @@ def rows_table(rows, values, items, statuses, run):
         if entries:
             numbers = [value for _, value in entries]
             cells = [number(min(numbers)), number(typical(entries)), number(max(numbers))]
-            where = source(bench, run)
+            where = source(row["figure"], run)
         else:
             cells = ["", "", ""]
             where = "no figure"
@@ -315,7 +326,7 @@ def trim_codes(decisions):
     """The code of each compare, replayed from the controller's decisions through the search."""
     decisions = list(decisions)
     if len(decisions) != 64:
-        fail(f"{len(decisions)} compares in the model bench's result, 64 expected")
+        fail(f"{len(decisions)} compares in the cal bench's result, 64 expected")
     codes, finals = [], []
     for trim in range(16):
         taken = iter(decisions[4 * trim:4 * trim + 4])
@@ -328,7 +339,7 @@ def trim_codes(decisions):
 
 
 def plot_trims(run, out, corner="tt", sample=1):
-    path = run / "spec" / "model" / f"{corner}_sample_{sample}" / "model_result.npz"
+    path = run / "spec" / "cal" / f"{corner}_sample_{sample}" / "model_result.npz"
     if not path.is_file():
         fail(f"no {path}")
     result = np.load(path)
@@ -445,10 +456,10 @@ calibration:
 
 ## One calibration
 
-The 16 trims of one calibration (the `model` bench at tt, sample 1, which runs the `cal`
-bench's netlist): each trim's four compares, the code at each, and the current difference
-between the comparator's buses at each decision, measured in place on the array's park
-switches. The final code follows from the four decisions.
+The 16 trims of one calibration (the `cal` bench at tt, sample 1): each trim's four compares,
+the code at each, and the current difference between the comparator's buses at each decision,
+measured in place on the array's park switches. The final code follows from the four
+decisions.
 
 ![the 16 trims of one calibration](plots/ds_trims.png)
 
@@ -465,6 +476,12 @@ to 5 is the row `model_inl` above.
 ![INL over the model's dies](plots/ds_inl_histogram.png)
 
 ## Dynamic
+
+The 127-to-128 step settles within {span(values, "settle")} ns of the update clock edge, with a
+glitch impulse into 50 ohm of {span(values, "glitch")} pV s (a dip at the major carry, then a
+smaller overshoot). The wake from power-down takes {span(values, "wake")} ns with the codes
+kept, approaching its level from below: the output's peak above it is at most
+{span(values, "wake_overshoot").split(" to ")[-1]} uA with +7 or -7 in every code.
 
 ![127 to 128](plots/ds_step.png)
 

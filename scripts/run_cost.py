@@ -1,7 +1,8 @@
 """Time of each run in signoff's run folders, summed by bench and by fault.
 
 Every run is one single-threaded simulator or script, started by signoff in a folder of its
-own that holds run.log.cmd (written at the start) and run.log (closed at the end); the span
+own that holds run.log.cmd or, for a command bench, command.log.cmd (written at the start) and
+run.log or command.log (closed at the end); the span
 from the first to the last file of that folder is the run's time, about its CPU time when no
 more runs share the machine than it has cores. Runs of a fault are summed under the fault's
 name. Usage: python3 scripts/run_cost.py build/signoff/nepdac [...]
@@ -9,12 +10,14 @@ name. Usage: python3 scripts/run_cost.py build/signoff/nepdac [...]
 import sys
 from pathlib import Path
 
+LOGS = ("run", "command")
+
 
 def span(folder):
     """Seconds from the first to the last file written in one run folder."""
     times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
-    if not (folder / "run.log").is_file():
-        raise SystemExit(f"run_cost: {folder} has no run.log, the run did not end")
+    if not any((folder / f"{log}.log").is_file() for log in LOGS):
+        raise SystemExit(f"run_cost: {folder} has no run.log or command.log, the run did not end")
     return max(times) - min(times)
 
 
@@ -33,7 +36,7 @@ def costs(run_root):
     run_root = Path(run_root)
     if not (run_root / "report.json").is_file():
         raise SystemExit(f"run_cost: {run_root} holds no signoff report")
-    folders = sorted(marker.parent for marker in run_root.rglob("run.log.cmd"))
+    folders = sorted({marker.parent for log in LOGS for marker in run_root.rglob(f"{log}.log.cmd")})
     out = {}
     for folder in folders:
         # a fault's own folder spans the runs beneath it, which are counted one by one

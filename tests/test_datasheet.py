@@ -38,3 +38,20 @@ def test_run_of_other_files_fails(tmp_path):
     (tmp_path / "report.json").write_text(json.dumps({"inputs": {"benches/cal.sp": wrong}}))
     with pytest.raises(SystemExit, match="not of these files"):
         datasheet.read_run(tmp_path)
+
+
+def test_span_takes_the_least_and_greatest_in_any_order():
+    values = {"glitch": [("tt temp=27", 0.687), ("ss_cold temp=-40", 0.742), ("ff_hot temp=-40", 0.644)]}
+    assert datasheet.span(values, "glitch") == "0.644 to 0.742"
+    values["glitch"].reverse()
+    assert datasheet.span(values, "glitch") == "0.644 to 0.742"
+    with pytest.raises(SystemExit, match="no figure of the row wake"):
+        datasheet.span(values, "wake")
+
+
+def test_model_rows_are_labelled_as_the_model(tmp_path):
+    folder = tmp_path / "spec" / "cal" / "tt_sample_1"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text("* extracted by Magic\n")
+    assert datasheet.source("cal.inl_err_lsb", tmp_path).startswith("model against the transistors")
+    assert not datasheet.source("cal.inl_lsb", tmp_path).startswith("model")

@@ -18,10 +18,11 @@ def run_folder(path, start, end, files=("run.log.cmd", "run.sp", "run.log")):
 
 def project_run(tmp_path):
     root = tmp_path / "nepdac"
-    root.mkdir()
+    root.mkdir(parents=True)
     (root / "report.json").write_text("{}")
-    run_folder(root / "spec/cal/tt_sample_1", 1000, 1400)
-    run_folder(root / "spec/cal/ss_cold_sample_1", 1000, 1250)
+    command = ("command.log.cmd", "cal.sp", "cal.log", "command.log")
+    run_folder(root / "spec/cal/tt_sample_1", 1000, 1400, command)
+    run_folder(root / "spec/cal/ss_cold_sample_1", 1000, 1250, command)
     run_folder(root / "spec/step/tt", 2000, 2090)
     # a fault: its own folder spans its reruns, which count one by one
     run_folder(root / "faults/latch_cross_low", 3000, 3300,
@@ -50,6 +51,10 @@ def test_table_orders_by_time_and_totals(tmp_path):
 def test_run_cut_short_fails(tmp_path):
     root = project_run(tmp_path)
     (root / "spec/step/tt/run.log").unlink()
+    with pytest.raises(SystemExit, match="did not end"):
+        run_cost.costs(root)
+    root = project_run(tmp_path / "again")
+    (root / "spec/cal/tt_sample_1/command.log").unlink()
     with pytest.raises(SystemExit, match="did not end"):
         run_cost.costs(root)
 
