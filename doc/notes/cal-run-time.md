@@ -9,6 +9,12 @@ sample 1 took 406 s of ngspice CPU (76,315 Newton iterations, 407.7 s for the wh
 6 min 47 s wall) on 2026-12-21, with nothing else of this worktree running: within the 420 s,
 over the 6 minutes. The first cut's `cal` run took 637 s alone, without the model's part.
 
+On the design with the wake fix, the redrawn array and the kept-code switches (the merge of
+2026-12-21), `make cal CORNER=ss SEED=1`, the same bench on signoff's header, took 335 s of
+ngspice CPU (76,470 iterations; 342 s for the whole command) with nothing else running on the
+machine. The 406 s above shared the machine with other work, which slows each iteration: the
+iteration counts agree within 0.2 %. The budget of 7 minutes is met either way.
+
 The sections below keep the record: attempts 1 to 5 on the `cal` run alone (2026-12-19 and
 20, against DR9's 4 minutes and R3-12's 6), then the merged run (attempts 6 to 9).
 
