@@ -2,13 +2,14 @@ Design review
 =============
 
 One row per finding of the design review: DR1 to DR13 on the plan, R2-1 and R2-2 from its
-second read, R3-1 to R3-14 from the review of the first cut and of the revised plan. The
+second read, R3-1 to R3-14 from the review of the first cut and of the revised plan, R4-1 to
+R4-10 from the review of the built specification. The
 severity of DR1 to DR12 is the one this table has always given them (high where a binding
 row would be missed, medium where a margin or a measurement would be wrong); the review
 itself marks only DR13 as lower. Rows, faults and benches are those of
 ``signoff/nepdac.toml`` and ``signoff/nepdac_array.toml``; a row listed in
 ``signoff/pending`` is unmet or not built. A state is given only where a run, a note or the
-pending list records it. The README's results table is CI's run of f9ae12b (2026-12-20).
+pending list records it. The README's results table is CI's run of c7482ef (2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -57,18 +58,14 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
        after calibration (run folders named in the note).
    * - DR5 The model row compares another chip
      - medium
-     - The ``model`` command bench (``benches/model_bench.py``) runs the ``cal`` deck's own
-       top-level netlist on the run's netlist, with only its timeline and ``.control``
-       changed, so its draws are the ``cal`` sample's: its pre-calibration reads and 16 codes
-       equalled the ``cal`` run's at tt samples 1 and 2 (doc/notes/model-bench.md). The
-       model's cells come from those reads, its trip point from the same deck's decisions;
-       its search is noise-free.
-     - Row ``model_inl`` (met at tt, ss_cold and ff_hot on samples 1 to 5, ``signoff sim``
-       of 2026-12-21, doc/notes/model-bench.md); ``draw_mismatch_ua`` printed beside it;
-       ``tests/test_model_bench.py``. ``inl_err_lsb`` sets the two end-point INL figures
-       against each other; the largest difference of the two INL curves over codes,
-       printed as ``inl_curve_err_lsb``, reached 0.265 LSB at ss_cold, and no row gates it.
-       The yield over seeds: ``make model`` (doc/notes/model.md).
+     - The model calibrates the very die that the transistors calibrate: the ``cal``
+       command bench (``benches/cal_bench.py``) runs one deck a sample on the run's netlist
+       and the model takes its cells from that run's reads, its CALDACs from its tail and its
+       trip points from its decisions (doc/notes/cal-bench.md); its search is noise-free.
+     - Rows ``model_inl`` and ``model_curve`` (the whole INL curve, R4-4) and
+       ``draw_mismatch`` (R4-6), at tt, ss_cold and ff_hot on samples 1 to 5;
+       ``tests/test_cal_bench.py``. The yield over seeds: ``make model``
+       (doc/notes/model.md).
    * - DR6 ``wake`` cannot fail when codes are lost
      - high
      - ``benches/wake.sp`` with the controller; ``benches/plan.py`` writes +7, then -7,
@@ -130,9 +127,10 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
    * - DR13 Wake-up margin
      - low
      - Recorded in the plan: 0.1 % of current on each bias line in 100 ns.
-     - Row ``wake``: 97.6 to 115.1 ns against 150 on the extracted array (``wake`` bench,
-       tt, ss_cold, ff_hot at -40, 27, 85 C, CI run of f9ae12b, 2026-12-20); 77.5 to 89.8 ns
-       before the cascoded bias mirror (doc/notes/full-scale-bias.md).
+     - Row ``wake``: 106.8 to 120.7 ns against 150 on the extracted array (``wake`` bench,
+       tt, ss_cold, ff_hot at -40, 27, 85 C, CI run of c7482ef, 2026-12-21), with the wake
+       from below of R4-1; 97.6 to 115.1 ns before it and 77.5 to 89.8 ns before the
+       cascoded bias mirror (doc/notes/full-scale-bias.md).
    * - R2-1 One length makes sizing impossible
      - high
      - First series strings for the binary, dummy and temp sources; since 98ea28e the unary
@@ -169,25 +167,24 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
      - 39 fF on every gate line in ``nepdac_core``; the ``latch`` bench carries the same
        wire and a unary switch on each output (doc/notes/switch-gate-wires.md).
      - Rows ``settle``, ``supply`` and the ``latch`` rows run with that load. The estimate
-       takes an array side of at most 145 um (the drawn array is 142.06 um wide; it was
-       34 fF on 120 um before the array was drawn and 36 fF on 130 um before the cascoded
-       bias mirror).
+       takes an array side of at most 155 um (the drawn array is 155.10 um wide since the
+       wake fix of R4-1, 41 fF; it was 34 fF on 120 um before the array was drawn, 36 fF on
+       130 um before the cascoded bias mirror and 39 fF on 145 um before the wake fix).
    * - R3-4 The latches are the cost
      - high (measured)
      - Switch latch of 20 transistors on a pulsed latch clock gated in the controller
        (``nepdac_latch``, ``nepdac_clkbuf``; 9baa135).
      - Rows ``latch_cross``, ``latch_level``; ``latch_supply`` is unmet and in
-       ``signoff/pending`` (doc/notes/latch-supply-current.md); the ``cal`` run time is
-       unmet (``cal_run_time``).
+       ``signoff/pending`` (doc/notes/latch-supply-current.md). The ``cal`` run's cost is
+       within its 7 minutes (R4-3).
    * - R3-5 The proof outgrows CI
      - high (measured)
      - The levers of doc/notes/cal-run-time.md: fewer latch transistors, the latch clock
        only when data moves, CLK a logic input of the controller, the comparator clock to
        the slot's end, shorter timelines (``supply`` 0.9 us), KLU, reltol 1e-3 in ``cal``.
-     - The README's run record (CI's run of f9ae12b: 2186 s on 8 cores, against the
-       architecture's 40 minutes; ``wake`` 114 s and ``step`` 86 s alone at ss_cold). Unmet:
-       ``cal_run_time`` (414 s alone) and ``ci_time`` (the 30-minute aim) in
-       ``signoff/pending``.
+     - The README's run record (CI's run of c7482ef, with one calibration a sample since
+       R4-3: the wall time on 8 cores and the core-minutes against the architecture's 40
+       minutes and 200 core-minutes, and each bench's share).
    * - R3-6 Block rows ignore mismatch
      - medium (read)
      - The rows over mismatch samples (1fe82b8, a823c14).
@@ -224,24 +221,20 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
      - Row ``wake`` (as DR13).
    * - R3-11 The model cannot rebuild phase A
      - high
-     - The ``model`` deck saves the park switches' currents onto CALA and CALB and the
+     - The ``cal`` bench saves the park switches' currents onto CALA and CALB and the
        comparator's output at each of the 64 compares: the reference, the temp source at each
-       code of phase A and through phase B, and the trip point bracketed by the decisions
-       (each unary cell's from the other unary cells'). Phase A is taken in place. A tail
-       writes each unary CALDAC's six bit weights over the code port, four clock periods a
-       write.
-     - Row ``model_inl``; ``codes_differ``, ``trip_bracket_ua`` printed by ``model``;
-       ``tests/test_model_bench.py``. The run's cost is over R3-12's 7 minutes
-       (doc/notes/model-bench-time.md).
+       code of phase A and through phase B, and the trip points bracketed by the decisions.
+       A tail writes each unary CALDAC's six bit weights over the code port, four clock
+       periods a write. Since R4-4 the model searches phase A itself from these.
+     - Rows ``model_inl`` and ``model_curve``; ``codes_differ`` and ``trip_bracket_ua``
+       printed by ``cal``; ``tests/test_cal_bench.py``.
    * - R3-12 The cost budgets do not close
      - high
      - Budgets of the architecture's "Cost of proof"; the levers as R3-5.
-     - The README's run record: ``wake`` 114 s and ``step`` 86 s alone at ss_cold (met), CI
-       2186 s on 8 cores (within 40 minutes, before the ``model`` bench), 4146 s with the
-       ``model`` and ``flow`` benches and five faults (CI run of 5265c15). Unmet:
-       ``cal_run_time`` (414 s alone against 360), ``model_run_time`` (427 s alone against
-       420) and ``ci_time`` in ``signoff/pending``; doc/notes/cal-run-time.md,
-       doc/notes/model-bench-time.md. Faults aimed at short rows: ``latch_cross_low`` at
+     - The README's run record: one ``cal`` run 335 s of CPU alone at ss_cold (7 minutes
+       allowed), ``wake`` 86 s (4), ``step`` 59 s (2); CI within 40 minutes on 8 cores
+       and 200 core-minutes (R4-3 below); doc/notes/cal-run-time.md,
+       doc/notes/block-bench-steps.md. Faults aimed at short rows: ``latch_cross_low`` at
        ``latch_level`` (the ``latch`` bench), ``caldac_polarity`` at ``caldac_reach``
        (``calpath``).
    * - R3-13 A full-range drift row cannot pass
@@ -259,3 +252,81 @@ pending list records it. The README's results table is CI's run of f9ae12b (2026
        mismatch and one step of q_A, samples 1 to 5; the comparator's offset is left to
        ``cmp_offset``); ``cal`` prints ``range_flag``. ``make model`` prints the share of
        dies with a code at its range end (none of 10,000 a corner, doc/notes/model.md).
+   * - R4-1 The wake overshoots into the laser
+     - high
+     - The bias lines wake in order (doc/notes/wake-overshoot.md): VBN is held at VSS by an
+       inverter on VBC until VBC is up, the replica's cascode has a line of its own (VBCR, a
+       quarter-scale copy of VBC's branch that carries no cell gate), and VBC's branch is
+       doubled to win back the cascodes' channel charge. The array is redrawn with them
+       (155.10 x 98.17 um). Four recorded attempts.
+     - Row ``wake_overshoot`` (at most 20 uA, +7 and -7 in every code, every corner at -40,
+       27 and 85 C), ``wake`` printing ``overshoot_pos_ua`` and ``overshoot_neg_ua``;
+       ``tests/test_macro_post.py``. Row ``wake`` still within 150 ns. The output peaked 15
+       to 77 % above its level before; at most 2.58 uA now (CI run of c7482ef).
+   * - R4-2 Power-down is judged with codes that no calibrated die holds
+     - high
+     - The CALDAC's sourcing switches, which stand across the supply in power-down with a
+       sinking code, at l=0.35 (doc/notes/pd-kept-codes.md). ``pd`` writes +7 into all 16
+       codes and powers down, then -7 and powers down again, each code read back.
+     - Row ``pd_current`` on the larger of ``i_pd_pos_ua`` and ``i_pd_neg_ua``: 0.2297 uA at
+       ff_hot (1.199 uA with +7 before the change); ``calpath``, ``wake`` and ``cal`` rerun
+       and met; ``tests/test_macro_post.py``, ``tests/test_plan.py``.
+   * - R4-3 Each sample is calibrated twice
+     - high
+     - ``cal`` is one command bench (``benches/cal_bench.py``) that calibrates each sample
+       once and prints the transistors' figures and the model's from the same run; the
+       ``model`` bench is gone (doc/notes/cal-bench.md). ``calpath`` and ``cells`` take a
+       step limit apart from their print step (doc/notes/block-bench-steps.md).
+     - CI's wall time and core-minutes, and each bench's share, in the README's run record
+       (``.ci/run`` prints both; ``scripts/run_cost.py``). One ``cal`` run: 335 s of CPU alone
+       at ss_cold (doc/notes/cal-run-time.md).
+   * - R4-4 The model takes phase A from the transistors
+     - medium
+     - The model searches phase A itself from the reference and temp currents taken in place
+       and the temp source's CALDAC as measured, with its trip point bracketed by the unary
+       compares (doc/notes/cal-bench.md).
+     - Row ``model_curve`` (the largest difference of the two INL curves, at most 0.3 LSB,
+       samples 1 to 5 at every corner); ``codes_differ`` printed;
+       ``tests/test_cal_bench.py``.
+   * - R4-5 The comparator rows run on a stand-in cell
+     - medium
+     - The fixture of ``cmp`` and ``cmp_trip`` holds the array's own ``nepdac_src`` and
+       ``nepdac_cell`` on each bus (doc/notes/cmp-real-cell.md). The real source's flicker
+       noise raised the estimate from 0.030 to 0.047 uA at ss_cold.
+     - Rows ``cmp_noise``, ``cmp_offset`` and ``cmp_decisions`` on that fixture; the same at
+       the five crossings (doc/notes/crossings.md). The ``cal`` bench's noise estimate is
+       the same deck's.
+   * - R4-6 The calibration path during real compares has no row
+     - medium
+     - The gap was in the measurement: the cell was read at the compare nearest equal
+       currents, where CALB falls because the comparator balances at its trip point; it is
+       read at the compare of its trim where CALB moved least (doc/notes/draw-mismatch.md).
+       No decision depends on it.
+     - Row ``draw_mismatch`` (at most 0.1 uA, samples 1 to 5 at every corner).
+   * - R4-7 The lines to the undrawn CALDACs carry no wire
+     - low
+     - Estimates in ``nepdac_core``: 16 fF on each ICAS line and 54 fF on VBNC and on VBPC,
+       from the drawn array's pins to a CALDAC row beneath it (doc/notes/caldac-wires.md).
+     - ``wake``, ``pd``, ``cal`` and ``supply`` run with them.
+   * - R4-8 The latch clock's gate has no timing check
+     - low
+     - The latch clock comes from the kit's clock gate, ``sky130_fd_sc_hd__dlclkp_1``,
+       simulated from the kit's functional model in the ``ctrl`` bench, the d_cosim build
+       and the reset test (doc/notes/flow.md). The gate's latch has no reset, so the reset
+       test checks ``latch_clk`` from the first low phase of CLK in reset, and every other
+       output 1 ns after reset as before.
+     - The flow times ``clk_en`` at the gate (``gate_setup_slack_ns``, ``gate_hold_slack_ns``
+       printed by ``flow``); rows ``flow_setup``, ``flow_hold``, ``flow_violations``,
+       ``ctrl_bench``, ``ctrl_reset``.
+   * - R4-9 The datasheet has no glitch figure
+     - low
+     - ``step`` prints ``glitch_pvs``, the area of the output current outside the band
+       between its levels before and after the step, times 50 ohm (doc/notes/glitch.md).
+     - Reported row ``glitch`` at every corner at -40, 27 and 85 C; the datasheet;
+       ``tests/test_macro_post.py``.
+   * - R4-10 The co-simulation runs ahead of the circuit unreported
+     - low
+     - The messages counted per bench, and why each is harmless where it falls
+       (doc/notes/cosim-run-ahead.md); ``cal`` prints its count as ``cosim_behind``.
+     - The replay check in ``cal``: the decisions read in place must give the controller's
+       16 codes, or the bench fails.

@@ -22,6 +22,22 @@ extracted), and the messages were counted in its log. `cal` prints its own count
 | `pd` | `signoff sim ... pd --corner tt` | 5 | rising edges at 130, 150, 190, 230 and 270 ns | 1.4 ns |
 | `supply` | `signoff sim ... supply --corner tt` | 0 | | |
 
+The same count in every run of CI's run of c7482ef (2026-12-21), on the design with the wake fix
+and the `pd` bench that keeps +7 and then -7 in every code:
+
+| Bench | Runs | Messages |
+|---|---|---|
+| `cal` | 15 (tt, ss_cold, ff_hot, samples 1 to 5) | 6 to 16 a run, 165 in all |
+| `wake` | 9 | 0 |
+| `step` | 9 | 0 |
+| `pd` | 1 (ff_hot) | 2, at the rising edges of 470 ns and 1.97 us |
+| `supply` | 1 (tt) | 0 |
+
+The two in `pd` fall at the rising edge 30 ns after PD rises, while din alternates at the
+falling edges, and at a rising edge of the code writes after the first power-down, whose pins
+change at the falling edges: every input had held for 10 ns before each edge, and each case's
+code read back in power-down was the one written.
+
 ## Why they are harmless here
 
 Every input of the controller had settled well before the edge that the controller ran to.

@@ -65,8 +65,9 @@ sinking unit by 1.207 and 0.891 against 1.147 and 0.924, the sourcing unit by 1.
 0.834 against 1.214 and 0.865. The CALDAC's mean step (through its bias) and the
 comparator's trip spread (mirror and latch together) follow no one device's gm/ID, so their
 ratios to tt are typed in `model/params.py` from the same samples: the sinking and sourcing
-bits 0.9885 and 0.9812 at ss_cold and 1.0178 and 1.007 at ff_hot, the trip spread 0.995 and
-1.11.
+bits 0.9885 and 0.9812 at ss_cold and 1.0178 and 1.007 at ff_hot. The trip spread's were 0.995
+and 1.11 on five samples with the stand-in cell, and are 0.993 and 1.039 over 30 samples on the
+fixture with the array's own source and cell (doc/notes/cmp-real-cell.md).
 
 The temperature change uses the same gm/ID: from -40 to 85 C the unit source's falls by a
 factor 0.746 at tt (0.742 at ss, 0.747 at ff), the split device's by 0.758. `make drift`
@@ -147,3 +148,18 @@ weights and trip, decides CALB - CALA > trip with the model's sums in the model'
 whole calibration a die and counts every code or flag that differs from the file's. It runs
 every vector with no failure, and with each planted fault it still fails: `phase_b_sense` with
 3,332 failures (1,462 of them on the vectors) and `pd_clears_codes` with 66.
+
+## On the design of c7482ef
+
+`make model` on CI's run of c7482ef (2026-12-21: the wake fix's bias, the kept-code switches,
+the comparator's real-cell fixture, so its noise estimate of 0.039 to 0.047 uA; the run folder
+laid out as above), 10,000 dies a corner, 25 s of CPU:
+
+| Corner | INL after, median / p99 | Yield INL 0.5 | INL 0.3 | DNL 0.4 | SFDR after, median / worst (dBc) | After the move both ways: INL yield at 0.5, DNL yield at 0.4 |
+|---|---|---|---|---|---|---|
+| tt | 0.247 / 0.466 | 0.9968 | 0.7448 | 1.0000 | 66.2 / 53.2 | 0.941 to 0.946, 0.982 to 0.983 |
+| ss_cold | 0.251 / 0.473 | 0.9952 | 0.7366 | 1.0000 | 66.3 / 54.6 | 0.941 to 0.953, 0.982 to 0.983 |
+| ff_hot | 0.243 / 0.451 | 0.9970 | 0.7665 | 1.0000 | 66.3 / 54.8 | 0.937 to 0.947, 0.981 to 0.982 |
+
+The `cal` bench's worst INL after calibration over samples 1 to 5 (0.377, 0.358 and 0.389 LSB)
+lies inside the model's spread, below its 99th percentiles.
