@@ -284,7 +284,7 @@ controller and latches of before gave 142.6 ns too.
 
 ## Run record
 
-CPU is user seconds from /usr/bin/time; every run 2026-12-20, one thread, with other helpers'
+CPU is user seconds from /usr/bin/time; every run 2026-12-20, one thread, with other
 runs sharing the machine unless stated; `run_deck.py DECK --corner C --seed S`.
 
 | Run | Design | Options | Corner, seed | CPU s | Iterations |
