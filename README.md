@@ -197,7 +197,8 @@ Each is listed in `signoff/pending` with its reason and best figure:
 
 The bias draws 222 to 251 uA from VDD (`bias` bench), over the architecture's block budget of
 100 uA: the cascoded mirror's four IREF copies, VBC's doubled branch and VBCR buy the full scale
-and a wake from below (doc/notes/full-scale-bias.md, doc/notes/wake-overshoot.md). The macro's
+and a wake from below (doc/notes/full-scale-bias.md, doc/notes/wake-overshoot.md;
+`bias_supply_budget` in `signoff/pending`). The macro's
 supply row has the room (0.4739 mA of 0.6 at tt in the same run).
 
 Records made outside CI: the crossed corners (doc/notes/crossings.md, run again on 2026-12-21
