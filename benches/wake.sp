@@ -19,6 +19,10 @@ aclock [clk] clock
 vpd pd_src 0 pwl(0 0 600n 0 600.2n {vdd} 1600n {vdd} 1600.2n 0 2500n 0 2500.2n {vdd} 3500n {vdd} 3500.2n 0)
 rpd pd_src pd 200
 iref 0 iref pwl(0 8u 600n 8u 600.2n 0 1600n 0 1600.2n 8u 2500n 8u 2500.2n 0 3500n 0 3500.2n 8u)
+* the reference's own capacitance on IREF, its output and its line: 0.1 pF, the most that the
+* datasheet's operating conditions allow. IREF is clamped to VSS in power-down, so at each
+* release the 8 uA charge this with the mirror's gates before any bias line moves
+ciref iref 0 0.1p
 
 * loads: 50 ohm to the supply and 1 pF on each output
 vmp vload lp 0

@@ -4,7 +4,7 @@ Design review
 One row per finding of the design review: DR1 to DR13 on the plan, R2-1 and R2-2 from its
 second read, R3-1 to R3-14 from the review of the first cut and of the revised plan, R4-1 to
 R4-10 from the review of the built specification, R4-11 from a later reading of the
-``supply`` bench. The
+``supply`` bench, R4-12 from a reading of the wake's documents. The
 severity of DR1 to DR12 is the one this table has always given them (high where a binding
 row would be missed, medium where a margin or a measurement would be wrong); the review
 itself marks only DR13 as lower. Rows, faults and benches are those of
@@ -128,10 +128,10 @@ pending list records it. The README's results table is CI's run of 96076b3 (2026
    * - DR13 Wake-up margin
      - low
      - Recorded in the plan: 0.1 % of current on each bias line in 100 ns.
-     - Row ``wake``: 106.8 to 120.7 ns against 150 on the extracted array (``wake`` bench,
-       tt, ss_cold, ff_hot at -40, 27, 85 C, CI run of c7482ef, 2026-12-21), with the wake
-       from below of R4-1; 97.6 to 115.1 ns before it and 77.5 to 89.8 ns before the
-       cascoded bias mirror (doc/notes/full-scale-bias.md).
+     - Row ``wake``: 119.8 to 134.1 ns against 150 on the extracted array with 0.1 pF on
+       IREF (R4-12; ``signoff sim`` of ``wake`` at tt, ss_cold, ff_hot at -40, 27, 85 C,
+       2026-12-22); on an ideal reference, 97.6 to 115.1 ns before R4-1's fix and 77.5 to
+       89.8 ns before the cascoded bias mirror (doc/notes/full-scale-bias.md).
    * - R2-1 One length makes sizing impossible
      - high
      - First series strings for the binary, dummy and temp sources; since 98ea28e the unary
@@ -263,7 +263,8 @@ pending list records it. The README's results table is CI's run of 96076b3 (2026
      - Row ``wake_overshoot`` (at most 20 uA, +7 and -7 in every code, every corner at -40,
        27 and 85 C), ``wake`` printing ``overshoot_pos_ua`` and ``overshoot_neg_ua``;
        ``tests/test_macro_post.py``. Row ``wake`` still within 150 ns. The output peaked 15
-       to 77 % above its level before; at most 2.58 uA now (CI run of c7482ef).
+       to 77 % above its level before; at most 4.394 uA now, with 0.1 pF on IREF (R4-12;
+       ``signoff sim`` of ``wake`` at tt, ss_cold and ff_hot, 2026-12-22).
    * - R4-2 Power-down is judged with codes that no calibrated die holds
      - high
      - The CALDAC's sourcing switches, which stand across the supply in power-down with a
@@ -336,3 +337,8 @@ pending list records it. The README's results table is CI's run of 96076b3 (2026
      - Clock gates on registers that hold, small clock buffers, no port delay cells
        (doc/notes/controller-supply.md).
      - ``supply`` adds the controller's OpenSTA power: 0.6888 mA, pending.
+   * - R4-12 The wake assumed an ideal reference; its from-below claim covered every code
+     - medium
+     - ``wake`` adds 0.1 pF on IREF, the operating conditions' limit; the claim names +7 and
+       -7.
+     - Row ``wake``: 119.8 to 134.1 ns; codes near 0 pending.

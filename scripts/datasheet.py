@@ -36,7 +36,7 @@ DPI = 80
 
 PINS = [
     ("VDD, VSS", "supply", "1.62 to 1.98 V; VSS also taps the substrate"),
-    ("IREF", "input, analog", "8 uA into the pin from an external reference; every current is a copy of it"),
+    ("IREF", "input, analog", "8 uA into the pin from an external reference that adds at most {c_iref} on IREF (the wake's figures hold to that); every current is a copy of it"),
     ("IOUTP, IOUTN", "output, analog", "complementary output currents, 0 to 1.02 mA, into 50 ohm and 1 pF to the load supply"),
     ("CLK", "input", "50 MHz; DIN is taken on a rising edge, launched on the falling edge after it and taken by the switch latches on the next rising edge"),
     ("DIN[7:0]", "input", "the code; 4 upper bits to 15 unary cells, 4 lower bits to the binary cells"),
@@ -55,6 +55,15 @@ LOGIC = {"ctrl": "logic simulation of the RTL", "reset": "logic simulation of th
 # the cal bench's figures of the model's calibration of the same die
 SUPPLY_FIGURE = "supply.i_vdd_ma"
 MODEL_FIGURES = {"cal.inl_err_lsb", "cal.inl_curve_err_lsb", "cal.codes_differ", "cal.sfdr_dbc"}
+
+
+def iref_capacitance():
+    """The capacitance that the `wake` deck puts on IREF beside its reference: the most that
+    the operating conditions allow, so that the wake's figures hold for it."""
+    found = re.findall(r"^ciref\s+iref\s+0\s+([0-9.]+)p\s*$", (ROOT / "benches/wake.sp").read_text(), re.M)
+    if len(found) != 1:
+        fail("benches/wake.sp: no single 'ciref iref 0 <n>p' line")
+    return f"{found[0]} pF"
 
 
 def fail(message):
@@ -276,7 +285,7 @@ def plot_step(run, out):
     finish(fig, axis, out, "time from the update clock edge (ns)", "IOUTP (uA)", "127 to 128")
 
 
-def plot_wake(run, out):
+def plot_wake(run, out, c_iref):
     fig, axis = plt.subplots(figsize=(6, 3))
     columns = ["time", "i_outp", "pd", "rdata0", "rdata1", "rdata2", "rdata3"]
     for corner in CORNERS:
@@ -291,7 +300,7 @@ def plot_wake(run, out):
             axis.plot(t[keep], wave["i_outp"][keep] * 1e3, lw=0.7, label=f"{corner}, {temp} C")
     axis.axvline(0, color="k", lw=0.4)
     finish(fig, axis, out, "time from PD falling (ns)", "IOUTP (mA)",
-           "wake at full scale, codes +7 kept through 1 us of power-down")
+           f"wake at full scale, codes +7 kept through 1 us of power-down, {c_iref} on IREF")
 
 
 def read_model(model):
@@ -419,7 +428,8 @@ def main():
 
     plot_linearity(run, plots / "ds_linearity.png")
     plot_step(run, plots / "ds_step.png")
-    plot_wake(run, plots / "ds_wake.png")
+    c_iref = iref_capacitance()
+    plot_wake(run, plots / "ds_wake.png", c_iref)
     plot_histogram(model_data, plots / "ds_inl_histogram.png")
     plot_trims(run, plots / "ds_trims.png")
 
@@ -438,7 +448,7 @@ Every figure below is from the {name}, unless it names another run.
 
 | Pin | Direction | Function |
 |---|---|---|
-""" + "\n".join(f"| {pin} | {kind} | {what} |" for pin, kind, what in PINS) + f"""
+""" + "\n".join(f"| {pin} | {kind} | {what.format(c_iref=c_iref)} |" for pin, kind, what in PINS) + f"""
 
 ## Operating conditions
 
@@ -446,7 +456,7 @@ Every figure below is from the {name}, unless it names another run.
 |---|---|
 | Supply VDD | 1.62 to 1.98 V |
 | Temperature | -40 to 85 C |
-| Reference IREF | 8 uA |
+| Reference IREF | 8 uA, with at most {c_iref} from the reference and its line on IREF |
 | Clock CLK | 50 MHz |
 | Load on each output | 50 ohm to the load supply, 1 pF |
 
@@ -511,8 +521,10 @@ calibration sequencer and the comparator strobes are clocked only while they cha
 The 127-to-128 step settles within {span(values, "settle")} ns of the update clock edge, with a
 glitch impulse into 50 ohm of {span(values, "glitch")} pV s (a dip at the major carry, then a
 smaller overshoot). The wake from power-down takes {span(values, "wake")} ns with the codes
-kept, approaching its level from below: the output's peak above it is at most
-{span(values, "wake_overshoot").split(" to ")[-1]} uA with +7 or -7 in every code.
+kept and {c_iref} on IREF beside the reference. With +7 or -7 in every code, the two cases that
+the `wake` bench runs, the output approaches its level from below: its peak above it is at most
+{span(values, "wake_overshoot").split(" to ")[-1]} uA. With codes near 0 the output overshoots
+its level during the wake.
 
 ![127 to 128](plots/ds_step.png)
 

@@ -87,3 +87,12 @@ def test_the_supply_row_names_the_controller_source(tmp_path):
     folder.mkdir(parents=True)
     (folder / "cells.spice").write_text("* extracted by Magic\n")
     assert datasheet.source("supply.i_vdd_ma", tmp_path).endswith("controller from its cells' typical Liberty")
+
+
+def test_iref_capacitance_is_read_from_the_wake_deck(tmp_path, monkeypatch):
+    assert datasheet.iref_capacitance().endswith(" pF")
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "wake.sp").write_text("iref 0 iref 8u\n")
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    with pytest.raises(SystemExit, match="ciref"):
+        datasheet.iref_capacitance()

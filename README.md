@@ -8,7 +8,9 @@ four binary cells and a dummy LSB. A two-phase, offset-cancelling calibration tr
 unary cell once against the binary cells through a temporary source that never leaves one
 comparator input, so the comparator's offset and mirror error cancel. Between bursts the
 macro powers down, keeps its calibration codes in the controller's registers and wakes in
-under 150 ns, approaching its level from below so that no burst starts with a spike.
+under 150 ns with up to 0.1 pF from the reference on IREF. With +7 or -7 in every code it
+approaches its level from below; with codes near 0 the output overshoots its level during the
+wake.
 
 ```
         din[7:0]  clk  rst_n  pd  cal_start   code port (we, addr, wdata, rdata, flags)
@@ -151,10 +153,17 @@ spread.
 
 The bias lines come out of power-down in order (doc/notes/wake-overshoot.md): VBN is held at VSS
 until VBC is up, the replica's cascode has a line of its own (VBCR) that no cell gate loads, and
-VBC's branch is doubled. The output now approaches its level from below: at most 2.58 uA above
-it in either code case (`wake_overshoot`, 20 uA allowed), where it peaked 15 to 77 % above it
-before, and the wake takes 106.8 to 120.7 ns. In the wake plot of the datasheet the output first
-steps to about 0.19 mA at 50 ns while VBN is still held, then rises to its level at 85 to 95 ns.
+VBC's branch is doubled. The `wake` bench drives IREF from an ideal 8 uA source with 0.1 pF
+beside it, the most that the datasheet's operating conditions allow from the reference and its
+line. IREF is clamped to VSS in power-down, so at each release the reference charges that first:
+the wake takes 119.8 to 134.1 ns (`signoff sim` of `wake` at tt, ss_cold and ff_hot,
+2026-12-22), 13 to 14 ns more than on the ideal source alone (106.8 to 120.7 ns, CI run of
+c7482ef). With +7 or -7 in every code, the two cases that the bench runs, the output approaches
+its level from below: at most 4.394 uA above it (`wake_overshoot`, 20 uA allowed), where it
+peaked 15 to 77 % above it before. With codes near 0, the middle of the range over which a
+calibrated die's codes spread, the output overshoots its level during the wake; no bench
+measures that case. In the wake plot of the datasheet the output first steps to about 0.17 mA at
+63 to 72 ns while VBN is still held, then rises to its level at 100 to 115 ns.
 The power-down current is judged with +7 and then -7 kept in every code: 0.2297 uA at ff_hot,
 where the CALDAC's sourcing switches at their old length leaked 1.2 uA with +7
 (doc/notes/pd-kept-codes.md). The 127-to-128 step settles within 3.75 ns with a glitch impulse
@@ -198,6 +207,7 @@ Each is listed in `signoff/pending` with its reason and best figure:
   controller (doc/notes/controller-supply.md): 0.6888 mA at tt against 0.6, the core's VDD pin
   0.4739 mA and the controller 0.2149 mA, most of it the data path at 50 MS/s.
 - The latches' block budget (`latch_supply`, 113 to 144 uA against 60), after three attempts.
+- The wake's overshoot with codes near 0 (`wake_overshoot_mid_codes`): no bench measures it.
 - The two stretch rows, `inl_stretch` (4 of 15 runs over 0.3 LSB) and `model_sfdr` (1 of 15
   under 60 dBc).
 - CI's time against the specification's aim of 30 minutes and the architecture's 40 minutes
@@ -206,15 +216,18 @@ Each is listed in `signoff/pending` with its reason and best figure:
 
 The bias draws 222 to 251 uA from VDD (`bias` bench), over the architecture's block budget of
 100 uA: the cascoded mirror's four IREF copies, VBC's doubled branch and VBCR buy the full scale
-and a wake from below (doc/notes/full-scale-bias.md, doc/notes/wake-overshoot.md;
+and a wake from below with +7 or -7 in every code (doc/notes/full-scale-bias.md,
+doc/notes/wake-overshoot.md;
 `bias_supply_budget` in `signoff/pending`). With the latches, it is most of the core's
 0.4739 mA at tt, which leaves the controller less than the data path takes at 50 MS/s.
 
 Records made outside CI: the crossed corners (doc/notes/crossings.md, run again on 2026-12-21
 for every bench that the wake fix, the kept-code power-down and the comparator's new fixture
-changed; nothing met at the locked corners failed there), the drift of a calibration from -40 to
-85 C and back (`make drift`, doc/notes/drift.md: at tt and ss on samples 1 to 5 the worst INL
-after the move was 0.40 LSB and the worst DNL 0.36 LSB), and the `wake` bench under the
+changed; nothing met at the locked corners failed there; the `wake` deck there had no
+capacitance on IREF beside its source, and has not been run at the crossings with 0.1 pF), the
+drift of a calibration from -40 to 85 C and back (`make drift`, doc/notes/drift.md: at tt and ss
+on samples 1 to 5 the worst INL after the move was 0.40 LSB and the worst DNL 0.36 LSB), and
+the `wake` bench under the
 power-down fault (doc/notes/wake-fault.md). The drift record was made on 2026-12-20, before the
 cascoded bias mirror, four compares a trim and the wake fix, and has not been run again since.
 
@@ -250,6 +263,7 @@ power-down clamps.
 | One `cal` run alone, ss_cold seed 1 (`make cal CORNER=ss SEED=1`, the same bench on signoff's header), the netlists of c7482ef on an idle machine (2026-12-21) | 335 s of ngspice CPU (76,470 iterations; 342 s for the command); budget 420 s (doc/notes/cal-run-time.md) |
 | One `wake` run and one `step` run alone, ss_cold at 85 C, c7482ef's netlists | 86 s and 59 s of CPU; budgets 240 s and 120 s |
 | One `step` run alone, ss_cold at 85 C, 96076b3's netlists on an idle machine (2026-12-22) | 57.7 s of ngspice |
+| One `wake` run alone, ss_cold at 85 C, with 0.1 pF on IREF, 9bf233c's netlists on an idle machine (2026-12-22) | 92.9 s of ngspice (3985 accepted time points); budget 240 s |
 | One `supply` run alone at tt, the netlists and RTL of 96076b3 (2026-12-21) | 162 s of ngspice and about 80 s for the controller's flow to its clock tree, simulation and power |
 | `make model datasheet` after CI, in the same clone | 19 s wall |
 | CI's run of 6c346d6 (the same netlists; `model_curve` still in the pending list though met, and the `caldac_polarity` patch written for the old switch length), 8 cores | SIGNOFF FAIL on those two; 1587 s and 146.6 core-minutes up to the end of its faults; mended in c7482ef |
