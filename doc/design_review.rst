@@ -10,7 +10,7 @@ row would be missed, medium where a margin or a measurement would be wrong); the
 itself marks only DR13 as lower. Rows, faults and benches are those of
 ``signoff/nepdac.toml`` and ``signoff/nepdac_array.toml``; a row listed in
 ``signoff/pending`` is unmet or not built. A state is given only where a run, a note or the
-pending list records it. The README's results table is CI's run of 96076b3 (2026-12-22).
+pending list records it. The README's results table is CI's run of e0fed9b (2026-12-22).
 
 .. list-table::
    :header-rows: 1
@@ -129,7 +129,7 @@ pending list records it. The README's results table is CI's run of 96076b3 (2026
      - low
      - Recorded in the plan: 0.1 % of current on each bias line in 100 ns.
      - Row ``wake``: 119.8 to 134.1 ns against 150 on the extracted array with 0.1 pF on
-       IREF (R4-12; ``signoff sim`` of ``wake`` at tt, ss_cold, ff_hot at -40, 27, 85 C,
+       IREF (R4-12; ``wake`` bench, tt, ss_cold, ff_hot at -40, 27, 85 C, CI run of e0fed9b,
        2026-12-22); on an ideal reference, 97.6 to 115.1 ns before R4-1's fix and 77.5 to
        89.8 ns before the cascoded bias mirror (doc/notes/full-scale-bias.md).
    * - R2-1 One length makes sizing impossible
@@ -264,7 +264,7 @@ pending list records it. The README's results table is CI's run of 96076b3 (2026
        27 and 85 C), ``wake`` printing ``overshoot_pos_ua`` and ``overshoot_neg_ua``;
        ``tests/test_macro_post.py``. Row ``wake`` still within 150 ns. The output peaked 15
        to 77 % above its level before; at most 4.394 uA now, with 0.1 pF on IREF (R4-12;
-       ``signoff sim`` of ``wake`` at tt, ss_cold and ff_hot, 2026-12-22).
+       CI run of e0fed9b).
    * - R4-2 Power-down is judged with codes that no calibrated die holds
      - high
      - The CALDAC's sourcing switches, which stand across the supply in power-down with a

@@ -523,8 +523,8 @@ glitch impulse into 50 ohm of {span(values, "glitch")} pV s (a dip at the major 
 smaller overshoot). The wake from power-down takes {span(values, "wake")} ns with the codes
 kept and {c_iref} on IREF beside the reference. With +7 or -7 in every code, the two cases that
 the `wake` bench runs, the output approaches its level from below: its peak above it is at most
-{span(values, "wake_overshoot").split(" to ")[-1]} uA. With codes near 0 the output overshoots
-its level during the wake.
+{span(values, "wake_overshoot").split(" to ")[-1]} uA.
+With codes near 0 the output overshoots its level during the wake.
 
 ![127 to 128](plots/ds_step.png)
 

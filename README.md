@@ -37,8 +37,8 @@ wake.
 ## Results
 
 The table is signoff's `spec/table.md` from CI's `signoff run signoff/nepdac.toml` (`.ci/run`,
-an empty HOME) in a clean clone of commit 96076b3 on 2026-12-22: 8 cores, 2849 s for
-`make test` and 265.2 core-minutes of CPU, SIGNOFF OPEN for the macro and SIGNOFF PASS for the
+an empty HOME) in a clean clone of commit e0fed9b on 2026-12-22: 8 cores, 3003 s for
+`make test` and 273.1 core-minutes of CPU, SIGNOFF OPEN for the macro and SIGNOFF PASS for the
 drawn array. The array (bias, sources, split master, cascodes and switches) is the extracted
 layout, with Magic's capacitance, in every bench that holds it: `cal`, `step`, `wake`, `pd`,
 `supply`, `cells`, `calpath` and `headroom`. The latches, clock buffer, CALDACs and comparator
@@ -55,7 +55,7 @@ figure and what was simulated, the model's yield and the plots.
 |---|---|---|---|---|---|---|---|
 | INL after calibration: end-point, from each cell's DC current with the codes that the calibration leaves | at most 0.5 | 0.3891 | LSB | ff_hot sample 2 | 0.1628 | 0.3891 | met on the schematic |
 | DNL after calibration, the binary-to-unary carries included | at most 0.4 | 0.2515 | LSB | ff_hot sample 1 | 0.1163 | 0.2515 | met on the schematic |
-| Wake-up: power-down release to within 0.5 LSB of full scale, calibration codes retained | at most 150 | 120.7 | ns | ff_hot temp=85 | 106.8 | 120.7 | met on the schematic |
+| Wake-up: power-down release to within 0.5 LSB of full scale, calibration codes retained | at most 150 | 134.1 | ns | ff_hot temp=85 | 119.8 | 134.1 | met on the schematic |
 | Power-down current of the analog blocks, reference gated off | at most 2 | 0.2297 | uA | ff_hot | 0.2297 | 0.2297 | met on the schematic |
 | Settling to 0.5 LSB after the 127-to-128 step, from the update clock edge | at most 10 | 3.75 | ns | ss_cold temp=85 | 2.366 | 3.75 | met on the schematic |
 | Supply current at 50 MS/s, the output current excluded | at most 0.6 | 0.6888 | mA | tt | 0.6888 | 0.6888 | missed on the schematic |
@@ -70,7 +70,7 @@ figure and what was simulated, the model's yield and the plots.
 | Reported: leakage of the calibration-code retention registers, from the cell library | no limit | 0.9322 | nW | tt | 0.9322 | 0.9322 | measured (stretch) |
 | INL after calibration at the typical corner, on the mismatch samples | at most 0.5 | 0.3772 | LSB | tt sample 1 | 0.1936 | 0.3772 | met on the schematic |
 | Error of the VBN branch current that sets the LSB (64 uA for 4 uA) at -40, 27 and 85 C, the bias schematic alone on an ideal 8 uA IREF | at least -2, at most 2 | 1.4967 | % | ff_hot temp=85 | -0.58832 | 1.4967 | met |
-| Wake-up overshoot: the output's peak above its level before power-down, from the release on, with +7 and with -7 in every unary code | at most 20 | 2.58 | uA | ss_cold temp=-40 | 9.802e-05 | 2.58 | met on the schematic |
+| Wake-up overshoot: the output's peak above its level before power-down, from the release on, with +7 and with -7 in every unary code | at most 20 | 4.394 | uA | ss_cold temp=-40 | 0.0001167 | 4.394 | met on the schematic |
 | Systematic error of a unary cell against the reference (binary cells plus dummy), the largest at -40, 27 and 85 C | at most 0.3 | 0.078274 | uA | ff_hot | 0.040289 | 0.078274 | met |
 | Unary-to-reference error common to the 15 unary cells of a die (the mean of their errors), on the mismatch samples | at most 0.3 | 0.91575 | uA | tt sample 5 | 0.12939 | 0.91575 | missed |
 | Largest trim that a unary or the temp code must make, its own and the master's mismatch and one step of q_A | at most 6.3 | 3.9466 | uA | tt sample 5 | 2.3211 | 3.9466 | met |
@@ -156,8 +156,7 @@ until VBC is up, the replica's cascode has a line of its own (VBCR) that no cell
 VBC's branch is doubled. The `wake` bench drives IREF from an ideal 8 uA source with 0.1 pF
 beside it, the most that the datasheet's operating conditions allow from the reference and its
 line. IREF is clamped to VSS in power-down, so at each release the reference charges that first:
-the wake takes 119.8 to 134.1 ns (`signoff sim` of `wake` at tt, ss_cold and ff_hot,
-2026-12-22), 13 to 14 ns more than on the ideal source alone (106.8 to 120.7 ns, CI run of
+the wake takes 119.8 to 134.1 ns (CI run of e0fed9b), 13 to 14 ns more than on the ideal source alone (106.8 to 120.7 ns, CI run of
 c7482ef). With +7 or -7 in every code, the two cases that the bench runs, the output approaches
 its level from below: at most 4.394 uA above it (`wake_overshoot`, 20 uA allowed), where it
 peaked 15 to 77 % above it before. With codes near 0, the middle of the range over which a
@@ -211,7 +210,7 @@ Each is listed in `signoff/pending` with its reason and best figure:
 - The two stretch rows, `inl_stretch` (4 of 15 runs over 0.3 LSB) and `model_sfdr` (1 of 15
   under 60 dBc).
 - CI's time against the specification's aim of 30 minutes and the architecture's 40 minutes
-  and 200 core-minutes (47.5 minutes and 265.2 core-minutes in this run, on the same iteration
+  and 200 core-minutes (50.1 minutes and 273.1 core-minutes in this run, on the same iteration
   counts as the run of c7482ef).
 
 The bias draws 222 to 251 uA from VDD (`bias` bench), over the architecture's block budget of
@@ -256,8 +255,9 @@ power-down clamps.
 
 | Run | Time |
 |---|---|
-| `make test` in CI's run of 96076b3 (pytest, layout, both `signoff run`s with the `flow` bench and five faults), 8 cores (2026-12-22) | 2849 s (47.5 minutes) of wall time and 265.2 core-minutes of CPU (15,785.3 s user, 124.3 s system, `/usr/bin/time` around `make test`), against the architecture's 40 minutes and 200 core-minutes and the specification's aim of 30 minutes (`ci_time` in `signoff/pending`); signoff's spec checks 2401 s |
-| Each bench's share in that run (each run folder's first to last file, runs sharing the 8 cores; `scripts/run_cost.py`, which CI prints) | `cal` 15 runs, 9747 s in all, at most 743 s a run; `wake` 9, 1208 s; `latch` 12, 1078 s; `flow` 1, 947 s of wall time on several threads; `step` 9, 771 s; fault `latch_cross_low` 9 runs, 590 s; `cmp_trip` 30, 416 s; `supply` 307 s with the controller's run; `cells` 8, 153 s; `pd` 126 s; `cmp` 3, 108 s; `calpath` 5, 80 s; fault `caldac_polarity` 5 runs, 73 s; `headroom` 3, 19 s; `bias` 9, 5 s; the controller's benches and faults under 1 s each; 15,630 s in all, and 73 s in the array's configuration. Each `cal` run took the Newton iterations of the run of c7482ef (76,470 at ss_cold sample 1) in more CPU (597 s there) |
+| `make test` in CI's run of e0fed9b (pytest, layout, both `signoff run`s with the `flow` bench and five faults; the `wake` deck with 0.1 pF on IREF), 8 cores (2026-12-22) | 3003 s (50.1 minutes) of wall time and 273.1 core-minutes of CPU (16,264.3 s user, 123.2 s system, `/usr/bin/time` around `make test`), against the architecture's 40 minutes and 200 core-minutes and the specification's aim of 30 minutes (`ci_time` in `signoff/pending`); signoff's spec checks 2505 s |
+| Each bench's share in that run (each run folder's first to last file, runs sharing the 8 cores; `scripts/run_cost.py`, which CI prints) | `cal` 15 runs, 9662 s in all, at most 726 s a run; `wake` 9, 1266 s, at most 163 s a run; `latch` 12, 1188 s; `flow` 1, 1062 s of wall time on several threads; `step` 9, 847 s; fault `latch_cross_low` 9 runs, 696 s; `cmp_trip` 30, 446 s; `supply` 306 s with the controller's run; `cells` 8, 156 s; `pd` 141 s; `cmp` 3, 116 s; `calpath` 5, 93 s; fault `caldac_polarity` 5 runs, 81 s; `headroom` 3, 25 s; `bias` 9, 6 s; the controller's benches and faults under 1 s each; 16,091 s in all |
+| `make test` in CI's run of 96076b3, 8 cores (2026-12-22) | 2849 s (47.5 minutes) and 265.2 core-minutes; `cal` 15 runs, 9747 s in all, at most 743 s a run; `wake` 9, 1208 s; 15,630 s in all. Each `cal` run took the Newton iterations of the run of c7482ef (76,470 at ss_cold sample 1) in more CPU (597 s there) |
 | `make test` in CI's run of 9e43ca3 (the check of the controller's outputs in `flow/power.py`), 8 cores (2026-12-22) | 2991 s (49.9 minutes) and 270.9 core-minutes; the same table as the run of 96076b3; `cal` 15 runs, 9706 s in all, at most 696 s a run; `supply` 281 s; `flow` 1031 s |
 | `make test` in CI's run of c7482ef, 8 cores (2026-12-21) | 1986 s (33.1 minutes) and 183.7 core-minutes; the 15 `cal` runs 7000 s in all, at most 522 s a run; `supply` 148 s, the core alone |
 | One `cal` run alone, ss_cold seed 1 (`make cal CORNER=ss SEED=1`, the same bench on signoff's header), the netlists of c7482ef on an idle machine (2026-12-21) | 335 s of ngspice CPU (76,470 iterations; 342 s for the command); budget 420 s (doc/notes/cal-run-time.md) |
