@@ -257,6 +257,7 @@ power-down clamps.
 |---|---|
 | `make test` in CI's run of e0fed9b (pytest, layout, both `signoff run`s with the `flow` bench and five faults; the `wake` deck with 0.1 pF on IREF), 8 cores (2026-12-22) | 3003 s (50.1 minutes) of wall time and 273.1 core-minutes of CPU (16,264.3 s user, 123.2 s system, `/usr/bin/time` around `make test`), against the architecture's 40 minutes and 200 core-minutes and the specification's aim of 30 minutes (`ci_time` in `signoff/pending`); signoff's spec checks 2505 s |
 | Each bench's share in that run (each run folder's first to last file, runs sharing the 8 cores; `scripts/run_cost.py`, which CI prints) | `cal` 15 runs, 9662 s in all, at most 726 s a run; `wake` 9, 1266 s, at most 163 s a run; `latch` 12, 1188 s; `flow` 1, 1062 s of wall time on several threads; `step` 9, 847 s; fault `latch_cross_low` 9 runs, 696 s; `cmp_trip` 30, 446 s; `supply` 306 s with the controller's run; `cells` 8, 156 s; `pd` 141 s; `cmp` 3, 116 s; `calpath` 5, 93 s; fault `caldac_polarity` 5 runs, 81 s; `headroom` 3, 25 s; `bias` 9, 6 s; the controller's benches and faults under 1 s each; 16,091 s in all |
+| `make test` in CI's run of ddc4ed3 (docs and pending after e0fed9b), 8 cores (2026-12-22) | 3367 s (56.1 minutes) and 314.1 core-minutes; the same table as the run of e0fed9b; `cal` 15 runs, 11,363 s in all, at most 821 s a run, on the same 76,470 iterations at ss_cold sample 1 (768 s there); `wake` 9, 1385 s, at most 183 s a run; 18,555 s in all |
 | `make test` in CI's run of 96076b3, 8 cores (2026-12-22) | 2849 s (47.5 minutes) and 265.2 core-minutes; `cal` 15 runs, 9747 s in all, at most 743 s a run; `wake` 9, 1208 s; 15,630 s in all. Each `cal` run took the Newton iterations of the run of c7482ef (76,470 at ss_cold sample 1) in more CPU (597 s there) |
 | `make test` in CI's run of 9e43ca3 (the check of the controller's outputs in `flow/power.py`), 8 cores (2026-12-22) | 2991 s (49.9 minutes) and 270.9 core-minutes; the same table as the run of 96076b3; `cal` 15 runs, 9706 s in all, at most 696 s a run; `supply` 281 s; `flow` 1031 s |
 | `make test` in CI's run of c7482ef, 8 cores (2026-12-21) | 1986 s (33.1 minutes) and 183.7 core-minutes; the 15 `cal` runs 7000 s in all, at most 522 s a run; `supply` 148 s, the core alone |
